@@ -1,0 +1,56 @@
+"""Access to the kit's SG13_dev PCells through klayout.db."""
+import contextlib
+import io
+import os
+import sys
+
+import klayout.db as db
+
+from rfprimitives.technology import KIT
+
+_library = None
+
+
+class KitError(Exception):
+    pass
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = os.path.join(root, KIT)
+    if not os.path.isdir(path):
+        raise KitError(f"{path}: kit not found")
+    return path
+
+
+def library():
+    """Load SG13_dev once; the kit's loader prints, so it is silenced."""
+    global _library
+    if _library is None:
+        base = os.path.join(kit_root(), "libs.tech", "klayout", "python")
+        for extra in (base, os.path.join(base, "pycell4klayout-api", "source", "python")):
+            if extra not in sys.path:
+                sys.path.append(extra)
+        with contextlib.redirect_stdout(io.StringIO()):
+            import sg13g2_pycell_lib  # noqa: F401
+        _library = db.Library.library_by_name("SG13_dev")
+        if _library is None:
+            raise KitError("SG13_dev PCell library did not load")
+    return _library
+
+
+def pcell(layout, name, **params):
+    """A static copy of a kit PCell variant; values are given as the PCell's strings."""
+    library()
+    text = {key: (value if isinstance(value, str) else str(value)) for key, value in params.items()}
+    cell = layout.create_cell(name, "SG13_dev", text)
+    if cell is None:
+        raise KitError(f"SG13_dev has no PCell {name}")
+    return cell
+
+
+def um(value):
+    """A length in um as the PCell's string, on the 1 nm grid."""
+    return f"{round(value * 1000) / 1000:g}u"

@@ -1,0 +1,89 @@
+"""SG13G2 layers, rules and current limits used by the library."""
+
+KIT = "ihp-sg13g2"
+DBU = 0.001
+
+# gds layer and datatype
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
+    "pSD": (14, 0),
+    "NWell": (31, 0),
+    "nBuLay": (32, 0),
+    "IND": (27, 0),
+    "prBoundary": (189, 4),
+}
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
+VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3"}
+
+# SG13G2 Layout Rules, Rev. 0.4, sections 5 and 6.5 (um)
+RULES = {
+    "contact_size": 0.16,            # Cnt.a
+    "contact_space": 0.18,           # Cnt.b
+    "activ_contact_enclosure": 0.07,  # Cnt.c
+    "poly_contact_enclosure": 0.07,  # Cnt.d
+    "poly_contact_to_activ": 0.14,   # Cnt.e
+    "psd_contact_overlap": 0.09,     # Cnt.g2
+    "activ_space": 0.21,             # Act.b
+    "poly_space": 0.18,              # Gat.b
+    "poly_endcap": 0.18,             # Gat.c
+    "poly_to_activ": 0.07,           # Gat.d
+    "psd_to_nfet_gate": 0.30,        # pSD.j
+    "psd_to_nactiv": 0.18,           # pSD.d
+    "psd_activ_enclosure": 0.03,     # pSD.c1
+    "metal1_width": 0.16,            # M1.a
+    "metal1_space": 0.18,            # M1.b
+    "metal1_wide_space": 0.22,       # M1.e
+    "metal_width": 0.20,             # Mn.a
+    "metal_space": 0.21,             # Mn.b
+    "metal_wide_space": 0.24,        # Mn.e
+    "via_size": 0.19,                # V1.a, Vn.a
+    "via_space": 0.22,               # V1.b, Vn.b
+    "via_endcap": 0.05,              # V1.c1, Vn.c1
+    "nwell_width": 0.62,             # NW.a
+    "nwell_tie_enclosure": 0.24,     # NW.e
+    "nwell_to_ptap": 0.24,           # NW.f
+    "nbulay_to_ptap": 0.50,          # NBL.f
+    "nbulay_isolated_activ_enclosure": 1.24,  # nmosi.b
+    "nwell_to_isolated_activ": 0.39,  # nmosi.c
+    "isolation_ring_width": 0.62,    # nmosi.d
+}
+
+# contact pitch of the kit's ptap1 and ntap1 cells
+CONTACT_PITCH = 0.34
+VIA_PITCH = 0.41
+
+# SG13G2 Process Specification, Rev. 1.2, section 2.15 (11 years at 105 C)
+CURRENT_LIMITS = {
+    "Metal1": {"narrow_ma": 0.36, "narrow_max_um": 0.36, "ma_per_um": 1.0},
+    "Metal2": {"narrow_ma": 0.6, "narrow_max_um": 0.3, "ma_per_um": 2.0},
+    "Metal3": {"narrow_ma": 0.6, "narrow_max_um": 0.3, "ma_per_um": 2.0},
+    "Metal4": {"narrow_ma": 0.6, "narrow_max_um": 0.3, "ma_per_um": 2.0},
+}
+CUT_LIMITS_MA = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4}
+CURRENT_SOURCE = "SG13G2 Process Specification, Rev. 1.2, section 2.15"
+
+# width of each source and drain stripe that sg13_lv_nmos draws
+PCELL_STRIPE_WIDTH = 0.16
+
+# device limits of sg13_lv_nmos
+GATE_LENGTH_MIN = 0.13
+FINGER_WIDTH_MIN = 0.30
+GRID = 0.01

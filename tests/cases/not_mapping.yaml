@@ -1,0 +1,2 @@
+- cell: not_mapping
+- kind: cascode_mirror

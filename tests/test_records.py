@@ -1,0 +1,206 @@
+import glob
+import os
+
+import pytest
+import yaml
+
+from rfprimitives import records
+from rfprimitives.records import RecordError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name + ".yaml")
+
+
+def expect_error(path, key, reason):
+    with pytest.raises(RecordError) as caught:
+        records.read(path)
+    error = caught.value
+    assert error.path == path
+    assert error.key == key
+    assert reason in error.reason
+    message = str(error)
+    assert path in message
+    assert f": {key}: " in message
+    assert reason in message
+    return error
+
+
+DROP = object()
+
+
+def write_variant(tmp_path, base, changes):
+    """The base case with changes at dotted keys, under the base's file name."""
+    with open(case(base), encoding="utf-8") as handle:
+        data = yaml.safe_load(handle)
+    for dotted, value in changes.items():
+        *parents, last = dotted.split(".")
+        node = data
+        for parent in parents:
+            node = node[parent]
+        if value is DROP:
+            del node[last]
+        else:
+            node[last] = value
+    path = str(tmp_path / (base + ".yaml"))
+    with open(path, "w", encoding="utf-8") as handle:
+        yaml.safe_dump(data, handle)
+    return path
+
+
+def test_project_records_read():
+    paths = sorted(glob.glob(os.path.join(ROOT, "records", "*.yaml")))
+    names = [os.path.splitext(os.path.basename(path))[0] for path in paths]
+    assert names == ["mirror_1to20", "mirror_1to5"]
+    read = {name: records.read(path) for name, path in zip(names, paths)}
+    assert read["mirror_1to20"]["ratio"] == 20
+    assert records.output_units(read["mirror_1to20"]) == 20
+    assert read["mirror_1to5"]["ratio"] == 5
+    assert records.output_units(read["mirror_1to5"]) == 10
+    for record in read.values():
+        assert record["kit"] == "ihp-sg13g2"
+        assert record["reference_current"] == pytest.approx(0.25e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("base", ["mirror_limits", "isolated_limits"])
+def test_limit_bases_read(base):
+    assert records.read(case(base))["cell"] == base
+
+
+@pytest.mark.parametrize(
+    "name, key, reason",
+    [
+        ("unknown_key", "spacing", "unknown key"),
+        ("missing_field", "dummies", "missing field"),
+        ("missing_unit_field", "unit.length", "missing field"),
+        ("finger_off_grid", "unit.finger_width", "off the 10 nm grid"),
+        ("short_gate", "unit.length", "below the kit's minimum of 0.13 um"),
+        ("narrow_finger", "unit.finger_width", "below the kit's minimum of 0.3 um"),
+        ("wrong_kit", "kit", "'nokit' is not ihp-sg13g2"),
+        ("garbled", "record", "unreadable YAML"),
+        ("not_mapping", "record", "expected a mapping"),
+        ("odd_output_units", "ratio", "split evenly"),
+        ("current_in_milliamperes", "reference_current", "0.25 A is above 0.01 A"),
+        ("drain_current_in_milliamperes", "drain_current", "5 A is above 0.1 A"),
+        ("cell_name", "cell", "differs from the file name"),
+    ],
+)
+def test_bad_case_names_file_key_and_reason(name, key, reason):
+    expect_error(case(name), key, reason)
+
+
+def test_duplicate_key():
+    # PyYAML keeps the last of two equal keys unless the reader refuses them
+    expect_error(case("duplicate_key"), "ratio", "duplicate")
+
+
+def test_missing_file():
+    expect_error(case("no_such_record"), "record", "file not found")
+
+
+# every field of the mirror schema, dropped in turn
+MIRROR_FIELDS = [
+    "cell", "kind", "kit", "reference_current", "ratio", "reference_units", "dummies",
+    "unit", "bias_resistor",
+    "unit.finger_width", "unit.length", "unit.fingers", "unit.cascode_fingers",
+    "bias_resistor.width", "bias_resistor.length",
+]
+
+
+@pytest.mark.parametrize("field", MIRROR_FIELDS)
+def test_each_missing_field(tmp_path, field):
+    expect_error(write_variant(tmp_path, "mirror_limits", {field: DROP}), field, "missing field")
+
+
+@pytest.mark.parametrize("field", ["unit.spacing", "bias_resistor.fingers"])
+def test_nested_unknown_key(tmp_path, field):
+    expect_error(write_variant(tmp_path, "mirror_limits", {field: 1}), field, "unknown key")
+
+
+# value just inside and just past each limit of the schema
+INSIDE = [
+    ("mirror_limits", {"unit.finger_width": 0.3}),
+    ("mirror_limits", {"unit.finger_width": 4.01}),
+    ("mirror_limits", {"unit.length": 0.13}),
+    ("mirror_limits", {"unit.fingers": 1}),
+    ("mirror_limits", {"unit.fingers": 200}),
+    ("mirror_limits", {"unit.cascode_fingers": 1}),
+    ("mirror_limits", {"unit.cascode_fingers": 200}),
+    ("mirror_limits", {"reference_current": 0.01}),
+    ("mirror_limits", {"reference_current": 1e-9}),
+    # ratio 1 needs two reference units for an even split
+    ("mirror_limits", {"ratio": 1, "reference_units": 2}),
+    ("mirror_limits", {"ratio": 100}),
+    ("mirror_limits", {"reference_units": 8}),
+    ("mirror_limits", {"dummies": 0}),
+    ("mirror_limits", {"dummies": 4}),
+    ("mirror_limits", {"bias_resistor.width": 0.5}),
+    ("mirror_limits", {"bias_resistor.length": 0.5}),
+    ("isolated_limits", {"drain_current": 0.1}),
+    ("isolated_limits", {"device.fingers": 200}),
+    ("isolated_limits", {"device.finger_width": 0.3}),
+    ("isolated_limits", {"device.length": 0.13}),
+]
+
+PAST = [
+    ("mirror_limits", {"unit.finger_width": 0.29}, "unit.finger_width", "below the kit's minimum of 0.3 um"),
+    ("mirror_limits", {"unit.finger_width": 0.299}, "unit.finger_width", "below the kit's minimum of 0.3 um"),
+    ("mirror_limits", {"unit.finger_width": 4.005}, "unit.finger_width", "off the 10 nm grid"),
+    ("mirror_limits", {"unit.finger_width": 4.001}, "unit.finger_width", "off the 10 nm grid"),
+    ("mirror_limits", {"unit.length": 0.12}, "unit.length", "below the kit's minimum of 0.13 um"),
+    ("mirror_limits", {"unit.length": 0.129}, "unit.length", "below the kit's minimum of 0.13 um"),
+    ("mirror_limits", {"unit.length": 0.135}, "unit.length", "off the 10 nm grid"),
+    ("mirror_limits", {"unit.fingers": 0}, "unit.fingers", "0 is below 1"),
+    ("mirror_limits", {"unit.fingers": 201}, "unit.fingers", "201 is above 200"),
+    ("mirror_limits", {"unit.fingers": 3.0}, "unit.fingers", "not a whole number"),
+    ("mirror_limits", {"unit.cascode_fingers": 0}, "unit.cascode_fingers", "0 is below 1"),
+    ("mirror_limits", {"unit.cascode_fingers": 201}, "unit.cascode_fingers", "201 is above 200"),
+    ("mirror_limits", {"reference_current": 0.0100001}, "reference_current", "above 0.01 A"),
+    ("mirror_limits", {"reference_current": 0.0}, "reference_current", "must be positive"),
+    ("mirror_limits", {"reference_current": -0.25e-3}, "reference_current", "must be positive"),
+    ("mirror_limits", {"reference_current": "0.25 mA"}, "reference_current", "not a number"),
+    ("mirror_limits", {"ratio": 0}, "ratio", "0 is below 1"),
+    ("mirror_limits", {"ratio": 101}, "ratio", "101 is above 100"),
+    ("mirror_limits", {"reference_units": 0}, "reference_units", "0 is below 1"),
+    ("mirror_limits", {"reference_units": 9}, "reference_units", "9 is above 8"),
+    ("mirror_limits", {"dummies": -1}, "dummies", "-1 is below 0"),
+    ("mirror_limits", {"dummies": 5}, "dummies", "5 is above 4"),
+    ("mirror_limits", {"dummies": True}, "dummies", "not a whole number"),
+    ("mirror_limits", {"bias_resistor.width": 0.49}, "bias_resistor.width", "below the kit's minimum of 0.5 um"),
+    ("mirror_limits", {"bias_resistor.length": 0.49}, "bias_resistor.length", "below the kit's minimum of 0.5 um"),
+    ("mirror_limits", {"ratio": 1}, "ratio", "split evenly"),
+    ("mirror_limits", {"ratio": 7, "reference_units": 3}, "ratio", "split evenly"),
+    ("mirror_limits", {"kind": "mirror"}, "kind", "unknown kind 'mirror'"),
+    ("isolated_limits", {"drain_current": 0.1000001}, "drain_current", "above 0.1 A"),
+    ("isolated_limits", {"device.fingers": 201}, "device.fingers", "201 is above 200"),
+    ("isolated_limits", {"device.finger_width": 0.29}, "device.finger_width", "below the kit's minimum of 0.3 um"),
+    ("isolated_limits", {"device.length": 0.12}, "device.length", "below the kit's minimum of 0.13 um"),
+]
+
+
+@pytest.mark.parametrize("base, changes", INSIDE)
+def test_just_inside_limit(tmp_path, base, changes):
+    record = records.read(write_variant(tmp_path, base, changes))
+    for dotted, value in changes.items():
+        node = record
+        for part in dotted.split("."):
+            node = node[part]
+        assert node == value
+
+
+@pytest.mark.parametrize("base, changes, key, reason", PAST)
+def test_just_past_limit(tmp_path, base, changes, key, reason):
+    expect_error(write_variant(tmp_path, base, changes), key, reason)
+
+
+def test_validate_without_file():
+    with open(case("mirror_limits"), encoding="utf-8") as handle:
+        data = yaml.safe_load(handle)
+    assert records.validate(data) is data
+    data["unit"]["length"] = 0.12
+    with pytest.raises(RecordError) as caught:
+        records.validate(data)
+    assert str(caught.value).startswith("<record>: unit.length: ")
