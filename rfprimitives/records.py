@@ -117,7 +117,10 @@ def validate(data, path="<record>"):
     """Check a record mapping; returns it unchanged or raises RecordError."""
     if not isinstance(data, dict):
         raise RecordError(path, "record", "expected a mapping")
-    kind = data.get("kind")
+    for key in ("kind", "kit"):
+        if key not in data:
+            raise RecordError(path, key, "missing field")
+    kind = data["kind"]
     if kind not in SCHEMAS:
         raise RecordError(path, "kind", f"unknown kind {kind!r}")
     if data.get("kit") != KIT:
@@ -131,13 +134,38 @@ def validate(data, path="<record>"):
     return data
 
 
+class _UniqueKeyLoader(yaml.SafeLoader):
+    """A safe loader that refuses a key given twice."""
+
+
+class _DuplicateKey(Exception):
+    def __init__(self, key, line):
+        super().__init__(key)
+        self.key, self.line = key, line
+
+
+def _mapping(loader, node, deep=False):
+    seen = set()
+    for key_node, _ in node.value:
+        key = loader.construct_object(key_node, deep=deep)
+        if key in seen:
+            raise _DuplicateKey(key, key_node.start_mark.line + 1)
+        seen.add(key)
+    return loader.construct_mapping(node, deep=deep)
+
+
+_UniqueKeyLoader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _mapping)
+
+
 def read(path):
     """Read and check one record file."""
     try:
         with open(path, encoding="utf-8") as handle:
-            data = yaml.safe_load(handle)
+            data = yaml.load(handle, Loader=_UniqueKeyLoader)
     except FileNotFoundError:
         raise RecordError(path, "record", "file not found") from None
+    except _DuplicateKey as error:
+        raise RecordError(path, str(error.key), f"duplicate key, given again on line {error.line}") from None
     except yaml.YAMLError as error:
         raise RecordError(path, "record", f"unreadable YAML ({str(error).splitlines()[0]})") from None
     return validate(data, path)

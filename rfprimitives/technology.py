@@ -78,6 +78,9 @@ CURRENT_LIMITS = {
     "Metal4": {"narrow_ma": 0.6, "narrow_max_um": 0.3, "ma_per_um": 2.0},
 }
 CUT_LIMITS_MA = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4}
+# typical sheet resistance in ohm per square,
+# SG13G2 Process Specification, Rev. 1.2, section 2.13
+SHEET_RESISTANCE = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088}
 CURRENT_SOURCE = "SG13G2 Process Specification, Rev. 1.2, section 2.15"
 
 # width of each source and drain stripe that sg13_lv_nmos draws

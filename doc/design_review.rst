@@ -1,0 +1,99 @@
+Design review
+=============
+
+The review of the plan for the cascode driver and its flow left nine faults after duplicates were merged. Each fix is part of the plan, and no limit was eased. The last column names the test or run in this project that covers the finding. A row whose part is not built yet names the test or run that will cover it.
+
+This release builds the 1:5 and 1:20 cascode mirrors, the guard ring, the isolated NMOS well, the strap check and the ring check. Rows R5, R6 and R7 are covered by them.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 7 25 25 23
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - The gain budget counted on about twice the transconductance that the kit's models give.
+     - high
+     - Twenty fingers of 4 um at 5 mA reach only 30 to 34 mS instead of 60 mS. At ss_hot_low, with a drain load of 75 to 100 ohm and a 50 ohm shunt at the input, no device width reaches 10 dB gain and -10 dB input reflection together. 80 um gives 4.3 dB, and 240 um gives 7.8 dB at -9.0 dB reflection.
+     - M1 and M2 get 40 to 80 fingers of 4 um. An output L-section presents 200 to 340 ohm at the drain, and a reactive input L-section raises the input to 150 to 250 ohm. The budget is recomputed from the kit's transconductance at ss_hot_low.
+     - Not built yet. A transconductance and gain budget run on the driver's schematic at the three corners, kept as a test with its figures.
+   * - R2
+     - The feedback network of the cascode gate acted as a lossy shunt, and the stability factor could not show the fault that the network is there for.
+     - high
+     - With both M2 gates on one bypassed node, the drain-to-gate R-C network costs 0.8 to 2.7 dB in band. With 100 pH of gate route on M2, K drops to -0.56 near 20 GHz at ss_hot_low. Neither the optimiser's netlist nor the extraction holds that inductance, so K read above 3 and the optimiser would have removed the network.
+     - Each M2 gate has its own feed and local bypass. The optimiser's netlist and the project's extracted netlist carry the RF route inductance at 1 pH per um, and the gain budget includes the network's in-band loss.
+     - Not built yet. A K run with and without the M2 gate-route inductance, and a test that the project's extraction adds the route inductances.
+   * - R3
+     - The driver's sign-off run did not fit the CI time.
+     - high
+     - Magic extracts each finger as a device. One 40-sample transient rejection run and a P1dB search of about ten levels at three corners and three frequencies, repeated for the planted fault, took about 58 minutes on two cores before DRC, LVS and the other benches.
+     - P1dB uses a staircase of input levels inside one transient for each corner and frequency. Rejection is measured over one 10 MHz period after settling. Fingers may be merged in the project's extraction once a second simulation agrees. Each bench's budget is fixed from a timed run on a stand-in netlist.
+     - Not built yet. The timed stand-in runs in the CI budget table, and the comparison of merged and per-finger extraction.
+   * - R4
+     - The planted 1:1 mirror fault could not make the P1dB row fail.
+     - high
+     - When the ratio is cut by enlarging the reference and M1 keeps its size, M1 runs at 0.31 mA and its gain rises by up to 7.6 dB with drive, so there is no 1 dB compression point. A P1dB script that then stops with an error gives signoff an error, which does not count as a caught fault.
+     - The finger counts of M1 and M2 follow from the mirror ratio, so 1:1 reduces each to one unit, with -19.3 dB gain and -19.3 dBm compression at tt. When no compression point exists, the P1dB script prints a failing figure and the reason.
+     - Not built yet. The two planted faults on ``spec:gain`` and ``spec:op1db`` in ``signoff/cascode_driver.toml``, and a test of the P1dB script on a curve without compression.
+   * - R5
+     - The mirror's reference stack did not track the drain voltage of M1.
+     - medium
+     - With the cascode gate on VDD, a reference diode-connected at its own drain is starved, with M1 at 2.8 mA and the IBIAS node at 4.9 V at ss_hot_low. With the gate of M_ref taken from the top of the stack, the reference cascode sits in triode 30 to 76 mV below the drain of M1, and M1 carries 3.6 percent too much at ff_cold_high, over the ratio limit. The quiescent supply current also understates the current at rated output, 11.99 mA at -1 dBm output at ff_cold_high.
+     - The gate of M_ref is tied to the top of the reference stack. VCAS is derived from the reference current and placed inside the range where M_ref and M_refcas both stay saturated. The mirror ratio is held on the block's own bias at every corner. The supply row is stated as quiescent, and the P1dB bench reports the current at -1 dBm output.
+     - Rows ``mirror_1to5_ratio`` and ``mirror_1to20_ratio`` at tt, ss_hot_low and ff_cold_high, on each mirror biased as the driver biases it, in the benches ``mirror5`` and ``mirror20`` of ``signoff run signoff/primitives.toml``. The current at -1 dBm output is not built yet and will be printed by the driver's P1dB bench.
+   * - R6
+     - A cell that holds only a ring can never pass LVS.
+     - medium
+     - Signoff treats ptap1 and ntap1 as wiring and fails a cell whose schematic has no device. A guard ring or isolated well cell of its own would stay pending for good and hold back every release.
+     - Rings are signed off only inside cells that hold devices, and their closure is proven by the project's ring check.
+     - Rings signed off inside the mirror cells. Closure by the ring check, its tests in ``tests/test_ring_check.py``, and the guard-ring fault in ``signoff/primitives.toml``.
+   * - R7
+     - The Metal1 stripes of the transistor PCell exceeded the current density limit.
+     - medium
+     - Each source and drain stripe of sg13_lv_nmos is Metal1 0.16 um wide and carries at most 0.36 mA (SG13G2 Process Specification, section 2.15). At 5 mA in 20 fingers each stripe carries 0.5 mA, and the plan checked only its own straps.
+     - The strap check includes the PCell stripes. A stripe current of 2I/ng must stay at or below 0.36 mA, or Metal2 and Via1 run along the whole length of each stripe.
+     - ``tests/test_straps.py``, with stripe currents just past 0.36 mA and a worked calculation for one device written in the test.
+   * - R8
+     - The drain capacitance excluded most of the planned 2 to 4 nH range.
+     - medium
+     - The output L-section alone puts 303 fF on the drain at 100 ohm. With M2, the inductor and the wiring the drain holds 404 to 504 fF, which resonates with 1.8 to 2.3 nH, and 4 nH would tune near 4 GHz.
+     - The load inductance is bounded by a drain capacitance budget, now 1.6 to 3.0 nH, and the optimiser and the geometry of the inductor model test use that range.
+     - Not built yet. The drain capacitance budget table in the driver's documentation, checked against the resonance of the schematic.
+   * - R9
+     - The datasheet and the driver's Verilog-A model needed figures that ``make`` cannot produce.
+     - medium
+     - Signoff writes its figures only after the benches, into a folder that each run clears. A datasheet built by ``make`` before sign-off has no figures, and a model written from the record alone would differ from the transistor cell by about 5 dB.
+     - Datasheets and the driver's model are the last step of ``make check`` and read that run's report. Neither is committed.
+     - Not built yet. A test that the datasheet step fails on a missing report and names the run it read.
+
+Second review
+-------------
+
+A later review of the plan found two further faults. Neither is built yet, and both are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 36 28 12
+
+   * - id
+     - finding
+     - failing case
+     - fix
+     - status
+   * - S1
+     - The closed shield ring around each inductor is a shorted turn, and no model holds it.
+     - A two-turn gate coil of 1.3 nH and 85 um mean radius, inside a closed Metal1 ring 10 um wide at 120 um radius, couples about 0.3 nH to the ring. The ring has about 0.6 nH and 8 ohm, so it reflects about 1.7 - j4.3 ohm into the coil at 5.25 GHz. The coil loses about 10 percent of its inductance and its Q falls from 10 to about 6.4. Input reflection at ff_cold_high moves from -12.8 dB to about -8.6 dB, while the pi model without the ring still passes.
+     - Each shield ring is cut once and tied to VSS at one point. The ring check requires exactly that one gap and no other closed metal loop around a coil.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - S2
+     - No netlist holds the magnetic coupling between the input and load coils.
+     - With k = 0.02 between the 1.3 nH input coil and the 1.98 nH load coil at 5.25 GHz, the reverse admittance is about 0.38 mS. Through the 52.6 mS of M1 over about 7 mS at the drain, this moves the gate admittance by about 2.9 mS against a matched total of 18 mS. Input reflection at ff_cold_high can move from -12.8 dB to about -8.3 dB, past the -10 dB limit, and K falls. The schematic and the extracted netlist both leave this path out.
+     - The segment-sum calculation gives the mutual inductance between every pair of coils and coil halves on the placed layout. These are written as coupling elements into the extracted netlist and into the optimiser's netlist.
+     - Not built yet. Listed in ``signoff/pending``.

@@ -1,0 +1,52 @@
+# rfprimitives
+
+A library of SG13G2 layout primitives for 5 GHz driver stages, and a differential cascode driver block built only from them. Each cell is described by a YAML sizing record in `records/`. From the record the build draws the layout with the kit's PCells, writes the SPICE netlist that serves as its schematic and writes a LEF abstract.
+
+| primitive | use in the driver |
+|---|---|
+| guard ring | around every transistor group |
+| isolated NMOS well | under every NMOS group |
+| common-centroid differential pair | the input pair |
+| cascode current-mirror array, 1:5 and 1:20 | the bias and the output stacks |
+| multi-finger output device | the common-gate pair |
+| cap_cmim array | DC blocks, bypass and decoupling |
+| rppd array | input real part, feedback and bias feeds |
+| spiral inductor | input and load inductors |
+
+## Requirements
+
+| tool | use |
+|---|---|
+| `signoff` | the machine's sign-off command, which is the project's sign-off and is required |
+| Magic | parasitic extraction |
+| Netgen | LVS |
+| KLayout, with its Python module in `$PYTHON_EXE` | drawing the layouts |
+| ngspice | testbenches |
+| ihp-sg13g2 under `$PDK_ROOT` | the process kit |
+
+The Python packages are listed in `pyproject.toml`.
+
+| variable | value |
+|---|---|
+| `PDK_ROOT` | folder that holds the kit, `/opt/pdk` on the project's machines |
+| `PDK` | `ihp-sg13g2` |
+| `PYTHON_EXE` | the Python that has the klayout module |
+
+## Building and checking
+
+On a fresh machine, from the repository's root:
+
+```
+make
+make check
+```
+
+`make` builds every view of every record under `build/`. `make check` runs the unit tests, the project's own layout checks (the ring check) and `signoff run signoff/primitives.toml`, then prints `signoff/pending`.
+
+Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+
+`.ci/run` installs the packages and runs both commands.
+
+## Results
+
+Every figure comes from a `make check` run, and each report in `doc/` names the run that made it. The design review and what covers each of its findings are in `doc/design_review.rst`.
