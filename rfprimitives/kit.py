@@ -45,10 +45,13 @@ def pcell(layout, name, **params):
     """A static copy of a kit PCell variant; values are given as the PCell's strings."""
     library()
     text = {key: (value if isinstance(value, str) else str(value)) for key, value in params.items()}
-    cell = layout.create_cell(name, "SG13_dev", text)
-    if cell is None:
+    proxy = layout.create_cell(name, "SG13_dev", text)
+    if proxy is None:
         raise KitError(f"SG13_dev has no PCell {name}")
-    return cell
+    # a static copy keeps the written GDS free of library references
+    static = layout.cell(layout.convert_cell_to_static(proxy.cell_index()))
+    layout.delete_cell(proxy.cell_index())
+    return static
 
 
 def um(value):

@@ -1,0 +1,52 @@
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK PDK_ROOT
+
+RECORDS := $(wildcard records/*.yaml)
+CELLS := $(basename $(notdir $(RECORDS)))
+SOURCES := $(wildcard rfprimitives/*.py)
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LEFS := $(CELLS:%=build/lef/%.lef)
+
+.PHONY: all gds netlist lef test ring-check signoff check clean
+.DELETE_ON_ERROR:
+
+all: gds netlist lef
+
+gds: $(GDS)
+netlist: $(NETLISTS)
+lef: $(LEFS)
+
+build/gds/%.gds: records/%.yaml $(SOURCES)
+	$(PYTHON_EXE) -m rfprimitives.build $< --out build --views gds
+
+build/netlist/%.spice: records/%.yaml $(SOURCES)
+	$(PYTHON_EXE) -m rfprimitives.build $< --out build --views netlist
+
+build/lef/%.lef: records/%.yaml $(SOURCES)
+	$(PYTHON_EXE) -m rfprimitives.build $< --out build --views lef
+
+test:
+	$(PYTHON_EXE) -m pytest tests -q -p no:cacheprovider
+
+# every cell that holds a device is checked for closed rings
+ring-check: $(GDS)
+	@status=0; for gds in $(GDS); do \
+	  $(PYTHON_EXE) -m rfprimitives.ring_check $$gds || status=1; \
+	done; exit $$status
+
+signoff: all
+	signoff run signoff/primitives.toml
+
+check: all
+	@status=0; \
+	$(MAKE) --no-print-directory test || status=1; \
+	$(MAKE) --no-print-directory ring-check || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,346 @@
+"""Cascode current-mirror array inside an isolated NMOS well.
+
+Two rows of sg13_lv_nmos: the common-source row (M1 halves, M_ref in the
+middle, dummies at the ends) and the common-gate row above it (M2 halves,
+M_refcas). The reference column sits between the two output halves with a
+gap on each side that carries a Metal3 riser: TOP on the left down to the
+common-source gate strap, VCAS on the right down to the common-gate gate
+strap. IBIAS enters at VCAS and reaches TOP through the bias rppd.
+"""
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from rfprimitives import isolated_well, kit, records, straps
+from rfprimitives.drawing import Drawing
+from rfprimitives.technology import PCELL_STRIPE_WIDTH, RULES, VIA_PITCH
+
+PORTS = ["IBIAS", "OUT", "VDD", "VSS"]
+
+# placement, in um
+DUMMY_GAP = 0.30
+REFERENCE_GAP = 2.00
+ROW_GAP = 0.80
+RISER_WIDTH = 0.50
+STUB_WIDTH = 0.26
+PAD_WIDTH = 0.21
+GATE_BAR = 0.30
+GATE_BAR_OFFSET = 0.18
+STRAP_INSET = 0.02
+BUS_CLEARANCE = 0.32
+BRIDGE = 1.30
+
+
+class LayoutError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    cell: db.Cell
+    width: float
+    height: float
+    stripes: list
+    gates: list
+    contacts_per_stripe: int
+
+
+def device(layout, cache, fingers, finger_width, length):
+    """A kit nmos of so many fingers, with the positions of its stripes and gates."""
+    key = (fingers, finger_width, length)
+    if key not in cache:
+        cell = kit.pcell(layout, "nmos", w=kit.um(fingers * finger_width), l=kit.um(length), ng=str(fingers))
+        dbu = layout.dbu
+
+        def boxes(name):
+            index = layout.find_layer(*_layer(name))
+            if index is None:
+                return []
+            return sorted((shape.bbox().to_dtype(dbu) for shape in cell.shapes(index).each()),
+                          key=lambda box: box.left)
+        activ = db.DBox()
+        for box in boxes("Activ"):
+            activ += box
+        stripes = [(box.left, box.right) for box in boxes("Metal1")]
+        gates = [(box.left, box.right) for box in boxes("GatPoly")]
+        contacts = [box for box in boxes("Cont") if box.left < stripes[0][1]]
+        if len(stripes) != fingers + 1 or len(gates) != fingers or activ.left != 0 or activ.bottom != 0:
+            raise LayoutError(f"nmos PCell ng={fingers}: unexpected drawing")
+        cache[key] = Device(cell, activ.width(), activ.height(), stripes, gates, len(contacts))
+    return cache[key]
+
+
+def _layer(name):
+    from rfprimitives.technology import LAYERS
+    return LAYERS[name]
+
+
+def build(record):
+    """The mirror's layout as a klayout.db cell in a new layout."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell(record["cell"])
+    MirrorDrawing(record, layout, top).draw()
+    # lower left corner at the origin, as the LEF abstract has it
+    box = top.dbbox()
+    top.transform(db.DTrans(-box.left, -box.bottom))
+    return layout, top
+
+
+class MirrorDrawing(Drawing):
+    def __init__(self, record, layout, cell):
+        super().__init__(layout, cell)
+        self.record = record
+        self.cache = {}
+        self.straps = []
+
+    # current bookkeeping
+    def strap(self, name, metal, width, current_ma):
+        straps.check_strap(name, metal, width, current_ma)
+        self.straps.append((name, metal, width, current_ma))
+
+    def draw(self):
+        record = self.record
+        unit = record["unit"]
+        wf, length = unit["finger_width"], unit["length"]
+        f, cf = unit["fingers"], unit["cascode_fingers"]
+        reference = record["reference_units"]
+        half = records.output_units(record) // 2
+        dummies = record["dummies"]
+        unit_ma = record["reference_current"] * 1e3 / reference
+        reference_ma = record["reference_current"] * 1e3
+        output_ma = reference_ma * record["ratio"]
+
+        for fingers, name in ((f, "common-source"), (cf, "common-gate")):
+            stripe = straps.stripe_current_ma(unit_ma, fingers)
+            if straps.stripe_needs_metal2(unit_ma, fingers):
+                raise straps.StrapError(
+                    f"{record['cell']}: {name} stripes carry {stripe:.3f} mA, over the "
+                    f"{PCELL_STRIPE_WIDTH} um Metal1 limit; give the unit more fingers")
+
+        cs = {"left": device(self.layout, self.cache, half * f, wf, length),
+              "reference": device(self.layout, self.cache, reference * f, wf, length),
+              "right": device(self.layout, self.cache, half * f, wf, length)}
+        cg = {"left": device(self.layout, self.cache, half * cf, wf, length),
+              "reference": device(self.layout, self.cache, reference * cf, wf, length),
+              "right": device(self.layout, self.cache, half * cf, wf, length)}
+        dummy_cs = device(self.layout, self.cache, dummies * f, wf, length) if dummies else None
+        dummy_cg = device(self.layout, self.cache, dummies * cf, wf, length) if dummies else None
+
+        # columns, left to right
+        columns = {}
+        x = 0.0
+        if dummies:
+            width = max(dummy_cs.width, dummy_cg.width)
+            columns["dummy_left"] = (x, width)
+            x += width + DUMMY_GAP
+        for name, gap in (("left", REFERENCE_GAP), ("reference", REFERENCE_GAP), ("right", DUMMY_GAP)):
+            width = max(cs[name].width, cg[name].width)
+            columns[name] = (x, width)
+            x += width + gap
+        if dummies:
+            width = max(dummy_cs.width, dummy_cg.width)
+            columns["dummy_right"] = (x, width)
+            x += width
+        right_edge = x
+        riser_left = columns["left"][0] + columns["left"][1] + REFERENCE_GAP / 2
+        riser_right = columns["reference"][0] + columns["reference"][1] + REFERENCE_GAP / 2
+
+        # rows
+        cs_y0, cs_y1 = 0.0, wf
+        cg_y0, cg_y1 = wf + ROW_GAP, 2 * wf + ROW_GAP
+        plate_y0, plate_y1 = wf / 2 + 0.2, cg_y0 + wf / 2 - 0.2
+        if plate_y0 < 0.9 or cs_y1 - plate_y0 < 0.4:
+            raise LayoutError(f"{record['cell']}: finger width {wf} um leaves no room for the straps")
+        cs_bar = (cs_y0 - GATE_BAR_OFFSET - GATE_BAR, cs_y0 - GATE_BAR_OFFSET)
+        cg_bar = (cg_y1 + GATE_BAR_OFFSET, cg_y1 + GATE_BAR_OFFSET + GATE_BAR)
+        cs_strap = (cs_bar[0] + STRAP_INSET, cs_bar[1] - STRAP_INSET)
+        cg_strap = (cg_bar[0] + STRAP_INSET, cg_bar[1] - STRAP_INSET)
+        top_y0 = cg_strap[1] + 0.40
+        top_y1 = top_y0 + 0.50
+        vss_width = straps.width_for("Metal2", reference_ma + output_ma, 1.0)
+        out_width = straps.width_for("Metal2", output_ma, 1.0)
+        vss_y1 = (cs_strap[0] + cs_strap[1]) / 2 - RISER_WIDTH / 2 - BUS_CLEARANCE
+        vss_y0 = vss_y1 - vss_width
+        out_y0 = top_y1 + 0.40
+        out_y1 = out_y0 + out_width
+
+        placed = {}
+
+        def place(name, dev, row_y0):
+            column_x, column_width = columns[name]
+            origin = column_x + (column_width - dev.width) / 2
+            origin = round(origin / 0.01) * 0.01
+            self.place(dev.cell, origin, row_y0)
+            return origin
+
+        for name in ("left", "reference", "right"):
+            placed[("cs", name)] = place(name, cs[name], cs_y0)
+            placed[("cg", name)] = place(name, cg[name], cg_y0)
+
+        # gate bars and straps
+        for name in ("left", "reference", "right"):
+            self.gate_bar(cs[name], placed[("cs", name)], cs_bar)
+            self.gate_bar(cg[name], placed[("cg", name)], cg_bar)
+        strap_x0 = placed[("cs", "left")] + cs["left"].gates[0][0] - 0.15
+        strap_x1 = placed[("cs", "right")] + cs["right"].gates[-1][1] + 0.15
+        self.box("Metal1", strap_x0, cs_strap[0], strap_x1, cs_strap[1])
+        strap_x0 = placed[("cg", "left")] + cg["left"].gates[0][0] - 0.15
+        strap_x1 = placed[("cg", "right")] + cg["right"].gates[-1][1] + 0.15
+        self.box("Metal1", strap_x0, cg_strap[0], strap_x1, cg_strap[1])
+        self.strap("common-source gate strap", "Metal1", cs_strap[1] - cs_strap[0], 0.0)
+        self.strap("common-gate gate strap", "Metal1", cg_strap[1] - cg_strap[0], 0.0)
+
+        # source stubs to the VSS bus, drains into the X plates
+        stub_top = plate_y0 - 0.25
+        for name in ("left", "reference", "right"):
+            dev, origin = cs[name], placed[("cs", name)]
+            current = straps.stripe_current_ma(unit_ma, f)
+            for index, stripe in enumerate(dev.stripes):
+                centre = origin + (stripe[0] + stripe[1]) / 2
+                self.check_contacts(dev, current)
+                if index % 2 == 0:
+                    self.stripe_vias(f"{name} common-source source", centre, cs_y0 + 0.25, stub_top - 0.15, current)
+                    self.box("Metal2", centre - STUB_WIDTH / 2, vss_y0 + 0.1, centre + STUB_WIDTH / 2, stub_top)
+                    self.strap(f"{name} source stub", "Metal2", STUB_WIDTH, current)
+                else:
+                    self.stripe_vias(f"{name} common-source drain", centre, plate_y0 + 0.1, cs_y1 - 0.1, current)
+            dev, origin = cg[name], placed[("cg", name)]
+            current = straps.stripe_current_ma(unit_ma, cf)
+            for index, stripe in enumerate(dev.stripes):
+                centre = origin + (stripe[0] + stripe[1]) / 2
+                self.check_contacts(dev, current)
+                if index % 2 == 0:
+                    self.stripe_vias(f"{name} common-gate source", centre, cg_y0 + 0.1, plate_y1 - 0.1, current)
+                else:
+                    self.stripe_vias(f"{name} common-gate drain", centre, plate_y1 + 0.4, cg_y1 - 0.25, current)
+                    end = top_y1 if name == "reference" else out_y0 + 0.1
+                    self.box("Metal2", centre - STUB_WIDTH / 2, plate_y1 + 0.25, centre + STUB_WIDTH / 2, end)
+                    self.strap(f"{name} drain stub", "Metal2", STUB_WIDTH, current)
+
+        # X plates; the output halves join on Metal4 over the reference column
+        plates = {}
+        for name in ("left", "reference", "right"):
+            x0 = min(placed[("cs", name)], placed[("cg", name)])
+            x1 = max(placed[("cs", name)] + cs[name].width, placed[("cg", name)] + cg[name].width)
+            self.box("Metal2", x0, plate_y0, x1, plate_y1)
+            plates[name] = (x0, x1)
+        half_ma = output_ma / 2
+        self.strap("X plate", "Metal2", plate_y1 - plate_y0, half_ma)
+        middle = (plate_y0 + plate_y1) / 2
+        left_stack = (plates["left"][1] - 0.2 - BRIDGE, plates["left"][1] - 0.2)
+        right_stack = (plates["right"][0] + 0.2, plates["right"][0] + 0.2 + BRIDGE)
+        for x0, x1 in (left_stack, right_stack):
+            count = self.vias("Metal2", "Metal4", x0, middle - BRIDGE / 2, x1, middle + BRIDGE / 2)
+            straps.check_cuts("X bridge vias", "Via2", count, half_ma)
+        self.box("Metal4", left_stack[0], middle - BRIDGE / 2, right_stack[1], middle + BRIDGE / 2)
+        self.strap("X bridge", "Metal4", BRIDGE, half_ma)
+
+        # buses
+        bus_x0 = min(placed[("cs", "left")], placed[("cg", "left")])
+        bus_x1 = max(placed[("cs", "right")] + cs["right"].width, placed[("cg", "right")] + cg["right"].width)
+        self.box("Metal2", bus_x0, vss_y0, bus_x1, vss_y1)
+        self.strap("VSS bus", "Metal2", vss_width, reference_ma + output_ma)
+        self.box("Metal2", bus_x0, out_y0, bus_x1, out_y1)
+        self.strap("OUT bus", "Metal2", out_width, output_ma)
+        top_x0 = riser_left - RISER_WIDTH / 2
+        top_x1 = placed[("cg", "reference")] + cg["reference"].width
+        self.box("Metal2", top_x0, top_y0, top_x1, top_y1)
+        self.strap("TOP strap", "Metal2", top_y1 - top_y0, reference_ma)
+
+        # bias resistor above the OUT bus, IBIAS on its right end
+        resistor = self.record["bias_resistor"]
+        rppd = kit.pcell(self.layout, "rppd", w=kit.um(resistor["width"]), l=kit.um(resistor["length"]))
+        rppd_box = rppd.dbbox()
+        centre_x = (placed[("cs", "reference")] * 2 + cs["reference"].width) / 2
+        # rotated a quarter turn, the body runs along x
+        body_y = out_y1 + 0.6 - rppd_box.left
+        origin_x = round((centre_x + (rppd_box.top + rppd_box.bottom) / 2) / 0.01) * 0.01
+        trans = db.DCplxTrans(1.0, 90, False, origin_x, round(body_y / 0.01) * 0.01)
+        self.cell.insert(db.DCellInstArray(rppd.cell_index(), trans))
+        terminals = []
+        index = self.layout.find_layer(*_layer("Metal1"))
+        for shape in rppd.shapes(index).each():
+            terminals.append(shape.dbbox().transformed(trans))
+        terminals.sort(key=lambda box: box.left)
+        if len(terminals) != 2:
+            raise LayoutError("rppd PCell: expected two Metal1 terminals")
+        wire = 0.30
+        for box, riser in ((terminals[0], riser_left), (terminals[1], riser_right)):
+            y = box.center().y
+            self.box("Metal1", min(box.left, riser - RISER_WIDTH / 2), y - wire / 2,
+                     max(box.right, riser + RISER_WIDTH / 2), y + wire / 2)
+            self.strap("bias resistor wire", "Metal1", wire, reference_ma)
+        rppd_y = terminals[0].center().y
+        for riser, low in ((riser_left, (cs_strap[0] + cs_strap[1]) / 2), (riser_right, (cg_strap[0] + cg_strap[1]) / 2)):
+            for y in (low, rppd_y):
+                count = self.vias("Metal1", "Metal3", riser - RISER_WIDTH / 2, y - RISER_WIDTH / 2,
+                                  riser + RISER_WIDTH / 2, y + RISER_WIDTH / 2)
+                straps.check_cuts("riser vias", "Via1", count, reference_ma)
+            self.box("Metal3", riser - RISER_WIDTH / 2, low - RISER_WIDTH / 2, riser + RISER_WIDTH / 2, rppd_y + RISER_WIDTH / 2)
+            self.strap("riser", "Metal3", RISER_WIDTH, reference_ma)
+        count = self.vias("Metal2", "Metal3", riser_left - RISER_WIDTH / 2, top_y0, riser_left + RISER_WIDTH / 2, top_y1)
+        straps.check_cuts("TOP via", "Via2", count, reference_ma)
+
+        # dummies, their plates tied to the inner ptap ring
+        dummy_plates = []
+        if dummies:
+            for name in ("dummy_left", "dummy_right"):
+                for dev, row_y0, bar in ((dummy_cs, cs_y0, cs_bar), (dummy_cg, cg_y0, cg_bar)):
+                    origin = place(name, dev, row_y0)
+                    self.gate_bar(dev, origin, bar)
+                    y0 = min(row_y0, bar[0]) + STRAP_INSET
+                    y1 = max(row_y0 + dev.height, bar[1]) - STRAP_INSET
+                    y0 = min(y0, row_y0)
+                    y1 = max(y1, row_y0 + dev.height)
+                    self.box("Metal1", origin, y0, origin + dev.width, y1)
+                    dummy_plates.append((name, origin, origin + dev.width, y0, y1))
+
+        # isolated well around everything drawn so far
+        content = self.cell.dbbox()
+        well = isolated_well.geometry(content.left, content.bottom, content.right, content.top)
+        isolated_well.draw(self, well)
+        for name, x0, x1, y0, y1 in dummy_plates:
+            if name == "dummy_left":
+                self.box("Metal1", well.inner.x0, y0, x1, y1)
+            else:
+                self.box("Metal1", x0, y0, well.inner.x1, y1)
+
+        # VSS bus out to both ptap rings
+        self.box("Metal2", well.outer.x0, vss_y0, well.outer.x1, vss_y1)
+        for ring in (well.inner, well.outer):
+            for x0 in (ring.x0, ring.x1 - ring.width):
+                self.vias("Metal1", "Metal2", x0, vss_y0, x0 + ring.width, vss_y1)
+
+        # ports, in the top cell
+        pin = 0.5
+        reference_centre = centre_x
+        self.label("Metal2", "VSS", reference_centre - pin / 2, vss_y0 + 0.1, reference_centre + pin / 2, vss_y0 + 0.1 + pin)
+        self.label("Metal2", "OUT", reference_centre - pin / 2, out_y1 - 0.1 - pin, reference_centre + pin / 2, out_y1 - 0.1)
+        self.label("Metal3", "IBIAS", riser_right - RISER_WIDTH / 2, rppd_y - 1.5, riser_right + RISER_WIDTH / 2, rppd_y - 1.0)
+        bottom = well.ntap
+        self.label("Metal1", "VDD", reference_centre - pin / 2, bottom.y0, reference_centre + pin / 2, bottom.y0 + bottom.width)
+
+    def gate_bar(self, dev, origin, bar):
+        """Poly bar joining a device's gates, with a contact over each gate."""
+        x0 = origin + dev.gates[0][0] - 0.15
+        x1 = origin + dev.gates[-1][1] + 0.15
+        self.box("GatPoly", x0, bar[0], x1, bar[1])
+        size = RULES["contact_size"]
+        middle = (bar[0] + bar[1]) / 2
+        for left, right in dev.gates:
+            centre = origin + (left + right) / 2
+            self.box("Cont", centre - size / 2, middle - size / 2, centre + size / 2, middle + size / 2)
+        self.box("Metal1", x0, bar[0] + STRAP_INSET, x1, bar[1] - STRAP_INSET)
+
+    def stripe_vias(self, name, centre, y0, y1, current_ma):
+        """Via1 on a widened Metal1 pad over a stripe, with Metal2 over it."""
+        x0, x1 = centre - PAD_WIDTH / 2, centre + PAD_WIDTH / 2
+        self.box("Metal1", x0, y0, x1, y1)
+        count = self.cuts("Via1", x0, y0, x1, y1, RULES["via_size"], VIA_PITCH, RULES["via_endcap"] - 0.04)
+        self.box("Metal2", x0, y0, x1, y1)
+        straps.check_cuts(name, "Via1", count, current_ma)
+
+    def check_contacts(self, dev, current_ma):
+        straps.check_cuts("PCell stripe contacts", "Cont", dev.contacts_per_stripe, current_ma)
