@@ -6,17 +6,17 @@ import argparse
 import os
 import sys
 
-from rfprimitives import files, kit, lef, mirror, netlist, records, straps
+from rfprimitives import devices, files, isolated_nmos, kit, lef, mirror, netlist, records, straps
 
-BUILDERS = {"cascode_mirror": mirror.build}
+GENERATORS = {"cascode_mirror": mirror, "isolated_nmos": isolated_nmos}
 VIEWS = ("gds", "netlist", "lef")
 
 
 def layout(record):
     kind = record["kind"]
-    if kind not in BUILDERS:
+    if kind not in GENERATORS:
         raise records.RecordError(record["cell"], "kind", f"no layout generator for {kind}")
-    return BUILDERS[kind](record)
+    return GENERATORS[kind].build(record)
 
 
 def build(path, out, views=VIEWS):
@@ -32,7 +32,7 @@ def build(path, out, views=VIEWS):
             written.append(target)
         if "lef" in views:
             target = os.path.join(out, "lef", cell + ".lef")
-            files.write_text(target, lef.text(drawn, top, mirror.PORTS))
+            files.write_text(target, lef.text(drawn, top, GENERATORS[record["kind"]].PORTS))
             written.append(target)
     if "netlist" in views:
         target = os.path.join(out, "netlist", cell + ".spice")
@@ -63,7 +63,7 @@ def main(argv=None):
     try:
         for target in build(args.record, args.out, views):
             print(f"wrote {target}")
-    except (records.RecordError, straps.StrapError, mirror.LayoutError, kit.KitError) as error:
+    except (records.RecordError, straps.StrapError, devices.LayoutError, kit.KitError, ValueError) as error:
         print(f"build: {error}", file=sys.stderr)
         return 1
     return 0

@@ -7,13 +7,12 @@ gap on each side that carries a Metal3 riser: TOP on the left down to the
 common-source gate strap, VCAS on the right down to the common-gate gate
 strap. IBIAS enters at VCAS and reaches TOP through the bias rppd.
 """
-from dataclasses import dataclass
-
 import klayout.db as db
 
 from rfprimitives import isolated_well, kit, records, straps
-from rfprimitives.drawing import Drawing
-from rfprimitives.technology import PCELL_STRIPE_WIDTH, RULES, VIA_PITCH
+from rfprimitives.devices import (BUS_CLEARANCE, GATE_BAR, GATE_BAR_OFFSET, STRAP_INSET, STUB_WIDTH,
+                                  DeviceDrawing, LayoutError, device, layer, new_cell)
+from rfprimitives.technology import PCELL_STRIPE_WIDTH
 
 PORTS = ["IBIAS", "OUT", "VDD", "VSS"]
 
@@ -22,83 +21,15 @@ DUMMY_GAP = 0.30
 REFERENCE_GAP = 2.00
 ROW_GAP = 0.80
 RISER_WIDTH = 0.50
-STUB_WIDTH = 0.26
-PAD_WIDTH = 0.21
-GATE_BAR = 0.30
-GATE_BAR_OFFSET = 0.18
-STRAP_INSET = 0.02
-BUS_CLEARANCE = 0.32
 BRIDGE = 1.30
-
-
-class LayoutError(Exception):
-    pass
-
-
-@dataclass
-class Device:
-    cell: db.Cell
-    width: float
-    height: float
-    stripes: list
-    gates: list
-    contacts_per_stripe: int
-
-
-def device(layout, cache, fingers, finger_width, length):
-    """A kit nmos of so many fingers, with the positions of its stripes and gates."""
-    key = (fingers, finger_width, length)
-    if key not in cache:
-        cell = kit.pcell(layout, "nmos", w=kit.um(fingers * finger_width), l=kit.um(length), ng=str(fingers))
-        dbu = layout.dbu
-
-        def boxes(name):
-            index = layout.find_layer(*_layer(name))
-            if index is None:
-                return []
-            return sorted((shape.bbox().to_dtype(dbu) for shape in cell.shapes(index).each()),
-                          key=lambda box: box.left)
-        activ = db.DBox()
-        for box in boxes("Activ"):
-            activ += box
-        stripes = [(box.left, box.right) for box in boxes("Metal1")]
-        gates = [(box.left, box.right) for box in boxes("GatPoly")]
-        contacts = [box for box in boxes("Cont") if box.left < stripes[0][1]]
-        if len(stripes) != fingers + 1 or len(gates) != fingers or activ.left != 0 or activ.bottom != 0:
-            raise LayoutError(f"nmos PCell ng={fingers}: unexpected drawing")
-        cache[key] = Device(cell, activ.width(), activ.height(), stripes, gates, len(contacts))
-    return cache[key]
-
-
-def _layer(name):
-    from rfprimitives.technology import LAYERS
-    return LAYERS[name]
 
 
 def build(record):
     """The mirror's layout as a klayout.db cell in a new layout."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    top = layout.create_cell(record["cell"])
-    MirrorDrawing(record, layout, top).draw()
-    # lower left corner at the origin, as the LEF abstract has it
-    box = top.dbbox()
-    top.transform(db.DTrans(-box.left, -box.bottom))
-    return layout, top
+    return new_cell(record, MirrorDrawing)
 
 
-class MirrorDrawing(Drawing):
-    def __init__(self, record, layout, cell):
-        super().__init__(layout, cell)
-        self.record = record
-        self.cache = {}
-        self.straps = []
-
-    # current bookkeeping
-    def strap(self, name, metal, width, current_ma):
-        straps.check_strap(name, metal, width, current_ma)
-        self.straps.append((name, metal, width, current_ma))
+class MirrorDrawing(DeviceDrawing):
 
     def draw(self):
         record = self.record
@@ -143,7 +74,6 @@ class MirrorDrawing(Drawing):
             width = max(dummy_cs.width, dummy_cg.width)
             columns["dummy_right"] = (x, width)
             x += width
-        right_edge = x
         riser_left = columns["left"][0] + columns["left"][1] + REFERENCE_GAP / 2
         riser_right = columns["reference"][0] + columns["reference"][1] + REFERENCE_GAP / 2
 
@@ -260,7 +190,7 @@ class MirrorDrawing(Drawing):
         trans = db.DCplxTrans(1.0, 90, False, origin_x, round(body_y / 0.01) * 0.01)
         self.cell.insert(db.DCellInstArray(rppd.cell_index(), trans))
         terminals = []
-        index = self.layout.find_layer(*_layer("Metal1"))
+        index = self.layout.find_layer(*layer("Metal1"))
         for shape in rppd.shapes(index).each():
             terminals.append(shape.dbbox().transformed(trans))
         terminals.sort(key=lambda box: box.left)
@@ -321,26 +251,3 @@ class MirrorDrawing(Drawing):
         self.label("Metal3", "IBIAS", riser_right - RISER_WIDTH / 2, rppd_y - 1.5, riser_right + RISER_WIDTH / 2, rppd_y - 1.0)
         bottom = well.ntap
         self.label("Metal1", "VDD", reference_centre - pin / 2, bottom.y0, reference_centre + pin / 2, bottom.y0 + bottom.width)
-
-    def gate_bar(self, dev, origin, bar):
-        """Poly bar joining a device's gates, with a contact over each gate."""
-        x0 = origin + dev.gates[0][0] - 0.15
-        x1 = origin + dev.gates[-1][1] + 0.15
-        self.box("GatPoly", x0, bar[0], x1, bar[1])
-        size = RULES["contact_size"]
-        middle = (bar[0] + bar[1]) / 2
-        for left, right in dev.gates:
-            centre = origin + (left + right) / 2
-            self.box("Cont", centre - size / 2, middle - size / 2, centre + size / 2, middle + size / 2)
-        self.box("Metal1", x0, bar[0] + STRAP_INSET, x1, bar[1] - STRAP_INSET)
-
-    def stripe_vias(self, name, centre, y0, y1, current_ma):
-        """Via1 on a widened Metal1 pad over a stripe, with Metal2 over it."""
-        x0, x1 = centre - PAD_WIDTH / 2, centre + PAD_WIDTH / 2
-        self.box("Metal1", x0, y0, x1, y1)
-        count = self.cuts("Via1", x0, y0, x1, y1, RULES["via_size"], VIA_PITCH, RULES["via_endcap"] - 0.04)
-        self.box("Metal2", x0, y0, x1, y1)
-        straps.check_cuts(name, "Via1", count, current_ma)
-
-    def check_contacts(self, dev, current_ma):
-        straps.check_cuts("PCell stripe contacts", "Cont", dev.contacts_per_stripe, current_ma)
