@@ -37,8 +37,12 @@ ring-check: $(GDS)
 	  $(PYTHON_EXE) -m rfprimitives.ring_check $$gds || status=1; \
 	done; exit $$status
 
+# both runs go on to the end, so that each prints its open items
 signoff: all
-	signoff run signoff/primitives.toml
+	@status=0; \
+	signoff run signoff/primitives.toml || status=1; \
+	signoff run signoff/cascode_driver.toml || status=1; \
+	exit $$status
 
 check: all
 	@status=0; \
