@@ -10,6 +10,7 @@ from rfprimitives import devices, files, isolated_nmos, kit, lef, mirror, netlis
 
 GENERATORS = {"cascode_mirror": mirror, "isolated_nmos": isolated_nmos}
 VIEWS = ("gds", "netlist", "lef")
+SUFFIX = {"gds": ".gds", "netlist": ".spice", "lef": ".lef"}
 
 
 def layout(record):
@@ -20,23 +21,26 @@ def layout(record):
 
 
 def build(path, out, views=VIEWS):
+    """Make every view first, then write them, so that a failure leaves nothing behind."""
     record = records.read(path)
     cell = record["cell"]
-    written = []
+    made = {}
     if "gds" in views or "lef" in views:
         drawn, top = layout(record)
         if "gds" in views:
-            target = os.path.join(out, "gds", cell + ".gds")
-            with files.replacing(target) as temporary:
-                drawn.write(temporary, _gds_options())
-            written.append(target)
+            made["gds"] = drawn
         if "lef" in views:
-            target = os.path.join(out, "lef", cell + ".lef")
-            files.write_text(target, lef.text(drawn, top, GENERATORS[record["kind"]].PORTS))
-            written.append(target)
+            made["lef"] = lef.text(drawn, top, GENERATORS[record["kind"]].PORTS)
     if "netlist" in views:
-        target = os.path.join(out, "netlist", cell + ".spice")
-        files.write_text(target, netlist.text(record))
+        made["netlist"] = netlist.text(record)
+    written = []
+    for view, content in made.items():
+        target = os.path.join(out, view, cell + SUFFIX[view])
+        if view == "gds":
+            with files.replacing(target) as temporary:
+                content.write(temporary, _gds_options())
+        else:
+            files.write_text(target, content)
         written.append(target)
     return written
 
