@@ -43,12 +43,17 @@ class MirrorDrawing(DeviceDrawing):
         reference_ma = record["reference_current"] * 1e3
         output_ma = reference_ma * record["ratio"]
 
-        for fingers, name in ((f, "common-source"), (cf, "common-gate")):
-            stripe = straps.stripe_current_ma(unit_ma, fingers)
-            if straps.stripe_needs_metal2(unit_ma, fingers):
-                raise straps.StrapError(
-                    f"{record['cell']}: {name} stripes carry {stripe:.3f} mA, over the "
-                    f"{PCELL_STRIPE_WIDTH} um Metal1 limit; give the unit more fingers")
+        units = {"left": half, "reference": reference, "right": half}
+        stripe_ma = {}
+        for name, count in units.items():
+            for row, fingers in (("common-source", f), ("common-gate", cf)):
+                # the busiest stripe of the device as drawn, units * fingers in one PCell
+                stripe = straps.stripe_current_ma(count * unit_ma, count * fingers)
+                if straps.stripe_needs_metal2(count * unit_ma, count * fingers):
+                    raise straps.StrapError(
+                        f"{record['cell']}: {name} {row} stripes carry {stripe:.3f} mA, over the "
+                        f"{PCELL_STRIPE_WIDTH} um Metal1 limit; give the unit more fingers")
+                stripe_ma[(name, row)] = stripe
 
         cs = {"left": device(self.layout, self.cache, half * f, wf, length),
               "reference": device(self.layout, self.cache, reference * f, wf, length),
@@ -126,7 +131,7 @@ class MirrorDrawing(DeviceDrawing):
         stub_top = plate_y0 - 0.25
         for name in ("left", "reference", "right"):
             dev, origin = cs[name], placed[("cs", name)]
-            current = straps.stripe_current_ma(unit_ma, f)
+            current = stripe_ma[(name, "common-source")]
             for index, stripe in enumerate(dev.stripes):
                 centre = origin + (stripe[0] + stripe[1]) / 2
                 self.check_contacts(dev, current)
@@ -137,7 +142,7 @@ class MirrorDrawing(DeviceDrawing):
                 else:
                     self.stripe_vias(f"{name} common-source drain", centre, plate_y0 + 0.1, cs_y1 - 0.1, current)
             dev, origin = cg[name], placed[("cg", name)]
-            current = straps.stripe_current_ma(unit_ma, cf)
+            current = stripe_ma[(name, "common-gate")]
             for index, stripe in enumerate(dev.stripes):
                 centre = origin + (stripe[0] + stripe[1]) / 2
                 self.check_contacts(dev, current)

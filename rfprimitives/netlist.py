@@ -1,4 +1,4 @@
-"""Schematic netlists of the cascode mirrors, written from their sizing records.
+"""Schematic netlists of the library's cells, written from their sizing records.
 
 The netlist follows the record alone, never the layout code, so that LVS
 compares two independent descriptions of the cell. Devices are the kit's
@@ -7,13 +7,11 @@ sg13_lv_nmos and rppd subcircuits.
 Usage: python -m rfprimitives.netlist RECORD.yaml OUT.spice
 """
 import argparse
-import os
 import sys
-import tempfile
 
-from rfprimitives import records
+from rfprimitives import files, records
 
-PORTS = ("IBIAS", "OUT", "VDD", "VSS")
+PORTS = {"cascode_mirror": ("IBIAS", "OUT", "VDD", "VSS"), "isolated_nmos": ("D", "G", "VDD", "VSS")}
 KIT_DEVICES = ("sg13_lv_nmos", "rppd")
 
 
@@ -35,8 +33,16 @@ def _nmos(name, drain, gate, source, unit, fingers, units):
 def text(record):
     """The cell's subcircuit as SPICE text."""
     records.validate(record)
-    if record["kind"] != "cascode_mirror":
-        raise NetlistError(f"{record['cell']}: no netlist for kind {record['kind']}")
+    kind = record["kind"]
+    if kind not in WRITERS:
+        raise NetlistError(f"{record['cell']}: no netlist for kind {kind}")
+    lines = WRITERS[kind](record)
+    cell = record["cell"]
+    # VDD only biases the NWell ring of the isolated well
+    return "\n".join([lines[0], f".subckt {cell} {' '.join(PORTS[kind])}", *lines[1:], f".ends {cell}"]) + "\n"
+
+
+def _mirror(record):
     unit = record["unit"]
     fingers, cascode = unit["fingers"], unit["cascode_fingers"]
     reference = record["reference_units"]
@@ -46,7 +52,6 @@ def text(record):
     lines = [
         f"* {record['cell']}: cascode current mirror 1:{record['ratio']}, "
         f"{record['reference_current'] * 1e3:g} mA reference into IBIAS",
-        f".subckt {record['cell']} {' '.join(PORTS)}",
         "* reference stack",
         _nmos("XMREF", "X_REF", "TOP", "VSS", unit, fingers, reference),
         _nmos("XMREFCAS", "TOP", "IBIAS", "X_REF", unit, cascode, reference),
@@ -60,34 +65,31 @@ def text(record):
     ]
     if dummies:
         lines.append("* dummies at both ends of the common-source and common-gate rows")
-        for index in range(1, 5):
-            lines.append(_nmos(f"XDUMMY{index}", "VSS", "VSS", "VSS", unit, dummies, 1))
-    # VDD only biases the NWell ring of the isolated well
-    lines.append(f".ends {record['cell']}")
-    return "\n".join(lines) + "\n"
+        # each dummy is whole units of its row, as drawn
+        for index, count in enumerate((fingers, fingers, cascode, cascode), start=1):
+            lines.append(_nmos(f"XDUMMY{index}", "VSS", "VSS", "VSS", unit, count, dummies))
+    return lines
+
+
+def _isolated_nmos(record):
+    return [
+        f"* {record['cell']}: one sg13_lv_nmos in an isolated well at "
+        f"{record['drain_current'] * 1e3:g} mA",
+        _nmos("XM", "D", "G", "VSS", record["device"], record["device"]["fingers"], 1),
+    ]
+
+
+WRITERS = {"cascode_mirror": _mirror, "isolated_nmos": _isolated_nmos}
 
 
 def write(record, path):
-    """Write the netlist atomically; on any failure no file is left."""
-    content = text(record)
-    folder = os.path.dirname(os.path.abspath(path))
-    handle = tempfile.NamedTemporaryFile(
-        "w", encoding="utf-8", dir=folder, prefix="." + os.path.basename(path) + ".", suffix=".tmp", delete=False)
-    try:
-        with handle:
-            handle.write(content)
-            handle.flush()
-            os.fsync(handle.fileno())
-        os.replace(handle.name, path)
-    except BaseException:
-        if os.path.exists(handle.name):
-            os.unlink(handle.name)
-        raise
+    """Write the netlist atomically; a failed write leaves any older file as it was."""
+    files.write_text(path, text(record))
     return path
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write a mirror's schematic netlist from its record")
+    parser = argparse.ArgumentParser(description="write a cell's schematic netlist from its record")
     parser.add_argument("record")
     parser.add_argument("out")
     args = parser.parse_args(argv)

@@ -2,8 +2,14 @@
 
 Reads a GDS, flattens the top cell (or a named cell) and proves that every
 NMOS gate lies over nBuLay inside a closed NWell ring and a closed ptap ring,
-that every PMOS gate lies inside a closed ntap ring, and that every IND marker
-lies inside a closed Metal1 or ptap shield ring.
+and that every PMOS gate lies inside a closed ntap ring.
+
+Every IND marker needs one Metal1 shield ring round it, cut by a single gap
+of at most SHIELD_GAP. No closed loop of Activ, GatPoly or any metal may
+surround the marker, on one layer or through contacts and vias, since a
+closed ring round a coil is a shorted turn that no inductor model holds.
+The coil's own metal inside the marker and the tie of the ring to VSS are
+not judged here. A cell without gates fails unless it holds an IND marker.
 
 Usage: python -m rfprimitives.ring_check FILE.gds [--cell NAME]
 """
@@ -17,14 +23,42 @@ import klayout.db as db
 # sg13g2 gds layer, datatype
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
+CONT = (6, 0)
 METAL1 = (8, 0)
+METAL2 = (10, 0)
 PSD = (14, 0)
+VIA1 = (19, 0)
 IND = (27, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
 NWELL = (31, 0)
 NBULAY = (32, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
 
-LAYER_NAMES = {ACTIV: "Activ", GATPOLY: "GatPoly", METAL1: "Metal1", PSD: "pSD",
-               IND: "IND", NWELL: "NWell", NBULAY: "nBuLay"}
+LAYER_NAMES = {ACTIV: "Activ", GATPOLY: "GatPoly", CONT: "Cont", METAL1: "Metal1", METAL2: "Metal2",
+               PSD: "pSD", VIA1: "Via1", IND: "IND", VIA2: "Via2", METAL3: "Metal3", NWELL: "NWell",
+               NBULAY: "nBuLay", VIA3: "Via3", METAL4: "Metal4", VIA4: "Via4", METAL5: "Metal5",
+               TOPVIA1: "TopVia1", TOPMETAL1: "TopMetal1", TOPVIA2: "TopVia2", TOPMETAL2: "TopMetal2"}
+GATE_LAYERS = (ACTIV, GATPOLY, PSD, IND, NWELL, NBULAY)
+
+# conductors that must not close round a coil
+METALS = (METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2)
+# cut, lower conductor, upper conductor
+VIAS = ((CONT, ACTIV, METAL1), (CONT, GATPOLY, METAL1), (VIA1, METAL1, METAL2),
+        (VIA2, METAL2, METAL3), (VIA3, METAL3, METAL4), (VIA4, METAL4, METAL5),
+        (TOPVIA1, METAL5, TOPMETAL1), (TOPVIA2, TOPMETAL1, TOPMETAL2))
+
+# the shield is the Metal1 within this distance outside the marker bbox, um
+SHIELD_BAND = 30.0
+# widest shield gap, um
+SHIELD_GAP = 10.0
 
 
 class RingCheckError(Exception):
@@ -48,10 +82,12 @@ def run(path, cell=None):
         # the recursive iterator flattens the hierarchy
         return db.Region(top.begin_shapes_rec(index))
 
-    layers = {layer: region(layer) for layer in LAYER_NAMES}
+    layers = {layer: region(layer) for layer in GATE_LAYERS}
     activ, psd, nwell = layers[ACTIV], layers[PSD], layers[NWELL]
     gates = layers[GATPOLY] & activ
-    if gates.is_empty():
+    markers = list(layers[IND].each_merged())
+    # inductor cells hold no gates
+    if gates.is_empty() and not markers:
         return [f"{where}: no gates (GatPoly over Activ)"], 0
 
     nmos, pmos, findings, count = [], [], [], 0
@@ -85,10 +121,21 @@ def run(path, cell=None):
     for gate in pmos:
         if not enclosed(gate, ntap):
             findings.append(f"{where}: PMOS gate at {point(gate, layout)}: no closed ntap ring")
-    for marker in layers[IND].each_merged():
-        if not (enclosed(marker, layers[METAL1]) or enclosed(marker, ptap)):
-            findings.append(f"{where}: IND marker at {point(marker, layout)}: "
-                            "no closed Metal1 or ptap shield ring")
+    if markers:
+        # silicided diffusion conducts whatever its implant
+        conductors = {ACTIV: activ - layers[GATPOLY], GATPOLY: layers[GATPOLY]}
+        conductors.update({metal: region(metal) for metal in METALS})
+        cuts = {via: region(via) for via, _, _ in VIAS}
+        loops = {layer: [polygon for polygon in conductor.each_merged() if polygon.holes()]
+                 for layer, conductor in conductors.items()}
+        right = top.bbox().right + 1
+        for marker in markers:
+            faults = [loop_fault([layer]) for layer, polygons in loops.items() if surrounds(marker, polygons)]
+            faults.insert(0, shield(marker, conductors[METAL1], layers[IND], layout.dbu))
+            faults.append(loop_fault(linked(marker, conductors, cuts, right)))
+            # one report per fault
+            faults = [fault for n, fault in enumerate(faults) if fault and fault not in faults[:n]]
+            findings.extend(f"{where}: IND marker at {point(marker, layout)}: {fault}" for fault in faults)
     return findings, count
 
 
@@ -127,6 +174,131 @@ def enclosed(shape, ring):
         if target.not_inside(holes).is_empty():
             return True
     return False
+
+
+def surrounds(marker, polygons):
+    """True if the marker lies within one polygon and overlaps one of its holes.
+
+    Unlike enclosed, a ring touching or overlapping the marker counts, and so
+    does a ring joined only at a corner, since either still carries a loop
+    current. A polygon inside the marker is the coil's own metal.
+    """
+    target = db.Region(marker)
+    for polygon in polygons:
+        if polygon.holes() == 0 or not db.Region(polygon).inside(target).is_empty():
+            continue
+        hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
+        holes = db.Region([db.Polygon(list(polygon.each_point_hole(n)))
+                           for n in range(polygon.holes())])
+        if target.not_inside(hull).is_empty() and not target.overlapping(holes).is_empty():
+            return True
+    return False
+
+
+def shield(marker, metal1, markers, dbu):
+    """The fault of the Metal1 shield ring round one marker, or None."""
+    reach = round(SHIELD_BAND / dbu)
+    target = db.Region(marker)
+    band = db.Region(marker.bbox().enlarged(reach, reach)) - target
+    # metal over the marker is cut away, so a plate under the coil is a closed ring
+    pieces = (metal1 - target).overlapping(band).not_inside(markers).merged()
+    if pieces.is_empty():
+        return "no Metal1 shield ring"
+    if pieces.count() > 1:
+        return (f"{pieces.count()} Metal1 pieces within {SHIELD_BAND:g} um of the marker, "
+                "need one ring with one gap")
+    if surrounds(marker, pieces.each()):
+        return "closed Metal1 loop round the coil"
+    # growing by half the gap must close the ring; shrinking back again
+    # would reopen a gap cut across a corner, so the marker is cut away instead
+    half = round(SHIELD_GAP / 2 / dbu)
+    if not surrounds(marker, (pieces.sized(half) - target).each_merged()):
+        return f"Metal1 shield ring open wider than {SHIELD_GAP:g} um or not round the coil"
+    return None
+
+
+def loop_fault(layers):
+    """The finding for a closed loop on these layers, or None."""
+    if not layers:
+        return None
+    return f"closed {' and '.join(LAYER_NAMES[layer] for layer in layers)} loop round the coil"
+
+
+def linked(marker, conductors, cuts, right):
+    """The layers of one loop round the marker, through contacts and vias or not, or [].
+
+    The conductors outside the marker are cut along a ray from a point inside
+    it, and every piece is given the number of ray crossings on a path from a
+    first piece. A loop round the marker reaches some piece with two numbers.
+    """
+    centre = inner_point(marker)
+    ray = db.Region(db.Box(centre.x, centre.y, right, centre.y + 1))
+    cut = ray + db.Region(marker)
+    pieces, owners, members = [], [], {}
+    for layer, conductor in conductors.items():
+        start = len(pieces)
+        pieces.extend(db.Region(polygon) for polygon in (conductor - cut).each_merged())
+        owners.extend([layer] * (len(pieces) - start))
+        members[layer] = range(start, len(pieces))
+
+    def touching(region, layer):
+        box = region.bbox()
+        return [n for n in members[layer]
+                if pieces[n].bbox().overlaps(box) and not pieces[n].overlapping(region).is_empty()]
+
+    steps = []
+    for via, lower, upper in VIAS:
+        outside = cuts[via] - cut
+        for low in members[lower]:
+            landing = outside.overlapping(pieces[low])
+            if not landing.is_empty():
+                steps.extend((low, high, 0) for high in touching(landing, upper))
+    for layer, conductor in conductors.items():
+        for crossing in ((conductor - db.Region(marker)) & ray).each_merged():
+            strip = db.Region(crossing)
+            above = touching(strip.moved(0, 1), layer)
+            steps.extend((low, high, 1) for low in touching(strip.moved(0, -1), layer) for high in above)
+
+    links = {}
+    for low, high, step in steps:
+        links.setdefault(low, []).append((high, step))
+        links.setdefault(high, []).append((low, -step))
+    crossings, parents = {}, {}
+    for first in links:
+        if first in crossings:
+            continue
+        crossings[first], parents[first] = 0, None
+        queue = [first]
+        while queue:
+            here = queue.pop()
+            for there, step in links[here]:
+                if there not in crossings:
+                    crossings[there], parents[there] = crossings[here] + step, here
+                    queue.append(there)
+                elif crossings[there] != crossings[here] + step:
+                    # the loop runs up the search tree from both ends
+                    branch, end = [], here
+                    while end is not None:
+                        branch.append(end)
+                        end = parents[end]
+                    loop, end = [], there
+                    while end not in branch:
+                        loop.append(end)
+                        end = parents[end]
+                    used = {owners[piece] for piece in loop + branch[:branch.index(end) + 1]}
+                    return [layer for layer in conductors if layer in used]
+    return []
+
+
+def inner_point(polygon):
+    """A point inside a polygon, its bbox centre where that is inside."""
+    centre = polygon.bbox().center()
+    if polygon.inside(centre):
+        return centre
+    piece = max(polygon.decompose_trapezoids(), key=lambda trapezoid: trapezoid.area())
+    corners = list(piece.each_point())
+    return db.Point(sum(corner.x for corner in corners) // len(corners),
+                    sum(corner.y for corner in corners) // len(corners))
 
 
 def point(polygon, layout):

@@ -54,7 +54,7 @@ def write_variant(tmp_path, base, changes):
 def test_project_records_read():
     paths = sorted(glob.glob(os.path.join(ROOT, "records", "*.yaml")))
     names = [os.path.splitext(os.path.basename(path))[0] for path in paths]
-    assert names == ["mirror_1to20", "mirror_1to5"]
+    assert names == ["isolated_nmos", "mirror_1to20", "mirror_1to5"]
     read = {name: records.read(path) for name, path in zip(names, paths)}
     assert read["mirror_1to20"]["ratio"] == 20
     assert records.output_units(read["mirror_1to20"]) == 20

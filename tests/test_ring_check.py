@@ -8,6 +8,11 @@ import pytest
 from rfprimitives.ring_check import RingCheckError, check, main
 
 ACTIV, GATPOLY, METAL1, PSD, IND, NWELL, NBULAY = (1, 0), (5, 0), (8, 0), (14, 0), (27, 0), (31, 0), (32, 0)
+CONT, METAL2, VIA1 = (6, 0), (10, 0), (19, 0)
+LOOP_LAYERS = {"Metal2": [METAL2], "Metal3": [(30, 0)], "Metal4": [(50, 0)], "Metal5": [(67, 0)],
+               "TopMetal1": [(126, 0)], "TopMetal2": [(134, 0)], "GatPoly": [GATPOLY],
+               "ptap": [ACTIV, PSD], "ntap": [ACTIV, NWELL]}
+MARKER = db.Box(-50000, -50000, 50000, 50000)
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
@@ -127,19 +132,111 @@ def test_pmos_ntap_ring(tmp_path, ntap):
     assert check(path) == ([] if ntap else [f"{path}: cell TOP: PMOS gate at (0.000, 0.000): no closed ntap ring"])
 
 
-@pytest.mark.parametrize("shield", [None, "Metal1", "ptap"])
+@pytest.mark.parametrize("shield", [None, "Metal1", "ptap", "cut"])
 def test_inductor_shield_ring(tmp_path, shield):
     def build(cell):
         nmos(cell)
         draw(cell, IND, [db.Box(17000, -3000, 23000, 3000)])
-        if shield == "Metal1":
-            draw(cell, METAL1, ring(4000, 500, 20000))
+        if shield in ("Metal1", "cut"):
+            draw(cell, METAL1, ring(4000, 500, 20000, gap=2000 if shield == "cut" else None))
         if shield == "ptap":
             draw(cell, ACTIV, ring(4000, 500, 20000))
             draw(cell, PSD, ring(4000, 500, 20000))
     findings = check(gds(tmp_path, build))
-    assert [finding.split(": ", 2)[-1] for finding in findings] == (
-        [] if shield else ["IND marker at (20.000, 0.000): no closed Metal1 or ptap shield ring"])
+    at = "IND marker at (20.000, 0.000): "
+    assert [finding.split(": ", 2)[-1] for finding in findings] == {
+        None: [at + "no Metal1 shield ring"],
+        "Metal1": [at + "closed Metal1 loop round the coil"],
+        "ptap": [at + "no Metal1 shield ring", at + "closed Activ loop round the coil"],
+        "cut": []}[shield]
+
+
+def square(inner=60000, width=10000, x=0, cuts=()):
+    """Square ring around (x, 0), each cut (start, length) taken out of the top side."""
+    outer = inner + width
+    shape = db.Region(db.Box(-outer, -outer, outer, outer)) - db.Region(db.Box(-inner, -inner, inner, inner))
+    for start, length in cuts:
+        shape -= db.Region(db.Box(start, inner, start + length, outer))
+    return shape.moved(x, 0)
+
+
+def coil(tmp_path, drawn, markers=(0,)):
+    """IND markers at x with no gates, each (layer, shapes) drawn; the faults found."""
+    def build(cell):
+        draw(cell, IND, [MARKER.moved(x, 0) for x in markers])
+        for layer, shapes in drawn:
+            draw(cell, layer, shapes)
+    return [finding.split(": ", 2)[-1] for finding in check(gds(tmp_path, build))]
+
+
+@pytest.mark.parametrize("shape, fault", [
+    pytest.param(square(cuts=[(0, 4000)]), None, id="one gap"),
+    pytest.param(square(cuts=[(0, 10000)]), None, id="widest gap"),
+    pytest.param(ring(60000, 10000, gap=6000), None, id="gap at corner"),
+    pytest.param(square(), "closed Metal1 loop round the coil", id="closed"),
+    pytest.param(ring(60000, 10000, gap=0), "closed Metal1 loop round the coil", id="corner contact"),
+    pytest.param(square(inner=45000), "closed Metal1 loop round the coil", id="closed over marker edge"),
+    pytest.param([db.Box(-65000, -65000, 65000, 65000)], "closed Metal1 loop round the coil", id="plate"),
+    pytest.param(square(cuts=[(-30000, 4000), (30000, 4000)]),
+                 "2 Metal1 pieces within 30 um of the marker, need one ring with one gap", id="two gaps"),
+    pytest.param(square(cuts=[(0, 10100)]),
+                 "Metal1 shield ring open wider than 10 um or not round the coil", id="wide gap"),
+    pytest.param(ring(60000, 10000, drop=2), "Metal1 shield ring open wider than 10 um or not round the coil",
+                 id="side missing"),
+    pytest.param([], "no Metal1 shield ring", id="no ring"),
+])
+def test_inductor_shield(tmp_path, shape, fault):
+    expected = [] if fault is None else [f"IND marker at (0.000, 0.000): {fault}"]
+    assert coil(tmp_path, [(METAL1, shape)]) == expected
+
+
+@pytest.mark.parametrize("name", LOOP_LAYERS)
+def test_closed_loop_round_coil_fails(tmp_path, name):
+    loop = [(layer, square(inner=90000, width=5000)) for layer in LOOP_LAYERS[name]]
+    fault = "closed Activ loop" if name.endswith("tap") else f"closed {name} loop"
+    assert coil(tmp_path, [(METAL1, square(cuts=[(0, 4000)]))] + loop) == [
+        f"IND marker at (0.000, 0.000): {fault} round the coil"]
+
+
+def test_two_markers_one_closed_fails(tmp_path):
+    drawn = [(METAL1, square(cuts=[(0, 4000)])), (METAL1, square(x=300000))]
+    assert coil(tmp_path, drawn, markers=(0, 300000)) == [
+        "IND marker at (300.000, 0.000): closed Metal1 loop round the coil"]
+
+
+@pytest.mark.parametrize("vias", [1, 2])
+@pytest.mark.parametrize("notch", [False, True])
+def test_gap_bridged_through_vias(tmp_path, vias, notch):
+    def build(cell):
+        marker = db.Region(MARKER)
+        if notch:
+            # the bbox centre lies outside an L-shaped marker
+            marker -= db.Region(db.Box(-10000, -10000, 50000, 50000))
+        draw(cell, IND, marker)
+        draw(cell, METAL1, square(cuts=[(0, 4000)]))
+        draw(cell, METAL2, [db.Box(-3000, 62000, 7000, 68000)])
+        draw(cell, VIA1, [db.Box(-2000, 64000, -1000, 65000), db.Box(5000, 64000, 6000, 65000)][:vias])
+    findings = [finding.split(": ", 2)[-1] for finding in check(gds(tmp_path, build))]
+    assert findings == (
+        [] if vias == 1 else ["IND marker at (0.000, 0.000): closed Metal1 and Metal2 loop round the coil"])
+
+
+@pytest.mark.parametrize("cut", [0, -40000])
+def test_ptap_under_shield(tmp_path, cut):
+    # contacts on both sides of both gaps
+    contacts = [db.Box(x, 64000, x + 500, 64500) for x in (-20000, 20000)]
+    tap = square(cuts=[(cut, 4000)])
+    drawn = [(METAL1, square(cuts=[(0, 4000)])), (ACTIV, tap), (PSD, tap), (CONT, contacts)]
+    assert coil(tmp_path, drawn) == (
+        [] if cut == 0 else ["IND marker at (0.000, 0.000): closed Activ and Metal1 loop round the coil"])
+
+
+def test_inductor_without_gates_passes(tmp_path, capsys):
+    def build(cell):
+        draw(cell, IND, [MARKER])
+        draw(cell, METAL1, square(cuts=[(0, 4000)]))
+    assert main([gds(tmp_path, build)]) == 0
+    assert capsys.readouterr().out == "ring check: PASS (0 gates)\n"
 
 
 def test_command_line(tmp_path):

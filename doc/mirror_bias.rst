@@ -1,0 +1,261 @@
+Mirror bias leg
+===============
+
+Design
+------
+
+The 1:5 and 1:20 cascode mirrors share one bias scheme. The reference current enters the IBIAS port and flows through a straight rppd resistor into the node TOP, then down the reference stack of M_refcas over M_ref to VSS. TOP drives the gates of M_ref and M1, so the reference is diode-connected across the whole stack. IBIAS sits one resistor drop above TOP and drives the gates of M_refcas and M2 as the cascode voltage VCAS. The resistor therefore sets VCAS from the reference current alone, with no second bias current.
+
+The output stack is M1 under M2, each drawn in two equal halves on either side of the reference column. All bodies are on VSS. VDD biases only the NWell ring of the isolated well and reaches no device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - port
+     - use
+   * - IBIAS
+     - reference current in, cascode gate voltage VCAS
+   * - OUT
+     - drain of the M2 halves, output current in
+   * - VDD
+     - NWell ring of the isolated well
+   * - VSS
+     - sources of M_ref and M1, bodies, dummies, rppd body
+
+The schematic netlist is written from the sizing record alone, by ``make netlist`` or ``python -m rfprimitives.netlist RECORD OUT``. The resistor is one kit rppd instance with ``b=0``, so its body has no bend and ``ps`` has no effect.
+
+Saturation window
+-----------------
+
+M_ref stays saturated while X_REF is at least its saturation voltage above VSS, which sets the lower edge of VCAS. M_refcas stays saturated while TOP is at least its saturation voltage above X_REF, which sets the upper edge. The window is the range of VCAS between the two edges. Saturation voltages are the kit model's operating-point value ``vdss`` of each device.
+
+The window was found by a sweep of the rppd length in 10 nm steps at the three corners, from 1.00 to 3.60 um for the 1:5 mirror and from 1.50 to 3.80 um for the 1:20 mirror, with the bias deck of the next section at each length. The table gives the lengths and the VCAS values at the last step inside the window at each end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 22 22
+
+   * - mirror
+     - corner
+     - rppd length (um)
+     - VCAS (V)
+   * - 1:5
+     - tt
+     - 1.21 to 3.22
+     - 0.777 to 1.015
+   * - 1:5
+     - ss_hot_low
+     - 1.15 to 3.06
+     - 0.811 to 1.062
+   * - 1:5
+     - ff_cold_high
+     - 1.23 to 3.49
+     - 0.742 to 0.982
+   * - 1:20
+     - tt
+     - 1.65 to 3.46
+     - 0.858 to 1.072
+   * - 1:20
+     - ss_hot_low
+     - 1.57 to 3.30
+     - 0.897 to 1.124
+   * - 1:20
+     - ff_cold_high
+     - 1.72 to 3.70
+     - 0.822 to 1.032
+
+Both devices are saturated at all three corners for lengths from 1.23 to 3.06 um in the 1:5 mirror and from 1.72 to 3.30 um in the 1:20 mirror.
+
+Chosen resistor
+---------------
+
+Each mirror takes the length at which the least of the saturation margins of M_ref and M_refcas over the three corners is largest. This puts VCAS at equal distance from both edges at the corner that limits each edge. The lengths are in the ``bias_resistor`` entries of the two records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 20 20 20
+
+   * - mirror
+     - width (um)
+     - length (um)
+     - resistance at tt (ohm)
+     - at ss_hot_low (ohm)
+     - at ff_cold_high (ohm)
+   * - 1:5
+     - 0.5
+     - 2.27
+     - 1293
+     - 1415
+     - 1176
+   * - 1:20
+     - 0.5
+     - 2.62
+     - 1470
+     - 1612
+     - 1335
+
+Resistances are (VCAS - TOP) / 0.25 mA from the bias table run.
+
+Results
+-------
+
+The bench sinks 0.25 mA from VDD into IBIAS and holds OUT at VDD. Iout is the current into OUT. The signed deviation is Iout / (ratio x 0.25 mA) - 1, and the ratio error is its magnitude.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 9 9 9 9 11 11 11
+
+   * - mirror
+     - corner
+     - VCAS (V)
+     - TOP (V)
+     - X_REF (V)
+     - X_OUT (V)
+     - Iout (mA)
+     - ratio error (%)
+     - deviation (%)
+   * - 1:5
+     - tt
+     - 0.901
+     - 0.578
+     - 0.290
+     - 0.323
+     - 1.2870
+     - 2.96
+     - +2.96
+   * - 1:5
+     - ss_hot_low
+     - 0.957
+     - 0.603
+     - 0.316
+     - 0.347
+     - 1.2837
+     - 2.69
+     - +2.69
+   * - 1:5
+     - ff_cold_high
+     - 0.851
+     - 0.557
+     - 0.266
+     - 0.297
+     - 1.2837
+     - 2.70
+     - +2.70
+   * - 1:20
+     - tt
+     - 0.972
+     - 0.604
+     - 0.293
+     - 0.322
+     - 5.1213
+     - 2.43
+     - +2.43
+   * - 1:20
+     - ss_hot_low
+     - 1.034
+     - 0.631
+     - 0.320
+     - 0.348
+     - 5.1095
+     - 2.19
+     - +2.19
+   * - 1:20
+     - ff_cold_high
+     - 0.916
+     - 0.582
+     - 0.267
+     - 0.295
+     - 5.1151
+     - 2.30
+     - +2.30
+
+Saturation margins, VDS - vdss in mV, from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 17 17 17 17
+
+   * - mirror
+     - corner
+     - M_ref
+     - M_refcas
+     - M1
+     - M2
+   * - 1:5
+     - tt
+     - 110
+     - 106
+     - 142
+     - 712
+   * - 1:5
+     - ss_hot_low
+     - 128
+     - 97
+     - 159
+     - 618
+   * - 1:5
+     - ff_cold_high
+     - 98
+     - 122
+     - 128
+     - 811
+   * - 1:20
+     - tt
+     - 100
+     - 94
+     - 129
+     - 677
+   * - 1:20
+     - ss_hot_low
+     - 120
+     - 85
+     - 147
+     - 581
+   * - 1:20
+     - ff_cold_high
+     - 85
+     - 109
+     - 112
+     - 776
+
+The ratio errors of both tables were also printed by ``signoff sim signoff/primitives.toml mirror5 --schematic`` and ``signoff sim signoff/primitives.toml mirror20 --schematic``, which gave the same values at all three corners.
+
+Bias table run
+--------------
+
+The netlists came from ``python -m rfprimitives.netlist records/mirror_1to5.yaml mirror_1to5.spice`` and the same for ``mirror_1to20``. Each corner ran ``ngspice -b`` on the deck below with ``PDK=ihp-sg13g2`` and the kit's ``.spiceinit`` beside it. The ss_hot_low run uses the sections ``mos_ss`` and ``res_wcs`` at 1.14 V and 85 C, and the ff_cold_high run uses ``mos_ff`` and ``res_bcs`` at 1.26 V and -40 C.
+
+.. code-block:: none
+
+   bias leg of mirror_1to20
+   .lib cornerMOSlv.lib mos_tt
+   .lib cornerRES.lib res_typ
+   .include mirror_1to20.spice
+   .temp 27
+   VDD VDD 0 1.20
+   VSS VSS 0 0
+   IREF VDD IBIAS 0.25m
+   VSENSE VDD OUT 0
+   XDUT IBIAS OUT VDD VSS mirror_1to20
+   .control
+   set num_threads=1
+   op
+   print v(ibias) v(xdut.top) v(xdut.x_ref) v(xdut.x_out) i(vsense)
+   print @n.xdut.xmref.nsg13_lv_nmos[vds] @n.xdut.xmref.nsg13_lv_nmos[vdss]
+   print @n.xdut.xmrefcas.nsg13_lv_nmos[vds] @n.xdut.xmrefcas.nsg13_lv_nmos[vdss]
+   print @n.xdut.xm1l.nsg13_lv_nmos[vds] @n.xdut.xm1l.nsg13_lv_nmos[vdss]
+   print @n.xdut.xm2l.nsg13_lv_nmos[vds] @n.xdut.xm2l.nsg13_lv_nmos[vdss]
+   .endc
+   .end
+
+Limits
+------
+
+The ratio error is set by the unit devices and not by the resistor. X_OUT sits 28 to 33 mV above X_REF because M2 has 0.8 to 1.0 V across it and M_refcas about 0.3 V, and at the 0.13 um gate length M1 turns that difference into more current. A sweep of OUT from 0.4 to 1.2 V on the tt deck of the 1:20 mirror gave an error of -0.02 percent at 0.6 V, where X_OUT equals X_REF, and rose with X_OUT - X_REF to 2.43 percent at 1.2 V. Over the swept resistor lengths the least worst-corner error of the 1:5 mirror is 2.94 percent, at 2.58 um, so at its chosen length it meets the 3 percent limit at tt by only 0.04 percentage points.
+
+The mismatch row ``mirror_1to20_mismatch`` was run by ``signoff sim signoff/primitives.toml mirror20 --schematic`` with 40 samples at tt. The signed deviation had a standard deviation of 4.07 percent, and the row's figure was 14.66 percent against its limit of 5 percent.
+
+These results are for the schematic netlists. The extracted layouts were not simulated.
+
+The kit's rppd model prints ``WARNING: V(i1,c) voltage is greater than specified by vmax`` during the Newton iterations of some runs. The ff_cold_high decks of both mirrors, rerun from a node set at their own solution, printed no warning and the same output current, so the warning comes from intermediate iterations and not from the operating point.

@@ -1,0 +1,225 @@
+import copy
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from rfprimitives import netlist, records
+from rfprimitives.records import RecordError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+MIRRORS = ["mirror_1to5", "mirror_1to20"]
+
+
+def record(cell):
+    return records.read(os.path.join(ROOT, "records", cell + ".yaml"))
+
+
+def instances(content):
+    """Instance lines inside the subcircuit as name, nodes, model and parameters."""
+    found = {}
+    for line in content.splitlines():
+        if not line.startswith("X"):
+            continue
+        words = line.split()
+        parameters = dict(word.split("=", 1) for word in words if "=" in word)
+        plain = [word for word in words if "=" not in word]
+        found[plain[0]] = {"nodes": plain[1:-1], "model": plain[-1], "parameters": parameters}
+    return found
+
+
+def micrometres(value):
+    assert value.endswith("u"), value
+    return float(value[:-1])
+
+
+def expected(cell):
+    """Instance name to nodes, total width, fingers, from the record's own numbers."""
+    data = record(cell)
+    unit = data["unit"]
+    width, fingers, cascode = unit["finger_width"], unit["fingers"], unit["cascode_fingers"]
+    reference = data["reference_units"]
+    half = data["ratio"] * reference // 2
+    dummy = data["dummies"]
+    rows = {
+        "XMREF": (["X_REF", "TOP", "VSS", "VSS"], fingers * reference),
+        "XMREFCAS": (["TOP", "IBIAS", "X_REF", "VSS"], cascode * reference),
+        "XM1L": (["X_OUT", "TOP", "VSS", "VSS"], fingers * half),
+        "XM1R": (["X_OUT", "TOP", "VSS", "VSS"], fingers * half),
+        "XM2L": (["OUT", "IBIAS", "X_OUT", "VSS"], cascode * half),
+        "XM2R": (["OUT", "IBIAS", "X_OUT", "VSS"], cascode * half),
+    }
+    # a dummy is whole units of its row
+    for index, row_fingers in enumerate((fingers, fingers, cascode, cascode), start=1):
+        rows[f"XDUMMY{index}"] = (["VSS", "VSS", "VSS", "VSS"], dummy * row_fingers)
+    return {name: (nodes, count * width, count) for name, (nodes, count) in rows.items()}
+
+
+@pytest.mark.parametrize("cell", MIRRORS)
+def test_devices_and_sizes(cell):
+    data = record(cell)
+    content = netlist.text(data)
+    found = instances(content)
+    rows = expected(cell)
+    assert sorted(found) == sorted(list(rows) + ["XRBIAS"])
+    for name, (nodes, width, fingers) in rows.items():
+        device = found[name]
+        assert device["model"] == "sg13_lv_nmos", name
+        assert device["nodes"] == nodes, name
+        assert micrometres(device["parameters"]["w"]) == pytest.approx(width), name
+        assert micrometres(device["parameters"]["l"]) == pytest.approx(data["unit"]["length"]), name
+        assert int(device["parameters"]["ng"]) == fingers, name
+    resistor = found["XRBIAS"]
+    assert resistor["model"] == "rppd"
+    assert resistor["nodes"] == ["IBIAS", "TOP", "VSS"]
+    assert micrometres(resistor["parameters"]["w"]) == pytest.approx(data["bias_resistor"]["width"])
+    assert micrometres(resistor["parameters"]["l"]) == pytest.approx(data["bias_resistor"]["length"])
+    # one straight body
+    assert resistor["parameters"]["b"] == "0"
+
+
+@pytest.mark.parametrize("cell", MIRRORS)
+def test_subcircuit_frame(cell):
+    lines = netlist.text(record(cell)).splitlines()
+    assert f".subckt {cell} IBIAS OUT VDD VSS" in lines
+    assert lines[-1] == f".ends {cell}"
+    assert not [line for line in lines if line.startswith("X") and "VDD" in line.split()]
+
+
+def test_dummies_absent_when_none():
+    data = copy.deepcopy(record("mirror_1to20"))
+    data["dummies"] = 0
+    assert not [name for name in instances(netlist.text(data)) if name.startswith("XDUMMY")]
+
+
+@pytest.mark.parametrize("cell", MIRRORS)
+def test_no_multiplier_on_own_subcircuits(cell):
+    content = netlist.text(record(cell))
+    # the cell itself used as a subcircuit, as a bench would
+    content += f"XTOP A B C D {cell}\n"
+    for name, device in instances(content).items():
+        if device["model"] in netlist.KIT_DEVICES:
+            assert device["parameters"].get("m") == "1", name
+        else:
+            assert "m" not in device["parameters"], name
+    assert not re.search(rf"^X.*\b{cell}\b.*\bm=", content, re.M)
+
+
+@pytest.mark.parametrize("cell", MIRRORS)
+def test_output_width_is_ratio_times_reference(cell):
+    data = record(cell)
+    found = instances(netlist.text(data))
+
+    def width(*names):
+        return sum(micrometres(found[name]["parameters"]["w"]) for name in names)
+    assert width("XM1L", "XM1R") == pytest.approx(data["ratio"] * width("XMREF"))
+    assert width("XM2L", "XM2R") == pytest.approx(data["ratio"] * width("XMREFCAS"))
+    assert width("XM1L") == pytest.approx(width("XM1R"))
+
+
+def test_isolated_nmos():
+    data = records.read(os.path.join(ROOT, "records", "isolated_nmos.yaml"))
+    content = netlist.text(data)
+    assert ".subckt isolated_nmos D G VDD VSS" in content.splitlines()
+    found = instances(content)
+    assert list(found) == ["XM"]
+    device = found["XM"]
+    spec = data["device"]
+    assert device["nodes"] == ["D", "G", "VSS", "VSS"]
+    assert micrometres(device["parameters"]["w"]) == pytest.approx(spec["finger_width"] * spec["fingers"])
+    assert int(device["parameters"]["ng"]) == spec["fingers"]
+
+
+@pytest.mark.parametrize("name", ["garbled", "missing_field", "absent"])
+def test_bad_record_fails_and_writes_nothing(tmp_path, name, capsys):
+    path = os.path.join(CASES, name + ".yaml")
+    out = tmp_path / "out.spice"
+    with pytest.raises(RecordError):
+        records.read(path)
+    assert netlist.main([path, str(out)]) == 1
+    assert "netlist: FAIL" in capsys.readouterr().out
+    assert os.listdir(tmp_path) == []
+
+
+def test_bad_mapping_fails():
+    data = copy.deepcopy(record("mirror_1to20"))
+    del data["bias_resistor"]["length"]
+    with pytest.raises(RecordError, match="bias_resistor.length"):
+        netlist.text(data)
+    data = copy.deepcopy(record("mirror_1to20"))
+    data["kit"] = "nokit"
+    with pytest.raises(RecordError, match="kit"):
+        netlist.text(data)
+
+
+def test_write(tmp_path):
+    out = tmp_path / "mirror_1to20.spice"
+    assert netlist.main([os.path.join(ROOT, "records", "mirror_1to20.yaml"), str(out)]) == 0
+    assert out.read_text(encoding="utf-8") == netlist.text(record("mirror_1to20"))
+    assert os.listdir(tmp_path) == ["mirror_1to20.spice"]
+
+
+def test_failed_write_leaves_no_file(tmp_path, monkeypatch):
+    out = tmp_path / "mirror_1to20.spice"
+
+    def refuse(source, target):
+        raise OSError("rename refused")
+    monkeypatch.setattr(os, "replace", refuse)
+    with pytest.raises(OSError, match="rename refused"):
+        netlist.write(record("mirror_1to20"), str(out))
+    assert os.listdir(tmp_path) == []
+
+
+def test_failed_write_keeps_old_file(tmp_path):
+    out = tmp_path / "mirror_1to20.spice"
+    out.write_text("old\n", encoding="utf-8")
+    data = copy.deepcopy(record("mirror_1to20"))
+    data["ratio"] = "twenty"
+    with pytest.raises(RecordError):
+        netlist.write(data, str(out))
+    assert out.read_text(encoding="utf-8") == "old\n"
+    assert os.listdir(tmp_path) == ["mirror_1to20.spice"]
+
+
+SIMULATION = """mirror netlist at tt
+.lib {models}/cornerMOSlv.lib mos_tt
+.lib {models}/cornerRES.lib res_typ
+.include {cell}.spice
+.temp 27
+VDD VDD 0 1.2
+VSS VSS 0 0
+IREF VDD IBIAS {current}
+VSENSE VDD OUT 0
+XDUT IBIAS OUT VDD VSS {cell}
+.control
+set num_threads=1
+op
+print i(vsense)
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("cell", MIRRORS)
+def test_netlist_simulates_with_kit_models(tmp_path, cell):
+    """The kit's models accept the netlist, and the output carries ratio times the reference."""
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+    models = os.path.join(kit, "libs.tech", "ngspice", "models")
+    assert os.path.isdir(models), f"{models}: kit models not found"
+    assert shutil.which("ngspice"), "ngspice not found"
+    shutil.copy(os.path.join(kit, "libs.tech", "ngspice", ".spiceinit"), tmp_path / ".spiceinit")
+    data = record(cell)
+    netlist.write(data, str(tmp_path / (cell + ".spice")))
+    deck = tmp_path / "deck.sp"
+    deck.write_text(SIMULATION.format(models=models, cell=cell, current=data["reference_current"]), encoding="utf-8")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, env=env, capture_output=True, text=True,
+                         timeout=300)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    values = re.findall(r"^i\(vsense\) = (\S+)$", run.stdout, re.M)
+    assert len(values) == 1, run.stdout[-2000:]
+    ratio = float(values[0]) / (data["ratio"] * data["reference_current"])
+    assert abs(ratio - 1) <= 0.03
