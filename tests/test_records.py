@@ -62,7 +62,9 @@ def test_project_records_read():
     assert records.output_units(read["mirror_1to5"]) == 10
     for record in read.values():
         assert record["kit"] == "ihp-sg13g2"
-        assert record["reference_current"] == pytest.approx(0.25e-3, rel=1e-9)
+    for name in ("mirror_1to20", "mirror_1to5"):
+        assert read[name]["reference_current"] == pytest.approx(0.25e-3, rel=1e-9)
+    assert read["isolated_nmos"]["drain_current"] == pytest.approx(1e-3, rel=1e-9)
 
 
 @pytest.mark.parametrize("base", ["mirror_limits", "isolated_limits"])
