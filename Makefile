@@ -31,7 +31,7 @@ build/lef/%.lef: records/%.yaml $(SOURCES)
 test:
 	$(PYTHON_EXE) -m pytest tests -q -p no:cacheprovider
 
-# every cell that holds a device is checked for closed rings
+# guard rings round every device and shield rings round every coil
 ring-check: $(GDS)
 	@status=0; for gds in $(GDS); do \
 	  $(PYTHON_EXE) -m rfprimitives.ring_check $$gds || status=1; \
