@@ -1,0 +1,217 @@
+Primitives
+==========
+
+The cells below are built from YAML sizing records in ``records/`` by ``make``. Each is drawn with klayout.db and the kit's SG13_dev PCells, and its schematic netlist is written from the record by ``rfprimitives.netlist``, a path apart from the layout code. Every NMOS sits in an isolated well, and every port is labelled on metal in the top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - cell
+     - record kind
+     - contents
+   * - ``isolated_nmos``
+     - ``isolated_nmos``
+     - one sg13_lv_nmos of 6 fingers of 4 um, source on VSS, 1 mA
+   * - ``mirror_1to5``
+     - ``cascode_mirror``
+     - 1:5 cascode mirror, 0.25 mA in, 1.25 mA out
+   * - ``mirror_1to20``
+     - ``cascode_mirror``
+     - 1:20 cascode mirror, 0.25 mA in, 5 mA out, the driver's bias and M1 and M2 stacks
+
+Guard ring
+----------
+
+A ring is four Activ segments, bottom and top at full width and left and right between them, with Metal1 over the same shapes and one row of 0.16 um contacts at the 0.34 um pitch of the kit's ptap1 and ntap1 cells. A ptap ring adds pSD 0.03 um around the Activ. No wire crosses a ring on Activ or Metal1. Rings are signed off only inside cells that hold a device, because a cell with no device in its schematic cannot pass LVS, and their closure is proven by the ring check.
+
+Isolated NMOS well
+------------------
+
+The well is drawn around the box of everything else in the cell. Distances are from the outer edge of the inner ptap ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - layer
+     - extent (um)
+     - rule
+   * - inner ptap ring, VSS
+     - 0.40 wide, 0.60 clear of the content
+     - pSD.j, Act.b
+   * - NWell ring, VDD
+     - 0.40 to 1.30
+     - nmosi.c 0.39, nmosi.d 0.62
+   * - ntap in the NWell ring
+     - 0.64 to 1.06
+     - NW.e 0.24
+   * - nBuLay plate
+     - to 1.30, flush with the NWell
+     - nmosi.b 1.24
+   * - outer ptap ring, VSS
+     - 1.80 to 2.20
+     - NBL.f 0.50, NW.f 0.24
+
+The schematic carries no isolbox. Each NMOS body is the isolated p-well, which the inner ring ties to VSS, and the VSS bus of each cell runs out on Metal2 with Via1 rows onto both ptap rings.
+
+Cascode current mirror
+----------------------
+
+Design
+~~~~~~
+
+The reference stack is M_ref under M_refcas. The reference current enters at IBIAS, which is the cascode gate voltage VCAS, and reaches the top of the stack, TOP, through one straight rppd. TOP drives the gates of M_ref and M1. The output stack is M1 under M2, with M2's gate on VCAS and its drain at OUT. The bias resistor and the saturation window it keeps are described in ``doc/mirror_bias.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - port
+     - use
+   * - IBIAS
+     - reference current in, VCAS
+   * - OUT
+     - output drain, held at VDD by the load in the driver
+   * - VDD
+     - NWell ring of the isolated well only
+   * - VSS
+     - sources, bodies, dummies and the rppd body
+
+Record
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - field
+     - mirror_1to5
+     - mirror_1to20
+     - meaning
+   * - reference_current
+     - 0.25 mA
+     - 0.25 mA
+     - current into IBIAS
+   * - ratio
+     - 5
+     - 20
+     - output to reference
+   * - reference_units
+     - 2
+     - 1
+     - units in M_ref and in M_refcas
+   * - unit fingers, cascode_fingers
+     - 1, 2
+     - 3, 2
+     - 4 um fingers at L = 0.13 um
+   * - dummies
+     - 1
+     - 1
+     - dummy units at each end of each row
+   * - bias_resistor
+     - 0.5 by 2.27 um
+     - 0.5 by 2.62 um
+     - rppd, width by length
+
+Output units are ratio times reference units and are never given on their own. They split evenly on both sides of the reference, so the reader refuses an odd count. That is why the 1:5 mirror has two reference units and ten output units.
+
+Layout
+~~~~~~
+
+The common-source row holds, from left to right, a dummy, the left half of M1, M_ref, the right half of M1 and a dummy. The common-gate row above holds the M2 halves, M_refcas and dummies in the same columns. A 2 um gap on each side of the reference column carries a Metal3 riser: TOP on the left, from the common-source gate strap up to the rppd, and VCAS on the right, from the common-gate gate strap up to the rppd. The rppd lies across the reference column above the OUT bus.
+
+Each device's gates are joined by a poly bar with a contact over each gate and a Metal1 strap, below the common-source row and above the common-gate row. Source stripes of the common-source row drop on Metal2 stubs to the VSS bus, and the reference's stubs meet the bus under the VSS pin, so the output current along the bus adds no drop between the reference source and the port. The drains of the common-source row and the sources of the common-gate row meet on a Metal2 plate between the rows, one for the reference and one for each output half, and the two output plates are joined on Metal4 over the reference column. Drains of M2 rise on stubs to the OUT bus, and those of M_refcas to a short TOP strap below it. Dummies are covered by a Metal1 plate tied to the inner ptap ring.
+
+Straps and stripes
+~~~~~~~~~~~~~~~~~~
+
+Every strap the generator draws is checked at build time against the current stated by the record, with the limits of the SG13G2 Process Specification, section 2.15. A PCell stripe of 0.16 um Metal1 carries at most 0.36 mA, and the busiest stripe of a device of ng fingers carrying I takes 2I/ng. Where a stripe would need more, the build stops, because the mirror has no room for Metal2 along its stripes. With Metal2 beside a stripe, the two metals share the current by their resistance per length, from the typical sheet resistances of section 2.13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 22 22 24
+
+   * - strap of mirror_1to20
+     - metal
+     - width (um)
+     - current (mA)
+   * - VSS bus
+     - Metal2
+     - 2.63
+     - 5.25
+   * - OUT bus
+     - Metal2
+     - 2.50
+     - 5.00
+   * - X plate, each half
+     - Metal2
+     - 4.40
+     - 2.50
+   * - X bridge
+     - Metal4
+     - 1.30
+     - 2.50
+   * - TOP strap and risers
+     - Metal2, Metal3
+     - 0.50
+     - 0.25
+   * - PCell stripes, M1 halves
+     - Metal1
+     - 0.16
+     - 0.167
+
+Results
+~~~~~~~
+
+The figures below come from ``signoff run signoff/primitives.toml`` on commit 6e7bd5c, in a clean clone beside the shared folder, on 2026-12-22. The ratio rows ran on the extracted netlists at the three corners, with 0.25 mA sunk into IBIAS and OUT held at VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - figure
+     - limit
+     - tt
+     - ss_hot_low
+     - ff_cold_high
+   * - mirror5.ratio_error_pct
+     - at most 3
+     - 2.05
+     - 1.79
+     - 1.93
+   * - mirror20.ratio_error_pct
+     - at most 3
+     - 2.43
+     - 2.19
+     - 2.30
+
+Every ratio deviation is positive. M1 runs about 30 mV higher in drain voltage than M_ref, because M2 has more drain-source voltage than M_refcas, and carries that much more current.
+
+The stretch row ``mirror_1to20_mismatch`` is missed. Over 40 mismatch samples at tt the signed deviation has a mean of 1.6 percent and a standard deviation of 3.3 percent, so the row's figure is 11.6 percent against 5. The spread is set by M_ref, three fingers of 4 um at 0.13 um, whose own mismatch the twenty output units cannot average out. Meeting 5 percent needs about four times the reference area at the same ratio, which would take M1 past the driver's 60 fingers, or a longer gate, which the driver's M1 cannot take. The row gates nothing and signoff prints it as missed in every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - cell
+     - drc
+     - lvs
+     - area (um2)
+   * - isolated_nmos
+     - no violation
+     - match
+     - 125.11
+   * - mirror_1to5
+     - no violation
+     - match
+     - 574.91
+   * - mirror_1to20
+     - no violation
+     - match
+     - 1172.3
+
+Ring check
+----------
+
+``python -m rfprimitives.ring_check FILE.gds`` proves that nBuLay lies under every NMOS gate, that a closed NWell ring and a closed ptap ring enclose it, and that a closed ntap ring encloses every PMOS. Round every IND marker it asks for one Metal1 shield ring cut by exactly one gap of at most 10 um, and for no closed loop of any metal, poly or diffusion, alone or through contacts and vias. It fails on a missing file, an unreadable GDS, a missing layer, a missing cell, and a cell with neither gates nor coils. ``make ring-check`` runs it on every built cell, and the fault ``ring_segment_deleted`` in ``signoff/primitives.toml`` deletes one side of every guard ring in the generator and must make it fail.
