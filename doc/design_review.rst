@@ -91,7 +91,7 @@ A later review of the plan found two further faults. Neither is built yet, and b
      - The closed shield ring around each inductor is a shorted turn, and no model holds it.
      - A two-turn gate coil of 1.3 nH and 85 um mean radius, inside a closed Metal1 ring 10 um wide at 120 um radius, couples about 0.3 nH to the ring. The ring has about 0.6 nH and 8 ohm, so it reflects about 1.7 - j4.3 ohm into the coil at 5.25 GHz. The coil loses about 10 percent of its inductance and its Q falls from 10 to about 6.4. Input reflection at ff_cold_high moves from -12.8 dB to about -8.6 dB, while the pi model without the ring still passes.
      - Each shield ring is cut once and tied to VSS at one point. The ring check requires exactly that one gap and no other closed metal loop around a coil.
-     - The ring check's rule is built, with cases for a ring cut once, closed, cut twice, missing, bridged through vias and paired with a closed loop on another metal in ``tests/test_ring_check.py``. The inductor is not built yet and is listed in ``signoff/pending`` with the cut ring in its row.
+     - The case holds: ``ngspice -b benches/review/shield_ring.sp``, the coil, ring and coupling alone at 5.25 GHz, gives 1.17 nH against 1.30 nH, Q 6.43 against 10 and 1.72 - j4.25 ohm reflected. The ring check's rule is built, with cases for a ring cut once, closed, cut twice, missing, bridged through vias and paired with a closed loop on another metal in ``tests/test_ring_check.py``. The inductor is not built yet and is listed in ``signoff/pending`` with the cut ring in its row.
    * - S2
      - No netlist holds the magnetic coupling between the input and load coils.
      - With k = 0.02 between the 1.3 nH input coil and the 1.98 nH load coil at 5.25 GHz, the reverse admittance is about 0.38 mS. Through the 52.6 mS of M1 over about 7 mS at the drain, this moves the gate admittance by about 2.9 mS against a matched total of 18 mS. Input reflection at ff_cold_high can move from -12.8 dB to about -8.3 dB, past the -10 dB limit, and K falls. The schematic and the extracted netlist both leave this path out.
