@@ -132,9 +132,8 @@ class MirrorDrawing(DeviceDrawing):
         for name in ("left", "reference", "right"):
             dev, origin = cs[name], placed[("cs", name)]
             current = stripe_ma[(name, "common-source")]
-            for index, stripe in enumerate(dev.stripes):
-                centre = origin + (stripe[0] + stripe[1]) / 2
-                self.check_contacts(dev, current)
+            self.check_contacts(dev, current)
+            for index, centre in stripe_centres(dev, origin):
                 if index % 2 == 0:
                     self.stripe_vias(f"{name} common-source source", centre, cs_y0 + 0.25, stub_top - 0.15, current)
                     self.box("Metal2", centre - STUB_WIDTH / 2, vss_y0 + 0.1, centre + STUB_WIDTH / 2, stub_top)
@@ -143,14 +142,14 @@ class MirrorDrawing(DeviceDrawing):
                     self.stripe_vias(f"{name} common-source drain", centre, plate_y0 + 0.1, cs_y1 - 0.1, current)
             dev, origin = cg[name], placed[("cg", name)]
             current = stripe_ma[(name, "common-gate")]
-            for index, stripe in enumerate(dev.stripes):
-                centre = origin + (stripe[0] + stripe[1]) / 2
-                self.check_contacts(dev, current)
+            self.check_contacts(dev, current)
+            # drains of M_refcas end on the TOP strap, those of M2 on the OUT bus
+            end = top_y1 if name == "reference" else out_y0 + 0.1
+            for index, centre in stripe_centres(dev, origin):
                 if index % 2 == 0:
                     self.stripe_vias(f"{name} common-gate source", centre, cg_y0 + 0.1, plate_y1 - 0.1, current)
                 else:
                     self.stripe_vias(f"{name} common-gate drain", centre, plate_y1 + 0.4, cg_y1 - 0.25, current)
-                    end = top_y1 if name == "reference" else out_y0 + 0.1
                     self.box("Metal2", centre - STUB_WIDTH / 2, plate_y1 + 0.25, centre + STUB_WIDTH / 2, end)
                     self.strap(f"{name} drain stub", "Metal2", STUB_WIDTH, current)
 
@@ -256,3 +255,8 @@ class MirrorDrawing(DeviceDrawing):
         self.label("Metal3", "IBIAS", riser_right - RISER_WIDTH / 2, rppd_y - 1.5, riser_right + RISER_WIDTH / 2, rppd_y - 1.0)
         bottom = well.ntap
         self.label("Metal1", "VDD", reference_centre - pin / 2, bottom.y0, reference_centre + pin / 2, bottom.y0 + bottom.width)
+
+
+def stripe_centres(dev, origin):
+    """Index and centre x of each source and drain stripe of a placed device."""
+    return [(index, origin + (left + right) / 2) for index, (left, right) in enumerate(dev.stripes)]
