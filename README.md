@@ -6,7 +6,7 @@ A library of SG13G2 layout primitives for 5 GHz driver stages, and a differentia
 |---|---|
 | guard ring | around every transistor group |
 | isolated NMOS well | under every NMOS group |
-| common-centroid differential pair | the input pair |
+| common-centroid differential pair | the M1 pair |
 | cascode current-mirror array, 1:5 and 1:20 | the bias and the output stacks |
 | multi-finger output device | the common-gate pair |
 | cap_cmim array | DC blocks, bypass and decoupling |
@@ -41,7 +41,7 @@ make
 make check
 ```
 
-`make` builds every view of every record under `build/`. `make check` runs the unit tests, the project's own layout checks (the ring check) and `signoff run signoff/primitives.toml`, then prints `signoff/pending`.
+`make` builds the layout, the schematic netlist and the LEF abstract of every record under `build/`. `make check` runs the unit tests, the project's own layout check (the ring check, on every built cell) and both sign-off runs, `signoff run signoff/primitives.toml` and `signoff run signoff/cascode_driver.toml`, then prints `signoff/pending`.
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
@@ -49,4 +49,4 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A last line
 
 ## Results
 
-Every figure comes from a `make check` run, and each report in `doc/` names the run that made it. The design review and what covers each of its findings are in `doc/design_review.rst`.
+Every figure comes from a `make check` run, and each report in `doc/` names the run that made it. The built cells and their sign-off figures are in `doc/primitives.rst`, the mirrors' bias leg in `doc/mirror_bias.rst`, and the design review with what covers each of its findings in `doc/design_review.rst`. What is not built or not met yet is listed in `signoff/pending`.
