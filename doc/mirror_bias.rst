@@ -30,7 +30,7 @@ Saturation window
 
 M_ref stays saturated while X_REF is at least its saturation voltage above VSS, which sets the lower edge of VCAS. M_refcas stays saturated while TOP is at least its saturation voltage above X_REF, which sets the upper edge. The window is the range of VCAS between the two edges. Saturation voltages are the kit model's operating-point value ``vdss`` of each device.
 
-The window was found by a sweep of the rppd length in 10 nm steps at the three corners, from 1.00 to 3.60 um for the 1:5 mirror and from 1.50 to 3.80 um for the 1:20 mirror, with the bias deck of the next section at each length. The table gives the lengths and the VCAS values at the last step inside the window at each end.
+The window was found by a sweep of the rppd length in 10 nm steps at the three corners, from 0.80 to 4.00 um for the 1:5 mirror and from 1.50 to 3.80 um for the 1:20 mirror, with the bias deck of the bias table run at each length. The sweep ran on the schematic netlists of the records at commit 6e7bd5c. The table gives the lengths and the VCAS values at the last step inside the window at each end.
 
 .. list-table::
    :header-rows: 1
@@ -42,16 +42,16 @@ The window was found by a sweep of the rppd length in 10 nm steps at the three c
      - VCAS (V)
    * - 1:5
      - tt
-     - 1.21 to 3.22
-     - 0.777 to 1.015
+     - 0.97 to 3.27
+     - 0.813 to 1.085
    * - 1:5
      - ss_hot_low
-     - 1.15 to 3.06
-     - 0.811 to 1.062
+     - 0.90 to 3.10
+     - 0.847 to 1.136
    * - 1:5
      - ff_cold_high
-     - 1.23 to 3.49
-     - 0.742 to 0.982
+     - 1.02 to 3.54
+     - 0.781 to 1.048
    * - 1:20
      - tt
      - 1.65 to 3.46
@@ -65,12 +65,12 @@ The window was found by a sweep of the rppd length in 10 nm steps at the three c
      - 1.72 to 3.70
      - 0.822 to 1.032
 
-Both devices are saturated at all three corners for lengths from 1.23 to 3.06 um in the 1:5 mirror and from 1.72 to 3.30 um in the 1:20 mirror.
+Both devices are saturated at all three corners for lengths from 1.02 to 3.10 um in the 1:5 mirror and from 1.72 to 3.30 um in the 1:20 mirror.
 
 Chosen resistor
 ---------------
 
-Each mirror takes the length at which the least of the saturation margins of M_ref and M_refcas over the three corners is largest. This puts VCAS at equal distance from both edges at the corner that limits each edge. The lengths are in the ``bias_resistor`` entries of the two records.
+Each mirror takes the length at which the least of the saturation margins of M_ref and M_refcas over the three corners is largest. This puts VCAS at equal distance from both edges at the corner that limits each edge. For the 1:5 mirror's one-finger unit that is 2.20 um, with 111 mV, where its earlier two-finger unit had 2.27 um. The lengths are in the ``bias_resistor`` entries of the two records.
 
 .. list-table::
    :header-rows: 1
@@ -84,10 +84,10 @@ Each mirror takes the length at which the least of the saturation margins of M_r
      - at ff_cold_high (ohm)
    * - 1:5
      - 0.5
-     - 2.27
-     - 1293
-     - 1415
-     - 1176
+     - 2.20
+     - 1261
+     - 1375
+     - 1145
    * - 1:20
      - 0.5
      - 2.62
@@ -117,31 +117,31 @@ The bench sinks 0.25 mA from VDD into IBIAS and holds OUT at VDD. Iout is the cu
      - deviation (%)
    * - 1:5
      - tt
-     - 0.901
-     - 0.578
-     - 0.290
-     - 0.323
-     - 1.2870
-     - 2.96
-     - +2.96
+     - 0.957
+     - 0.642
+     - 0.342
+     - 0.372
+     - 1.2757
+     - 2.06
+     - +2.06
    * - 1:5
      - ss_hot_low
-     - 0.957
-     - 0.603
-     - 0.316
-     - 0.347
-     - 1.2837
-     - 2.69
-     - +2.69
+     - 1.016
+     - 0.672
+     - 0.371
+     - 0.399
+     - 1.2724
+     - 1.79
+     - +1.79
    * - 1:5
      - ff_cold_high
-     - 0.851
-     - 0.557
-     - 0.266
-     - 0.297
-     - 1.2837
-     - 2.70
-     - +2.70
+     - 0.904
+     - 0.618
+     - 0.315
+     - 0.344
+     - 1.2743
+     - 1.95
+     - +1.95
    * - 1:20
      - tt
      - 0.972
@@ -184,22 +184,22 @@ Saturation margins, VDS - vdss in mV, from the same run.
      - M2
    * - 1:5
      - tt
-     - 110
-     - 106
-     - 142
-     - 712
+     - 128
+     - 120
+     - 159
+     - 662
    * - 1:5
      - ss_hot_low
-     - 128
-     - 97
-     - 159
-     - 618
+     - 150
+     - 112
+     - 178
+     - 565
    * - 1:5
      - ff_cold_high
-     - 98
-     - 122
-     - 128
-     - 811
+     - 111
+     - 135
+     - 140
+     - 763
    * - 1:20
      - tt
      - 100
@@ -219,12 +219,12 @@ Saturation margins, VDS - vdss in mV, from the same run.
      - 112
      - 776
 
-The ratio errors of both tables were also printed by ``signoff sim signoff/primitives.toml mirror5 --schematic`` and ``signoff sim signoff/primitives.toml mirror20 --schematic``, which gave the same values at all three corners.
+``signoff sim signoff/primitives.toml mirror5 mirror20 --schematic --samples 0`` on the same records printed the same ratio errors for both mirrors at all three corners.
 
 Bias table run
 --------------
 
-The netlists came from ``python -m rfprimitives.netlist records/mirror_1to5.yaml mirror_1to5.spice`` and the same for ``mirror_1to20``. Each corner ran ``ngspice -b`` on the deck below with ``PDK=ihp-sg13g2`` and the kit's ``.spiceinit`` beside it. The ss_hot_low run uses the sections ``mos_ss`` and ``res_wcs`` at 1.14 V and 85 C, and the ff_cold_high run uses ``mos_ff`` and ``res_bcs`` at 1.26 V and -40 C.
+The netlists came from ``python -m rfprimitives.netlist records/mirror_1to5.yaml mirror_1to5.spice`` and the same for ``mirror_1to20``, with the records at commit 6e7bd5c. Each corner ran ``ngspice -b`` on the deck below with ``PDK=ihp-sg13g2`` and the kit's ``.spiceinit`` beside it. The ss_hot_low run uses the sections ``mos_ss`` and ``res_wcs`` at 1.14 V and 85 C, and the ff_cold_high run uses ``mos_ff`` and ``res_bcs`` at 1.26 V and -40 C.
 
 .. code-block:: none
 
@@ -252,10 +252,12 @@ The netlists came from ``python -m rfprimitives.netlist records/mirror_1to5.yaml
 Limits
 ------
 
-The ratio error is set by the unit devices and not by the resistor. X_OUT sits 28 to 33 mV above X_REF because M2 has 0.8 to 1.0 V across it and M_refcas about 0.3 V, and at the 0.13 um gate length M1 turns that difference into more current. A sweep of OUT from 0.4 to 1.2 V on the tt deck of the 1:20 mirror gave an error of -0.02 percent at 0.6 V, where X_OUT equals X_REF, and rose with X_OUT - X_REF to 2.43 percent at 1.2 V. Over the swept resistor lengths the least worst-corner error of the 1:5 mirror is 2.94 percent, at 2.58 um, so at its chosen length it meets the 3 percent limit at tt by only 0.04 percentage points.
+The ratio error is set by the unit devices and not by the resistor. X_OUT sits 28 to 31 mV above X_REF because M2 has 0.7 to 1.0 V across it and M_refcas about 0.3 V, and at the 0.13 um gate length M1 turns that difference into more current. A sweep of OUT from 0.4 to 1.2 V on the tt deck of the 1:20 mirror gave an error of -0.02 percent at 0.6 V, where X_OUT equals X_REF, and rose with X_OUT - X_REF to 2.43 percent at 1.2 V.
 
-The mismatch row ``mirror_1to20_mismatch`` was run by ``signoff sim signoff/primitives.toml mirror20 --schematic`` with 40 samples at tt. The signed deviation had a standard deviation of 4.07 percent, and the row's figure was 14.66 percent against its limit of 5 percent.
+The 1:5 unit was changed from two common-source fingers to one finger of 4 um, with two cascode fingers as before, after a schematic run at three corners that swept the unit's common-source fingers, its cascode fingers and the rppd length. At 2.20 um the one-finger unit gives a worst-corner ratio error of 2.06 percent, at tt, and a least margin of M_ref and M_refcas of 111 mV. The two-finger unit gave 2.96 percent, at tt, and 97 mV, and the bias decks rerun with two fingers give the same figures.
 
-These results are for the schematic netlists. The extracted layouts were not simulated.
+The mismatch row ``mirror_1to20_mismatch`` was run by ``signoff sim signoff/primitives.toml mirror20 --schematic`` with 40 samples at tt, on the schematic netlist of the earlier records. The signed deviation had a standard deviation of 4.07 percent, and the row's figure was 14.66 percent against its limit of 5 percent. The figure of the sign-off run is in Primitives, section Cascode current mirror, Results.
 
-The kit's rppd model prints ``WARNING: V(i1,c) voltage is greater than specified by vmax`` during the Newton iterations of some runs. The ff_cold_high decks of both mirrors, rerun from a node set at their own solution, printed no warning and the same output current, so the warning comes from intermediate iterations and not from the operating point.
+These results are for the schematic netlists. The ratio errors of the extracted layouts are in Primitives, section Cascode current mirror, Results.
+
+The kit's rppd model prints ``WARNING: V(i1,c) voltage is greater than specified by vmax``, or the same for ``V(i2,c)``, during the Newton iterations of all six decks of the bias table run. Each deck, rerun from a node set at its own solution, printed no warning and the same output current, so the warning comes from intermediate iterations and not from the operating point.

@@ -61,7 +61,7 @@ Cascode current mirror
 Design
 ~~~~~~
 
-The reference stack is M_ref under M_refcas. The reference current enters at IBIAS, which is the cascode gate voltage VCAS, and reaches the top of the stack, TOP, through one straight rppd. TOP drives the gates of M_ref and M1. The output stack is M1 under M2, with M2's gate on VCAS and its drain at OUT. The bias resistor and the saturation window it keeps are described in ``doc/mirror_bias.rst``.
+The reference stack is M_ref under M_refcas. The reference current enters at IBIAS, which is the cascode gate voltage VCAS, and reaches the top of the stack, TOP, through one straight rppd. TOP drives the gates of M_ref and M1. The output stack is M1 under M2, with M2's gate on VCAS and its drain at OUT. The bias resistor and the saturation window it keeps are described in Mirror bias leg.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ Record
      - 1
      - dummy units at each end of each row
    * - bias_resistor
-     - 0.5 by 2.27 um
+     - 0.5 by 2.20 um
      - 0.5 by 2.62 um
      - rppd, width by length
 
