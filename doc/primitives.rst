@@ -164,7 +164,7 @@ Every strap the generator draws is checked at build time against the current sta
 Results
 ~~~~~~~
 
-The figures below come from ``signoff run signoff/primitives.toml`` on commit 6e7bd5c, in a clean clone beside the shared folder, on 2026-12-22. The ratio rows ran on the extracted netlists at the three corners, with 0.25 mA sunk into IBIAS and OUT held at VDD.
+The figures below come from ``signoff run signoff/primitives.toml`` on commit 014bcb1, run by ``.ci/run`` in a clean clone beside the shared folder, on 2026-12-22. The ratio rows ran on the extracted netlists at the three corners, with 0.25 mA sunk into IBIAS and OUT held at VDD.
 
 .. list-table::
    :header-rows: 1
@@ -177,9 +177,9 @@ The figures below come from ``signoff run signoff/primitives.toml`` on commit 6e
      - ff_cold_high
    * - mirror5.ratio_error_pct
      - at most 3
-     - 2.05
+     - 2.06
      - 1.79
-     - 1.93
+     - 1.95
    * - mirror20.ratio_error_pct
      - at most 3
      - 2.43
