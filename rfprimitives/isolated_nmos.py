@@ -57,11 +57,7 @@ class IsolatedNmosDrawing(DeviceDrawing):
         content = self.cell.dbbox()
         well = isolated_well.geometry(content.left, content.bottom, content.right, content.top)
         isolated_well.draw(self, well)
-        # VSS bus out to both ptap rings
-        self.box("Metal2", well.outer.x0, vss_y0, well.outer.x1, vss_y1)
-        for ring in (well.inner, well.outer):
-            for x0 in (ring.x0, ring.x1 - ring.width):
-                self.vias("Metal1", "Metal2", x0, vss_y0, x0 + ring.width, vss_y1)
+        isolated_well.tie_bus(self, well, vss_y0, vss_y1)
 
         middle = dev.width / 2
         pin = min(0.5, bus_width - 0.2)

@@ -58,3 +58,11 @@ def draw(drawing, well):
     ring = db.Region(outer.to_itype(dbu)) - db.Region(hole.to_itype(dbu))
     drawing.cell.shapes(drawing.layer("NWell")).insert(ring)
     drawing.box("nBuLay", outer.left, outer.bottom, outer.right, outer.top)
+
+
+def tie_bus(drawing, well, y0, y1):
+    """Carry a Metal2 VSS bus out over both ptap rings, with Via1 rows onto each side."""
+    drawing.box("Metal2", well.outer.x0, y0, well.outer.x1, y1)
+    for ring in (well.inner, well.outer):
+        for x0 in (ring.x0, ring.x1 - ring.width):
+            drawing.vias("Metal1", "Metal2", x0, y0, x0 + ring.width, y1)

@@ -224,10 +224,8 @@ class MirrorDrawing(DeviceDrawing):
                 for dev, row_y0, bar in ((dummy_cs, cs_y0, cs_bar), (dummy_cg, cg_y0, cg_bar)):
                     origin = place(name, dev, row_y0)
                     self.gate_bar(dev, origin, bar)
-                    y0 = min(row_y0, bar[0]) + STRAP_INSET
-                    y1 = max(row_y0 + dev.height, bar[1]) - STRAP_INSET
-                    y0 = min(y0, row_y0)
-                    y1 = max(y1, row_y0 + dev.height)
+                    y0 = min(row_y0, bar[0] + STRAP_INSET)
+                    y1 = max(row_y0 + dev.height, bar[1] - STRAP_INSET)
                     self.box("Metal1", origin, y0, origin + dev.width, y1)
                     dummy_plates.append((name, origin, origin + dev.width, y0, y1))
 
@@ -241,11 +239,7 @@ class MirrorDrawing(DeviceDrawing):
             else:
                 self.box("Metal1", x0, y0, well.inner.x1, y1)
 
-        # VSS bus out to both ptap rings
-        self.box("Metal2", well.outer.x0, vss_y0, well.outer.x1, vss_y1)
-        for ring in (well.inner, well.outer):
-            for x0 in (ring.x0, ring.x1 - ring.width):
-                self.vias("Metal1", "Metal2", x0, vss_y0, x0 + ring.width, vss_y1)
+        isolated_well.tie_bus(self, well, vss_y0, vss_y1)
 
         # ports, in the top cell
         pin = 0.5
