@@ -1,8 +1,11 @@
 """Guard ring check for SG13G2 layouts.
 
-Reads a GDS, flattens the top cell (or a named cell) and proves that every
-NMOS gate lies over nBuLay inside a closed NWell ring and a closed ptap ring,
-and that every PMOS gate lies inside a closed ntap ring.
+Reads a GDS, flattens the top cell (or a named cell) and proves each guard
+ring closed on its own. Round every NMOS gate, over nBuLay, the inner ptap
+ring, the NWell ring, the ntap ring in the NWell ring and the outer ptap
+ring must each be closed, nested in that order. Every PMOS gate needs a
+closed ntap ring. Any ptap, ntap or NWell shape drawn as an open ring,
+round a gate or not, is a finding that names the ring and the gap.
 
 Every IND marker needs one Metal1 shield ring round it, cut by a single gap
 of at most SHIELD_GAP. No closed loop of Activ, GatPoly or any metal may
@@ -59,6 +62,8 @@ VIAS = ((CONT, ACTIV, METAL1), (CONT, GATPOLY, METAL1), (VIA1, METAL1, METAL2),
 SHIELD_BAND = 30.0
 # widest shield gap, um
 SHIELD_GAP = 10.0
+# open pieces of one layer this close together are taken as one ring, um
+OPEN_RING_JOIN = 1.0
 
 
 class RingCheckError(Exception):
@@ -110,17 +115,27 @@ def run(path, cell=None):
 
     ptap = (activ & psd) - nwell
     ntap = (activ & nwell) - psd
+    dbu = layout.dbu
+    rings = {"ptap": Rings(ptap, dbu), "ntap": Rings(ntap, dbu), "NWell": Rings(nwell, dbu)}
+    faults = {}
     for gate in nmos:
-        at = f"{where}: NMOS gate at {point(gate, layout)}"
-        if db.Region(gate).not_inside(layers[NBULAY]).count():
-            findings.append(f"{at}: not over nBuLay")
-        if not enclosed(gate, nwell):
-            findings.append(f"{at}: no closed NWell ring")
-        if not enclosed(gate, ptap):
-            findings.append(f"{at}: no closed ptap ring")
+        target = db.Region(gate)
+        if target.not_inside(layers[NBULAY]).count():
+            faults.setdefault(("NMOS", "not over nBuLay"), []).append(gate)
+        for fault in isolated_well_faults(target, rings):
+            faults.setdefault(("NMOS", fault), []).append(gate)
     for gate in pmos:
-        if not enclosed(gate, ntap):
-            findings.append(f"{where}: PMOS gate at {point(gate, layout)}: no closed ntap ring")
+        _, fault = ring_round(rings["ntap"], db.Region(gate), "ntap ring")
+        if fault:
+            faults.setdefault(("PMOS", fault), []).append(gate)
+    # one finding for each fault, however many gates share it
+    for (kind, fault), found in faults.items():
+        gates = f"{kind} gate at" if len(found) == 1 else f"{len(found)} {kind} gates from"
+        findings.append(f"{where}: {gates} {point(found[0], layout)}: {fault}")
+    for name, layer in rings.items():
+        for index, group in enumerate(layer.open):
+            if index not in layer.reported:
+                findings.append(f"{where}: {name} ring open at {gap_point(group, dbu)}")
     if markers:
         # silicided diffusion conducts whatever its implant
         conductors = {ACTIV: activ - layers[GATPOLY], GATPOLY: layers[GATPOLY]}
@@ -160,20 +175,116 @@ def load(path, cell):
     return layout, tops[0]
 
 
-def enclosed(shape, ring):
-    """True if shape lies in a hole of one ring polygon without touching it."""
-    target = db.Region(shape)
-    # a ring closed only through a corner contact is broken
-    ring = ring.dup()
-    ring.min_coherence = True
-    for polygon in ring.each_merged():
-        if polygon.holes() == 0 or target.interacting(db.Region(polygon)).count():
-            continue
-        holes = db.Region([db.Polygon(list(polygon.each_point_hole(n)))
-                           for n in range(polygon.holes())])
-        if target.not_inside(holes).is_empty():
-            return True
-    return False
+class Rings:
+    """The closed rings of one tie or well layer, and its pieces drawn as open rings."""
+
+    def __init__(self, region, dbu):
+        self.dbu = dbu
+        region = region.dup()
+        # a ring closed only through a corner contact is broken
+        region.min_coherence = True
+        polygons = list(region.each_merged())
+        self.closed = [polygon for polygon in polygons if polygon.holes()]
+        loose = db.Region([polygon for polygon in polygons if not polygon.holes()])
+        loose.min_coherence = True
+        # pieces this close together are one ring cut more than once
+        reach = round(OPEN_RING_JOIN / 2 / dbu)
+        self.open = []
+        for group in loose.sized(reach).each_merged():
+            pieces = loose.interacting(db.Region(group))
+            if ring_like(pieces):
+                self.open.append(pieces)
+        # open rings already named in a gate's finding
+        self.reported = set()
+
+
+def ring_like(pieces):
+    """True if pieces run along at least three sides of their bbox and leave its middle empty."""
+    box = pieces.bbox()
+    area, perimeter = pieces.area(), pieces.perimeter()
+    if not area or not perimeter:
+        return False
+    width = round(2 * area / perimeter)
+    if width <= 0 or min(box.width(), box.height()) < 3 * width:
+        return False
+    # the width estimate runs a little under the drawn width
+    slack = round(width * 1.2)
+    if (pieces - db.Region(box.enlarged(-slack, -slack))).area() < 0.9 * area:
+        return False
+    sides = [db.Box(box.left, box.bottom, box.right, box.bottom + width),
+             db.Box(box.left, box.top - width, box.right, box.top),
+             db.Box(box.left, box.bottom, box.left + width, box.top),
+             db.Box(box.right - width, box.bottom, box.right, box.top)]
+    return sum((pieces & db.Region(side)).area() >= 0.5 * side.area() for side in sides) >= 3
+
+
+def gap_point(pieces, dbu):
+    """Where an open ring is open: the middle of the widest missing stretch along its bbox."""
+    box = pieces.bbox()
+    width = max(1, round(2 * pieces.area() / pieces.perimeter()))
+    band = db.Region(box) - db.Region(box.enlarged(-width, -width))
+    missing = band - pieces
+    # slivers along the ring's edges are not the gap
+    trim = max(1, width // 4)
+    opened = missing.sized(-trim).sized(trim)
+    candidates = list((opened if not opened.is_empty() else missing).each_merged())
+    if not candidates:
+        return place(box.center(), dbu)
+    return place(max(candidates, key=lambda polygon: polygon.area()).bbox().center(), dbu)
+
+
+def encloses(polygon, target):
+    """True if target lies in a hole of polygon without touching it."""
+    if not polygon.holes() or not target.interacting(db.Region(polygon)).is_empty():
+        return False
+    holes = db.Region([db.Polygon(list(polygon.each_point_hole(n))) for n in range(polygon.holes())])
+    return target.not_inside(holes).is_empty()
+
+
+def hull(polygon):
+    """A polygon with its holes filled."""
+    return db.Region(db.Polygon(list(polygon.each_point_hull())))
+
+
+def ring_round(rings, target, name, zone=None):
+    """The zone inside the innermost ring of rings round target, and the fault or None.
+
+    Only rings inside zone count, and with no ring at all the zone is None.
+    An open ring counts where its bbox holds the target; the finding names
+    where it is open.
+    """
+    def fits(region):
+        return zone is None or region.not_inside(zone).is_empty()
+
+    closed = [polygon for polygon in rings.closed if encloses(polygon, target) and fits(db.Region(polygon))]
+    if closed:
+        return min((hull(polygon) for polygon in closed), key=lambda region: region.area()), None
+    inside = target.bbox()
+    gaps = [(index, group) for index, group in enumerate(rings.open)
+            if group.bbox().contains(inside.p1) and group.bbox().contains(inside.p2)
+            and target.interacting(group).is_empty() and fits(group)]
+    if gaps:
+        index, group = min(gaps, key=lambda found: found[1].bbox().area())
+        rings.reported.add(index)
+        return db.Region(group.bbox()), f"{name} open at {gap_point(group, rings.dbu)}"
+    return None, f"no closed {name}"
+
+
+def isolated_well_faults(gate, rings):
+    """The faults of the four rings round one NMOS gate, from the inside out."""
+    faults = []
+    zone, fault = ring_round(rings["NWell"], gate, "NWell ring")
+    faults.append(fault)
+    inner, fault = ring_round(rings["ptap"], gate, "inner ptap ring", zone)
+    faults.append(fault)
+    faults.append(ring_round(rings["ntap"], gate, "ntap ring", zone)[1])
+    # the outer ring goes round the NWell ring, or round the inner ring where no NWell ring is
+    around = zone if zone is not None else inner
+    if around is None:
+        faults.append("no closed outer ptap ring")
+    else:
+        faults.append(ring_round(rings["ptap"], around, "outer ptap ring")[1])
+    return [fault for fault in faults if fault]
 
 
 def surrounds(marker, polygons):
@@ -303,8 +414,12 @@ def inner_point(polygon):
 
 def point(polygon, layout):
     """Centre of a polygon in micrometres."""
-    centre = polygon.bbox().center()
-    return f"({centre.x * layout.dbu:.3f}, {centre.y * layout.dbu:.3f})"
+    return place(polygon.bbox().center(), layout.dbu)
+
+
+def place(centre, dbu):
+    """A point in micrometres."""
+    return f"({centre.x * dbu:.3f}, {centre.y * dbu:.3f})"
 
 
 def main(argv=None):

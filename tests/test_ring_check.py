@@ -1,10 +1,12 @@
 import os
+import re
 import subprocess
 import sys
 
 import klayout.db as db
 import pytest
 
+from rfprimitives import build
 from rfprimitives.ring_check import RingCheckError, check, main
 
 ACTIV, GATPOLY, METAL1, PSD, IND, NWELL, NBULAY = (1, 0), (5, 0), (8, 0), (14, 0), (27, 0), (31, 0), (32, 0)
@@ -16,8 +18,12 @@ MARKER = db.Box(-50000, -50000, 50000, 50000)
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def ring(inner, width, x=0, drop=None, gap=None):
-    """Four rectangles around (x, 0), one dropped or the lower right corner opened."""
+def ring(inner, width, x=0, drop=None, gap=None, slot=None):
+    """Four rectangles around (x, 0): one side dropped, the lower right corner opened, or a slot cut.
+
+    Sides are numbered bottom, top, left, right. A slot is 500 nm wide across
+    the middle of its side.
+    """
     i, o = inner, inner + width
     bottom, top = db.Box(-o, -o, o, -i), db.Box(-o, i, o, o)
     left, right = db.Box(-o, -i, -i, i), db.Box(i, -i, o, i)
@@ -27,7 +33,13 @@ def ring(inner, width, x=0, drop=None, gap=None):
     boxes = [bottom, top, left, right]
     if drop is not None:
         del boxes[drop]
-    return [box.moved(x, 0) for box in boxes]
+    shape = db.Region(boxes)
+    if slot is not None:
+        middle = (i + o) // 2
+        across = [db.Box(-250, -o, 250, -i), db.Box(-250, i, 250, o),
+                  db.Box(-o, -250, -i, 250), db.Box(i, -250, o, 250)][slot]
+        shape -= db.Region(across)
+    return [polygon.moved(x, 0) for polygon in shape.each()]
 
 
 def draw(cell, layer, boxes):
@@ -41,14 +53,22 @@ def gate(cell, x=0):
     draw(cell, GATPOLY, [db.Box(x - 65, -800, x + 65, 800)])
 
 
-def nmos(cell, x=0, nwell=None, ptap=None, nbulay=None):
-    """Isolated NMOS at (x, 0) with nBuLay, NWell ring and ptap ring."""
+# inner edge and width of each ring of the isolated NMOS, nm
+RINGS = {"inner ptap ring": (2000, 500), "NWell ring": (2900, 1300), "ntap ring": (3300, 500),
+         "outer ptap ring": (4700, 500)}
+
+
+def nmos(cell, x=0, nbulay=None, **changed):
+    """Isolated NMOS at (x, 0): nBuLay and the four rings, any of them given in changed instead."""
     gate(cell, x)
-    draw(cell, NBULAY, [nbulay or db.Box(x - 5000, -5000, x + 5000, 5000)])
-    draw(cell, NWELL, nwell or ring(3500, 1000, x))
-    ptap = ptap or ring(2000, 500, x)
-    draw(cell, ACTIV, ptap)
-    draw(cell, PSD, ptap)
+    draw(cell, NBULAY, [nbulay or db.Box(x - 4200, -4200, x + 4200, 4200)])
+    shapes = {name: ring(*RINGS[name], x) for name in RINGS}
+    shapes.update({name.replace("_", " ") + " ring": value for name, value in changed.items()})
+    draw(cell, NWELL, shapes["NWell ring"])
+    for name in ("inner ptap ring", "outer ptap ring"):
+        draw(cell, ACTIV, shapes[name])
+        draw(cell, PSD, shapes[name])
+    draw(cell, ACTIV, shapes["ntap ring"])
 
 
 def gds(tmp_path, build, name="TOP"):
@@ -60,18 +80,87 @@ def gds(tmp_path, build, name="TOP"):
     return path
 
 
+def opened(finding):
+    """The ring named open in a finding and the point it is open at, in um."""
+    found = re.search(r"((?:inner |outer )?(?:ptap|ntap|NWell) ring) open at \((-?[\d.]+), (-?[\d.]+)\)$", finding)
+    assert found, finding
+    return found.group(1), (float(found.group(2)), float(found.group(3)))
+
+
+def near(point, expected, tolerance):
+    return abs(point[0] - expected[0]) <= tolerance and abs(point[1] - expected[1]) <= tolerance
+
+
 def test_intact_passes(tmp_path):
     assert check(gds(tmp_path, nmos)) == []
 
 
-@pytest.mark.parametrize("gap", [None, 200, 0])
-@pytest.mark.parametrize("layer", ["NWell", "ptap"])
-def test_broken_ring_fails(tmp_path, layer, gap):
-    broken = ring(3500, 1000, drop=2 if gap is None else None, gap=gap)
-    if layer == "ptap":
-        broken = ring(2000, 500, drop=2 if gap is None else None, gap=gap)
-    path = gds(tmp_path, lambda cell: nmos(cell, **{layer.lower(): broken}))
-    assert check(path) == [f"{path}: cell TOP: NMOS gate at (0.000, 0.000): no closed {layer} ring"]
+# side of each cut and where its gap lies, in units of the ring's mean radius
+CUTS = {"slot bottom": ({"slot": 0}, (0, -1)), "slot top": ({"slot": 1}, (0, 1)),
+        "slot left": ({"slot": 2}, (-1, 0)), "slot right": ({"slot": 3}, (1, 0)),
+        "left side deleted": ({"drop": 2}, (-1, 0)), "bottom side deleted": ({"drop": 0}, (0, -1)),
+        "corner gap": ({"gap": 200}, (1, -1))}
+
+
+@pytest.mark.parametrize("cut", CUTS)
+@pytest.mark.parametrize("name", RINGS)
+def test_each_ring_opened_alone_fails(tmp_path, name, cut):
+    options, (sx, sy) = CUTS[cut]
+    inner, width = RINGS[name]
+    changed = {name.replace(" ring", "").replace(" ", "_"): ring(inner, width, **options)}
+    findings = check(gds(tmp_path, lambda cell: nmos(cell, **changed)))
+    prefix = f"{tmp_path / 'ring.gds'}: cell TOP: NMOS gate at (0.000, 0.000): "
+    assert all(finding.startswith(prefix) for finding in findings), findings
+    # a cut through the NWell ring takes the ntap diffusion out of the well with it
+    expected = {name, "ntap ring"} if name == "NWell ring" else {name}
+    assert {opened(finding)[0] for finding in findings} == expected
+    mean = (inner + width / 2) / 1000
+    # a deleted side is found anywhere along it, and where the full sides are
+    # deleted the remaining ends stop one ring width short of its line
+    along, across = (mean, width / 1000 + 0.1) if "deleted" in cut else (0.3, 0.3)
+    for finding in findings:
+        point = opened(finding)[1]
+        assert abs(point[0] - sx * mean) <= (along if sx == 0 else across), finding
+        assert abs(point[1] - sy * mean) <= (along if sy == 0 else across), finding
+
+
+@pytest.mark.parametrize("name", ["inner ptap ring", "ntap ring", "outer ptap ring"])
+def test_missing_ring_fails(tmp_path, name):
+    changed = {name.replace(" ring", "").replace(" ", "_"): []}
+    findings = check(gds(tmp_path, lambda cell: nmos(cell, **changed)))
+    assert [finding.split(": ")[-1] for finding in findings] == [f"no closed {name}"]
+
+
+def test_missing_nwell_ring_fails(tmp_path):
+    # with the cell's only NWell gone the check cannot place the rings
+    with pytest.raises(RingCheckError, match="layer NWell 31/0 absent"):
+        check(gds(tmp_path, lambda cell: nmos(cell, NWell=[])))
+    # with NWell elsewhere, the ntap diffusion is no ntap either
+    def build(cell):
+        nmos(cell, NWell=[])
+        draw(cell, NWELL, [db.Box(20000, 0, 30000, 10000)])
+    endings = [finding.split(": ")[-1] for finding in check(gds(tmp_path, build))]
+    assert endings == ["no closed NWell ring", "no closed ntap ring"]
+
+
+def test_rings_swapped_fail(tmp_path):
+    # the ntap ring drawn outside the NWell is no ntap, and the ptap rings trade places
+    def build(cell):
+        gate(cell)
+        draw(cell, NBULAY, [db.Box(-4200, -4200, 4200, 4200)])
+        draw(cell, NWELL, ring(*RINGS["NWell ring"]))
+        draw(cell, ACTIV, ring(*RINGS["outer ptap ring"]))
+        draw(cell, PSD, ring(*RINGS["outer ptap ring"]))
+    endings = [finding.split(": ")[-1] for finding in check(gds(tmp_path, build))]
+    assert endings == ["no closed inner ptap ring", "no closed ntap ring"]
+
+
+def test_metal1_cut_over_closed_tap_passes(tmp_path):
+    # the diffusion is the guard ring; its Metal1 is wiring
+    def build(cell):
+        nmos(cell)
+        draw(cell, METAL1, ring(*RINGS["inner ptap ring"], slot=0))
+    assert check(gds(tmp_path, build)) == []
 
 
 def test_nbulay_not_under_gate_fails(tmp_path):
@@ -98,8 +187,17 @@ def test_two_gates_one_enclosed_fails(tmp_path, x):
             gate(cell, x)
         draw(cell, NBULAY, [db.Box(x - 2000, -2000, x + 2000, 2000)])
     findings = check(gds(tmp_path, build))
-    assert len(findings) == 2
-    assert all(f"NMOS gate at ({x / 1000:.3f}, 0.000)" in finding for finding in findings)
+    assert len(findings) == 4
+    assert all(f"NMOS gate at ({x / 1000:.3f}, 0.000): no closed" in finding for finding in findings)
+
+
+def test_gates_sharing_an_open_ring_give_one_finding(tmp_path):
+    def build(cell):
+        nmos(cell, inner_ptap=ring(*RINGS["inner ptap ring"], slot=1))
+        gate(cell, 1500)
+    findings = check(gds(tmp_path, build))
+    assert len(findings) == 1
+    assert ": 2 NMOS gates from (0.000, 0.000): inner ptap ring open at " in findings[0]
 
 
 def test_bad_inputs_raise(tmp_path, capsys):
@@ -120,16 +218,83 @@ def test_no_gates_fails(tmp_path):
     assert check(path) == [f"{path}: cell TOP: no gates (GatPoly over Activ)"]
 
 
-@pytest.mark.parametrize("ntap", [False, True])
-def test_pmos_ntap_ring(tmp_path, ntap):
+def pmos(cell, ntap):
+    gate(cell)
+    draw(cell, PSD, [db.Box(-1200, -700, 1200, 700)])
+    draw(cell, NWELL, [db.Box(-5000, -5000, 5000, 5000)])
+    draw(cell, ACTIV, ntap)
+
+
+@pytest.mark.parametrize("cut, gap", [
+    pytest.param({}, None, id="closed"),
+    pytest.param({"slot": 3}, (2.75, 0), id="slot"),
+    pytest.param({"drop": 1}, (0, 2.5), id="side deleted"),
+    pytest.param(None, None, id="none"),
+])
+def test_pmos_ntap_ring(tmp_path, cut, gap):
+    path = gds(tmp_path, lambda cell: pmos(cell, [] if cut is None else ring(2500, 500, **cut)))
+    findings = check(path)
+    prefix = f"{path}: cell TOP: PMOS gate at (0.000, 0.000): "
+    if cut == {}:
+        assert findings == []
+    elif cut is None:
+        assert findings == [prefix + "no closed ntap ring"]
+    else:
+        assert len(findings) == 1 and findings[0].startswith(prefix)
+        assert opened(findings[0])[0] == "ntap ring"
+        assert near(opened(findings[0])[1], gap, 0.3)
+
+
+@pytest.mark.parametrize("layers, name", [([ACTIV, PSD], "ptap"), ([NWELL], "NWell")])
+@pytest.mark.parametrize("cut", [{"slot": 0}, {"drop": 3}, {"gap": 0}])
+def test_open_ring_away_from_gates_fails(tmp_path, layers, name, cut):
     def build(cell):
-        gate(cell)
-        draw(cell, PSD, [db.Box(-1200, -700, 1200, 700)])
-        draw(cell, NWELL, [db.Box(-5000, -5000, 5000, 5000)])
-        if ntap:
-            draw(cell, ACTIV, ring(2500, 500))
-    path = gds(tmp_path, build)
-    assert check(path) == ([] if ntap else [f"{path}: cell TOP: PMOS gate at (0.000, 0.000): no closed ntap ring"])
+        nmos(cell)
+        for layer in layers:
+            draw(cell, layer, ring(2000, 500, 20000, **cut))
+    findings = check(gds(tmp_path, build))
+    assert len(findings) == 1
+    assert opened(findings[0].split(": ")[-1])[0] == f"{name} ring"
+    assert ": cell TOP: " + name + " ring open at (" in findings[0]
+
+
+def test_open_ntap_ring_in_well_plate_fails(tmp_path):
+    def build(cell):
+        nmos(cell)
+        draw(cell, NWELL, [db.Box(15000, -5000, 25000, 5000)])
+        draw(cell, ACTIV, ring(2000, 500, 20000, slot=1))
+    findings = check(gds(tmp_path, build))
+    assert len(findings) == 1
+    assert opened(findings[0])[0] == "ntap ring"
+    assert near(opened(findings[0])[1], (20, 2.25), 0.3)
+
+
+@pytest.mark.parametrize("shape", [
+    pytest.param([db.Box(15000, -250, 25000, 250)], id="strip"),
+    pytest.param([db.Box(15000, -250, 25000, 250), db.Box(15000, -250, 15500, 6000)], id="L"),
+    pytest.param([db.Box(15000, -5000, 25000, 5000)], id="plate"),
+    pytest.param(ring(2000, 500, 20000), id="closed ring"),
+])
+def test_tie_shapes_not_drawn_as_open_rings_pass(tmp_path, shape):
+    def build(cell):
+        nmos(cell)
+        draw(cell, ACTIV, shape)
+        draw(cell, PSD, shape)
+    assert check(gds(tmp_path, build)) == []
+
+
+@pytest.mark.parametrize("gap", [500, 3000])
+def test_ring_cut_twice_fails(tmp_path, gap):
+    # cut across the top and the bottom; narrow cuts leave one open ring, wide ones two halves
+    halves = db.Region(ring(*RINGS["outer ptap ring"])) - db.Region(db.Box(-gap // 2, -6000, gap // 2, 6000))
+    findings = check(gds(tmp_path, lambda cell: nmos(cell, outer_ptap=list(halves.each()))))
+    endings = [finding.split(": ")[-1] for finding in findings]
+    if gap == 500:
+        assert len(endings) == 1 and opened(endings[0])[0] == "outer ptap ring"
+        assert near(opened(endings[0])[1], (0, -4.95), 0.3) or near(opened(endings[0])[1], (0, 4.95), 0.3)
+    else:
+        assert endings[0] == "no closed outer ptap ring"
+        assert [opened(ending)[0] for ending in endings[1:]] == ["ptap ring", "ptap ring"]
 
 
 @pytest.mark.parametrize("shield", [None, "Metal1", "ptap", "cut"])
@@ -223,11 +388,15 @@ def test_gap_bridged_through_vias(tmp_path, vias, notch):
 
 @pytest.mark.parametrize("cut", [0, -40000])
 def test_ptap_under_shield(tmp_path, cut):
-    # contacts on both sides of both gaps
+    # a tie ring round a coil is a shorted turn when closed and an open tie ring
+    # when cut, so coils carry no tie ring at all
     contacts = [db.Box(x, 64000, x + 500, 64500) for x in (-20000, 20000)]
     tap = square(cuts=[(cut, 4000)])
     drawn = [(METAL1, square(cuts=[(0, 4000)])), (ACTIV, tap), (PSD, tap), (CONT, contacts)]
-    assert coil(tmp_path, drawn) == (
+    findings = coil(tmp_path, drawn)
+    assert [opened(finding)[0] for finding in findings[:1]] == ["ptap ring"]
+    assert near(opened(findings[0])[1], (cut / 1000 + 2, 65), 0.3)
+    assert findings[1:] == (
         [] if cut == 0 else ["IND marker at (0.000, 0.000): closed Activ and Metal1 loop round the coil"])
 
 
@@ -244,3 +413,76 @@ def test_command_line(tmp_path):
     result = subprocess.run([sys.executable, "-m", "rfprimitives.ring_check", path, "--cell", "NMOS_ISO"],
                             cwd=ROOT, capture_output=True, text=True)
     assert (result.returncode, result.stdout) == (0, "ring check: PASS (1 gates)\n")
+
+
+CELLS = ["isolated_nmos", "mirror_1to5", "mirror_1to20"]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = str(tmp_path_factory.mktemp("cells"))
+    return {name: build.build(os.path.join(ROOT, "records", name + ".yaml"), out, ["gds"])[0] for name in CELLS}
+
+
+def drawn_rings(layout, top):
+    """Each ring of a built isolated well: its layer and its polygon, found on the flat cell."""
+    def region(layer):
+        return db.Region(top.shapes(layout.layer(*layer)))
+    activ, psd, nwell = region(ACTIV), region(PSD), region(NWELL)
+    closed = {}
+    for name, shape in (("ptap", (activ & psd) - nwell), ("ntap", (activ & nwell) - psd), ("NWell", nwell)):
+        closed[name] = sorted((polygon for polygon in shape.each_merged() if polygon.holes()),
+                              key=lambda polygon: polygon.area())
+    assert [len(closed[name]) for name in ("ptap", "ntap", "NWell")] == [2, 1, 1]
+    return {"inner ptap ring": (ACTIV, closed["ptap"][0]), "NWell ring": (NWELL, closed["NWell"][0]),
+            "ntap ring": (ACTIV, closed["ntap"][0]), "outer ptap ring": (ACTIV, closed["ptap"][1])}
+
+
+# where each cut lies: (side, fraction along it) for a slot, the side alone for a deleted side
+REAL_CUTS = [("slot", "bottom", 0.5), ("slot", "bottom", 0.2), ("slot", "top", 0.7), ("slot", "left", 0.5),
+             ("slot", "right", 0.3), ("deleted", "left", None), ("deleted", "top", None)]
+
+
+@pytest.mark.parametrize("how, side, fraction", REAL_CUTS)
+@pytest.mark.parametrize("name", list(RINGS))
+@pytest.mark.parametrize("cell", CELLS)
+def test_built_cell_each_ring_cut_fails(tmp_path, built, cell, name, how, side, fraction):
+    layout = db.Layout()
+    layout.read(built[cell])
+    top = layout.top_cell()
+    top.flatten(-1, True)
+    layer, polygon = drawn_rings(layout, top)[name]
+    box = polygon.bbox()
+    hole = db.Polygon(list(polygon.each_point_hole(0))).bbox()
+    width = hole.left - box.left
+    if how == "slot":
+        x = round(box.left + fraction * box.width())
+        y = round(box.bottom + fraction * box.height())
+        cut = {"bottom": db.Box(x - 250, box.bottom, x + 250, box.bottom + width),
+               "top": db.Box(x - 250, box.top - width, x + 250, box.top),
+               "left": db.Box(box.left, y - 250, box.left + width, y + 250),
+               "right": db.Box(box.right - width, y - 250, box.right, y + 250)}[side]
+        expected, along = cut.center(), 300
+    else:
+        cut = {"left": db.Box(box.left, box.bottom, box.left + width, box.top),
+               "top": db.Box(box.left, box.top - width, box.right, box.top)}[side]
+        expected, along = cut.center(), max(box.width(), box.height())
+    shapes = top.shapes(layout.layer(*layer))
+    kept = db.Region(shapes) - (db.Region(cut) & db.Region(polygon))
+    shapes.clear()
+    shapes.insert(kept)
+    path = str(tmp_path / f"{cell}.gds")
+    layout.write(path)
+
+    findings = check(path)
+    names = {"NWell ring", "ntap ring"} if name == "NWell ring" else {name}
+    assert {opened(finding)[0] for finding in findings} == names, findings
+    # a whole side deleted leaves the gap where the remaining sides end
+    across = 300 if how == "slot" else width + 100
+    for finding in findings:
+        point = opened(finding)[1]
+        offset = (abs(point[0] * 1000 - expected.x), abs(point[1] * 1000 - expected.y))
+        if side in ("bottom", "top"):
+            assert offset[0] <= along and offset[1] <= across, finding
+        else:
+            assert offset[0] <= across and offset[1] <= along, finding
