@@ -199,7 +199,11 @@ class Rings:
 
 
 def ring_like(pieces):
-    """True if pieces run along at least three sides of their bbox and leave its middle empty."""
+    """True if pieces keep to the edge of their convex hull along at least three sides of their bbox.
+
+    The middle must be empty, so a strip, an L or a plate is no ring, while a
+    rectangle or an octagon missing a side or cut across is.
+    """
     box = pieces.bbox()
     area, perimeter = pieces.area(), pieces.perimeter()
     if not area or not perimeter:
@@ -208,29 +212,44 @@ def ring_like(pieces):
     if width <= 0 or min(box.width(), box.height()) < 3 * width:
         return False
     # the width estimate runs a little under the drawn width
-    slack = round(width * 1.2)
-    if (pieces - db.Region(box.enlarged(-slack, -slack))).area() < 0.9 * area:
+    outline = db.Region(convex_hull(pieces))
+    if (pieces & (outline - outline.sized(-round(width * 1.2)))).area() < 0.9 * area:
         return False
     sides = [db.Box(box.left, box.bottom, box.right, box.bottom + width),
              db.Box(box.left, box.top - width, box.right, box.top),
              db.Box(box.left, box.bottom, box.left + width, box.top),
              db.Box(box.right - width, box.bottom, box.right, box.top)]
-    return sum((pieces & db.Region(side)).area() >= 0.5 * side.area() for side in sides) >= 3
+    # an octagon's flat sides fill about 41 percent of its bbox sides
+    return sum((pieces & db.Region(side)).area() >= 0.4 * side.area() for side in sides) >= 3
 
 
 def gap_point(pieces, dbu):
-    """Where an open ring is open: the middle of the widest missing stretch along its bbox."""
-    box = pieces.bbox()
+    """Where an open ring is open: the middle of the widest stretch missing along its convex hull."""
     width = max(1, round(2 * pieces.area() / pieces.perimeter()))
-    band = db.Region(box) - db.Region(box.enlarged(-width, -width))
-    missing = band - pieces
+    outline = db.Region(convex_hull(pieces))
+    missing = (outline - outline.sized(-width)) - pieces
     # slivers along the ring's edges are not the gap
     trim = max(1, width // 4)
     opened = missing.sized(-trim).sized(trim)
     candidates = list((opened if not opened.is_empty() else missing).each_merged())
     if not candidates:
-        return place(box.center(), dbu)
+        return place(pieces.bbox().center(), dbu)
     return place(max(candidates, key=lambda polygon: polygon.area()).bbox().center(), dbu)
+
+
+def convex_hull(region):
+    """The convex hull of a region's outer points, by the monotone chain."""
+    points = sorted({(point.x, point.y) for polygon in region.each_merged() for point in polygon.each_point_hull()})
+
+    def chain(ordered):
+        kept = []
+        for point in ordered:
+            while len(kept) > 1 and ((kept[-1][0] - kept[-2][0]) * (point[1] - kept[-2][1])
+                                     - (kept[-1][1] - kept[-2][1]) * (point[0] - kept[-2][0])) <= 0:
+                kept.pop()
+            kept.append(point)
+        return kept[:-1]
+    return db.Polygon([db.Point(x, y) for x, y in chain(points) + chain(points[::-1])])
 
 
 def encloses(polygon, target):

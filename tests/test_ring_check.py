@@ -118,6 +118,9 @@ def test_each_ring_opened_alone_fails(tmp_path, name, cut):
     # a deleted side is found anywhere along it, and where the full sides are
     # deleted the remaining ends stop one ring width short of its line
     along, across = (mean, width / 1000 + 0.1) if "deleted" in cut else (0.3, 0.3)
+    # the convex hull cuts across a missing corner
+    if cut == "corner gap":
+        along = across = width / 1000
     for finding in findings:
         point = opened(finding)[1]
         assert abs(point[0] - sx * mean) <= (along if sx == 0 else across), finding
@@ -486,3 +489,36 @@ def test_built_cell_each_ring_cut_fails(tmp_path, built, cell, name, how, side, 
             assert offset[0] <= along and offset[1] <= across, finding
         else:
             assert offset[0] <= across and offset[1] <= along, finding
+
+
+def octagon(inner, width, x=0, cut=False):
+    """An octagonal ring round (x, 0), cut across its top flat side when asked."""
+    def outline(radius):
+        side = round(radius * 0.4142)
+        return db.Polygon([db.Point(x + px, py) for px, py in [
+            (-side, -radius), (side, -radius), (radius, -side), (radius, side),
+            (side, radius), (-side, radius), (-radius, side), (-radius, -side)]])
+    shape = db.Region(outline(inner + width)) - db.Region(outline(inner))
+    if cut:
+        shape -= db.Region(db.Box(x - 250, inner - 100, x + 250, inner + width + 100))
+    return list(shape.each())
+
+
+@pytest.mark.parametrize("cut", [False, True])
+def test_octagonal_ring_away_from_gates(tmp_path, cut):
+    def build(cell):
+        nmos(cell)
+        draw(cell, ACTIV, octagon(5000, 500, 30000, cut))
+        draw(cell, PSD, octagon(5000, 500, 30000, cut))
+    findings = check(gds(tmp_path, build))
+    if not cut:
+        assert findings == []
+    else:
+        assert len(findings) == 1 and opened(findings[0])[0] == "ptap ring"
+        assert near(opened(findings[0])[1], (30, 5.25), 0.3)
+
+
+def test_octagonal_inner_ring_cut_fails(tmp_path):
+    findings = check(gds(tmp_path, lambda cell: nmos(cell, inner_ptap=octagon(1400, 400, cut=True))))
+    assert [opened(finding)[0] for finding in findings] == ["inner ptap ring"]
+    assert near(opened(findings[0])[1], (0, 1.6), 0.3)
