@@ -6,6 +6,17 @@ import yaml
 
 from rfprimitives.technology import FINGER_WIDTH_MIN, GATE_LENGTH_MIN, GRID, KIT
 
+# the SG13_dev nmos PCell's technology parameters (nmos_maxW, nmos_maxL, nmos_maxNG)
+# nmos_maxW bounds the single finger width ws, the PCell's w over ng
+FINGER_WIDTH_MAX = 10.0
+GATE_LENGTH_MAX = 10.0
+FINGERS_MAX = 100
+
+# Rppd.a and Rppd.e of the SG13G2 Layout Rules
+RESISTOR_MIN = 0.5
+# the SG13_dev rppd PCell's technology parameters (rppd_maxW, rppd_maxL), 1 mm
+RESISTOR_MAX = 1000.0
+
 
 class RecordError(Exception):
     """A record that cannot be built; names the file, the key and the reason."""
@@ -15,29 +26,36 @@ class RecordError(Exception):
         self.path, self.key, self.reason = path, key, reason
 
 
+def _number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float))
+
+
 def _on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
 
 
-def length_um(minimum):
+def length_um(minimum, maximum):
     def check(value):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        # isfinite overflows on a huge int, so only floats go through it
+        if not _number(value) or (isinstance(value, float) and not math.isfinite(value)):
             return "not a number"
         if value < minimum - 1e-9:
             return f"{value} um is below the kit's minimum of {minimum} um"
+        if value > maximum + 1e-9:
+            return f"{value} um is above the kit's maximum of {maximum:g} um"
         if not _on_grid(value):
             return f"{value} um is off the {GRID * 1000:g} nm grid"
         return None
     return check
 
 
-def count(minimum, maximum=None):
+def count(minimum, maximum):
     def check(value):
         if isinstance(value, bool) or not isinstance(value, int):
             return "not a whole number"
         if value < minimum:
             return f"{value} is below {minimum}"
-        if maximum is not None and value > maximum:
+        if value > maximum:
             return f"{value} is above {maximum}"
         return None
     return check
@@ -45,7 +63,7 @@ def count(minimum, maximum=None):
 
 def current_a(maximum):
     def check(value):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        if not _number(value) or (isinstance(value, float) and not math.isfinite(value)):
             return "not a number"
         if value <= 0:
             return "a current must be positive"
@@ -60,34 +78,40 @@ def text(value):
 
 
 DEVICE = {
-    "finger_width": length_um(FINGER_WIDTH_MIN),
-    "length": length_um(GATE_LENGTH_MIN),
-    "fingers": count(1, 200),
+    "finger_width": length_um(FINGER_WIDTH_MIN, FINGER_WIDTH_MAX),
+    "length": length_um(GATE_LENGTH_MIN, GATE_LENGTH_MAX),
+    "fingers": count(1, FINGERS_MAX),
 }
 
-MIRROR_UNIT = dict(DEVICE, cascode_fingers=count(1, 200))
+MIRROR_UNIT = dict(DEVICE, cascode_fingers=count(1, FINGERS_MAX))
 
 RESISTOR = {
-    # Rppd.a and Rppd.e of the SG13G2 Layout Rules
-    "width": length_um(0.5),
-    "length": length_um(0.5),
+    "width": length_um(RESISTOR_MIN, RESISTOR_MAX),
+    "length": length_um(RESISTOR_MIN, RESISTOR_MAX),
 }
 
+# the kit states no range for currents, ratio, reference units or dummies,
+# so their bounds lie well past what any driver of this kind needs
 SCHEMAS = {
     "isolated_nmos": {
         "cell": text,
         "kind": text,
         "kit": text,
         "device": DEVICE,
+        # the record takes 1 mA, and a figure in mA read as A is refused
         "drain_current": current_a(0.1),
     },
     "cascode_mirror": {
         "cell": text,
         "kind": text,
         "kit": text,
+        # the records take 0.25 mA, and a figure in mA read as A is refused
         "reference_current": current_a(0.01),
+        # the source paper's largest mirror is 1:100
         "ratio": count(1, 100),
+        # the records use one or two
         "reference_units": count(1, 8),
+        # the records use one at each row end
         "dummies": count(0, 4),
         "unit": MIRROR_UNIT,
         "bias_resistor": RESISTOR,
@@ -95,22 +119,40 @@ SCHEMAS = {
 }
 
 
-def _check_fields(path, prefix, schema, data):
+def _check_fields(path, name, schema, data):
     if not isinstance(data, dict):
-        raise RecordError(path, prefix or "record", "expected a mapping")
+        raise RecordError(path, name or "record", "expected a mapping")
+    prefix = name + "." if name else ""
     for key in data:
         if key not in schema:
             raise RecordError(path, prefix + str(key), "unknown key")
     for key, rule in schema.items():
-        name = prefix + key
         if key not in data:
-            raise RecordError(path, name, "missing field")
+            raise RecordError(path, prefix + key, "missing field")
         if isinstance(rule, dict):
-            _check_fields(path, name + ".", rule, data[key])
+            _check_fields(path, prefix + key, rule, data[key])
         else:
             reason = rule(data[key])
             if reason:
-                raise RecordError(path, name, reason)
+                raise RecordError(path, prefix + key, reason)
+
+
+def _check_pcells(path, record):
+    """Each drawn device of a mirror is one nmos PCell, within nmos_maxNG fingers."""
+    unit = record["unit"]
+    units = {
+        "output half": output_units(record) // 2,
+        "reference": record["reference_units"],
+        "dummies": record["dummies"],
+    }
+    for row, key in (("common-source", "fingers"), ("common-gate", "cascode_fingers")):
+        for device, number in units.items():
+            fingers = number * unit[key]
+            if fingers > FINGERS_MAX:
+                raise RecordError(
+                    path, "unit." + key,
+                    f"the {row} {device} would be one nmos PCell of {fingers} fingers, "
+                    f"above the kit's {FINGERS_MAX}")
 
 
 def validate(data, path="<record>"):
@@ -120,36 +162,45 @@ def validate(data, path="<record>"):
     for key in ("kind", "kit"):
         if key not in data:
             raise RecordError(path, key, "missing field")
+        if text(data[key]):
+            raise RecordError(path, key, text(data[key]))
     kind = data["kind"]
     if kind not in SCHEMAS:
         raise RecordError(path, "kind", f"unknown kind {kind!r}")
-    if data.get("kit") != KIT:
-        raise RecordError(path, "kit", f"kit {data.get('kit')!r} is not {KIT}, the only kit this library draws for")
+    if data["kit"] != KIT:
+        raise RecordError(path, "kit", f"kit {data['kit']!r} is not {KIT}, the only kit this library draws for")
     _check_fields(path, "", SCHEMAS[kind], data)
     stem = os.path.splitext(os.path.basename(path))[0]
     if path != "<record>" and data["cell"] != stem:
         raise RecordError(path, "cell", f"cell {data['cell']!r} differs from the file name {stem!r}")
-    if data["kind"] == "cascode_mirror" and output_units(data) % 2:
-        raise RecordError(path, "ratio", "the output units must split evenly on both sides of the reference")
+    if kind == "cascode_mirror":
+        if output_units(data) % 2:
+            raise RecordError(path, "ratio", "the output units must split evenly on both sides of the reference")
+        _check_pcells(path, data)
     return data
 
 
 class _UniqueKeyLoader(yaml.SafeLoader):
-    """A safe loader that refuses a key given twice."""
+    """A safe loader that refuses a key given twice or a key that is a list or mapping."""
 
 
-class _DuplicateKey(Exception):
-    def __init__(self, key, line):
+class _BadKey(Exception):
+    def __init__(self, key, line, reason):
         super().__init__(key)
-        self.key, self.line = key, line
+        self.key, self.line, self.reason = key, line, reason
 
 
 def _mapping(loader, node, deep=False):
     seen = set()
     for key_node, _ in node.value:
         key = loader.construct_object(key_node, deep=deep)
+        line = key_node.start_mark.line + 1
+        try:
+            hash(key)
+        except TypeError:
+            raise _BadKey("record", line, f"a {type(key).__name__} given as a key on line {line}") from None
         if key in seen:
-            raise _DuplicateKey(key, key_node.start_mark.line + 1)
+            raise _BadKey(str(key), line, f"duplicate key, given again on line {line}")
         seen.add(key)
     return loader.construct_mapping(node, deep=deep)
 
@@ -164,10 +215,12 @@ def read(path):
             data = yaml.load(handle, Loader=_UniqueKeyLoader)
     except FileNotFoundError:
         raise RecordError(path, "record", "file not found") from None
-    except _DuplicateKey as error:
-        raise RecordError(path, str(error.key), f"duplicate key, given again on line {error.line}") from None
+    except _BadKey as error:
+        raise RecordError(path, error.key, error.reason) from None
     except yaml.YAMLError as error:
         raise RecordError(path, "record", f"unreadable YAML ({str(error).splitlines()[0]})") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise RecordError(path, "record", f"unreadable file ({error})") from None
     return validate(data, path)
 
 

@@ -1,10 +1,13 @@
 import glob
+import json
 import os
+import random
+import re
 
 import pytest
 import yaml
 
-from rfprimitives import records
+from rfprimitives import build, devices, kit, records, straps
 from rfprimitives.records import RecordError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -128,21 +131,29 @@ INSIDE = [
     ("mirror_limits", {"unit.finger_width": 4.01}),
     ("mirror_limits", {"unit.length": 0.13}),
     ("mirror_limits", {"unit.fingers": 1}),
-    ("mirror_limits", {"unit.fingers": 200}),
+    # ratio 2 keeps each drawn device at 100 fingers
+    ("mirror_limits", {"unit.fingers": 100, "ratio": 2}),
     ("mirror_limits", {"unit.cascode_fingers": 1}),
-    ("mirror_limits", {"unit.cascode_fingers": 200}),
+    ("mirror_limits", {"unit.cascode_fingers": 100, "ratio": 2}),
+    ("mirror_limits", {"unit.finger_width": 10.0}),
+    ("mirror_limits", {"unit.length": 10.0}),
     ("mirror_limits", {"reference_current": 0.01}),
     ("mirror_limits", {"reference_current": 1e-9}),
     # ratio 1 needs two reference units for an even split
     ("mirror_limits", {"ratio": 1, "reference_units": 2}),
-    ("mirror_limits", {"ratio": 100}),
-    ("mirror_limits", {"reference_units": 8}),
+    # with few enough fingers a unit for 100 fingers in one PCell
+    ("mirror_limits", {"ratio": 100, "unit.fingers": 2}),
+    ("mirror_limits", {"reference_units": 8, "ratio": 2}),
     ("mirror_limits", {"dummies": 0}),
     ("mirror_limits", {"dummies": 4}),
     ("mirror_limits", {"bias_resistor.width": 0.5}),
     ("mirror_limits", {"bias_resistor.length": 0.5}),
+    ("mirror_limits", {"bias_resistor.width": 1000.0}),
+    ("mirror_limits", {"bias_resistor.length": 1000}),
     ("isolated_limits", {"drain_current": 0.1}),
-    ("isolated_limits", {"device.fingers": 200}),
+    ("isolated_limits", {"device.fingers": 100}),
+    ("isolated_limits", {"device.finger_width": 10.0}),
+    ("isolated_limits", {"device.length": 10.0}),
     ("isolated_limits", {"device.finger_width": 0.3}),
     ("isolated_limits", {"device.length": 0.13}),
 ]
@@ -156,10 +167,13 @@ PAST = [
     ("mirror_limits", {"unit.length": 0.129}, "unit.length", "below the kit's minimum of 0.13 um"),
     ("mirror_limits", {"unit.length": 0.135}, "unit.length", "off the 10 nm grid"),
     ("mirror_limits", {"unit.fingers": 0}, "unit.fingers", "0 is below 1"),
-    ("mirror_limits", {"unit.fingers": 201}, "unit.fingers", "201 is above 200"),
+    ("mirror_limits", {"unit.fingers": 101}, "unit.fingers", "101 is above 100"),
     ("mirror_limits", {"unit.fingers": 3.0}, "unit.fingers", "not a whole number"),
     ("mirror_limits", {"unit.cascode_fingers": 0}, "unit.cascode_fingers", "0 is below 1"),
-    ("mirror_limits", {"unit.cascode_fingers": 201}, "unit.cascode_fingers", "201 is above 200"),
+    ("mirror_limits", {"unit.cascode_fingers": 101}, "unit.cascode_fingers", "101 is above 100"),
+    ("mirror_limits", {"unit.finger_width": 10.01}, "unit.finger_width", "above the kit's maximum of 10 um"),
+    ("mirror_limits", {"unit.finger_width": 5e6}, "unit.finger_width", "above the kit's maximum of 10 um"),
+    ("mirror_limits", {"unit.length": 10.01}, "unit.length", "above the kit's maximum of 10 um"),
     ("mirror_limits", {"reference_current": 0.0100001}, "reference_current", "above 0.01 A"),
     ("mirror_limits", {"reference_current": 0.0}, "reference_current", "must be positive"),
     ("mirror_limits", {"reference_current": -0.25e-3}, "reference_current", "must be positive"),
@@ -173,24 +187,37 @@ PAST = [
     ("mirror_limits", {"dummies": True}, "dummies", "not a whole number"),
     ("mirror_limits", {"bias_resistor.width": 0.49}, "bias_resistor.width", "below the kit's minimum of 0.5 um"),
     ("mirror_limits", {"bias_resistor.length": 0.49}, "bias_resistor.length", "below the kit's minimum of 0.5 um"),
+    ("mirror_limits", {"bias_resistor.width": 1000.01}, "bias_resistor.width", "above the kit's maximum of 1000 um"),
+    ("mirror_limits", {"bias_resistor.width": 1.5e6}, "bias_resistor.width", "above the kit's maximum of 1000 um"),
+    ("mirror_limits", {"bias_resistor.length": 1000.01}, "bias_resistor.length", "above the kit's maximum of 1000 um"),
+    # an int too large for a float
+    ("mirror_limits", {"bias_resistor.length": 10**400}, "bias_resistor.length", "above the kit's maximum of 1000 um"),
+    ("mirror_limits", {"reference_current": float("inf")}, "reference_current", "not a number"),
+    ("mirror_limits", {"reference_current": float("nan")}, "reference_current", "not a number"),
     ("mirror_limits", {"ratio": 1}, "ratio", "split evenly"),
     ("mirror_limits", {"ratio": 7, "reference_units": 3}, "ratio", "split evenly"),
     ("mirror_limits", {"kind": "mirror"}, "kind", "unknown kind 'mirror'"),
     ("isolated_limits", {"drain_current": 0.1000001}, "drain_current", "above 0.1 A"),
-    ("isolated_limits", {"device.fingers": 201}, "device.fingers", "201 is above 200"),
+    ("isolated_limits", {"device.fingers": 101}, "device.fingers", "101 is above 100"),
+    ("isolated_limits", {"device.finger_width": 10.01}, "device.finger_width", "above the kit's maximum of 10 um"),
+    ("isolated_limits", {"device.length": 10.01}, "device.length", "above the kit's maximum of 10 um"),
     ("isolated_limits", {"device.finger_width": 0.29}, "device.finger_width", "below the kit's minimum of 0.3 um"),
     ("isolated_limits", {"device.length": 0.12}, "device.length", "below the kit's minimum of 0.13 um"),
 ]
+
+
+def lookup(record, dotted):
+    node = record
+    for part in dotted.split("."):
+        node = node[part]
+    return node
 
 
 @pytest.mark.parametrize("base, changes", INSIDE)
 def test_just_inside_limit(tmp_path, base, changes):
     record = records.read(write_variant(tmp_path, base, changes))
     for dotted, value in changes.items():
-        node = record
-        for part in dotted.split("."):
-            node = node[part]
-        assert node == value
+        assert lookup(record, dotted) == value
 
 
 @pytest.mark.parametrize("base, changes, key, reason", PAST)
@@ -206,3 +233,116 @@ def test_validate_without_file():
     with pytest.raises(RecordError) as caught:
         records.validate(data)
     assert str(caught.value).startswith("<record>: unit.length: ")
+
+
+def test_bounds_follow_the_kit():
+    path = os.path.join(kit.kit_root(), "libs.tech", "klayout", "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
+    with open(path, encoding="utf-8") as handle:
+        params = json.load(handle)["techParams"]
+    scale = {"u": 1.0, "m": 1000.0}
+    for name, bound in (("nmos_maxW", records.FINGER_WIDTH_MAX), ("nmos_maxL", records.GATE_LENGTH_MAX),
+                        ("rppd_maxW", records.RESISTOR_MAX), ("rppd_maxL", records.RESISTOR_MAX)):
+        assert float(params[name][:-1]) * scale[params[name][-1]] == bound, name
+    assert int(params["nmos_maxNG"]) == records.FINGERS_MAX
+
+
+# each drawn device of a mirror at 50 and 51 fingers a unit, 100 and 102 fingers in one PCell
+DEVICES = [
+    ("output half", {"ratio": 4}),
+    ("reference", {"ratio": 1, "reference_units": 2}),
+    ("dummies", {"ratio": 2, "dummies": 2}),
+]
+
+
+@pytest.mark.parametrize("row, key", [("common-source", "unit.fingers"), ("common-gate", "unit.cascode_fingers")])
+@pytest.mark.parametrize("device, changes", DEVICES)
+def test_fingers_in_one_pcell(tmp_path, row, key, device, changes):
+    assert records.read(write_variant(tmp_path, "mirror_limits", dict(changes, **{key: 50})))
+    path = write_variant(tmp_path, "mirror_limits", dict(changes, **{key: 51}))
+    expect_error(path, key, f"the {row} {device} would be one nmos PCell of 102 fingers")
+
+
+WRONG_TYPE = [
+    ({"kind": ["a", "b"]}, "kind", "not a name"),
+    ({"kit": ["ihp-sg13g2"]}, "kit", "not a name"),
+    ({"cell": ["mirror_limits"]}, "cell", "not a name"),
+    ({"ratio": {"a": 1}}, "ratio", "not a whole number"),
+    ({"reference_current": {"a": 1}}, "reference_current", "not a number"),
+    ({"unit.fingers": {"a": 1}}, "unit.fingers", "not a whole number"),
+    ({"unit.finger_width": [4.0]}, "unit.finger_width", "not a number"),
+    ({"unit": [1, 2]}, "unit", "expected a mapping"),
+]
+
+
+@pytest.mark.parametrize("changes, key, reason", WRONG_TYPE)
+def test_wrong_type(tmp_path, changes, key, reason):
+    expect_error(write_variant(tmp_path, "mirror_limits", changes), key, reason)
+
+
+@pytest.mark.parametrize("name, reason", [("list_key", "a list given as a key on line 9"),
+                                          ("mapping_key", "a dict given as a key on line 10")])
+def test_collection_as_key(name, reason):
+    expect_error(case(name), "record", reason)
+
+
+# a few values within the bounds, so that some copies read and build
+GARBLE_VALUES = ["[1, 2]", "{a: 1}", "text", "null", "true", "-3", "-0.5", "0", "0.0",
+                 "1.0e+6", "5.0e+6", "1500000", "2.5", "3.0", "2", "10.0", "1000"]
+GARBLE_BOUNDS = {
+    "reference_current": (0.0, 0.01), "ratio": (1, 100), "reference_units": (1, 8), "dummies": (0, 4),
+    "unit.finger_width": (0.3, 10.0), "unit.length": (0.13, 10.0),
+    "unit.fingers": (1, 100), "unit.cascode_fingers": (1, 100),
+    "bias_resistor.width": (0.5, 1000.0), "bias_resistor.length": (0.5, 1000.0),
+}
+# the errors that the build command reports without a traceback
+BUILD_ERRORS = (RecordError, straps.StrapError, devices.LayoutError, kit.KitError, ValueError)
+
+
+def garble(text, chooser):
+    """One mutation of a record's text."""
+    if chooser.random() < 0.1:
+        return text[:chooser.randrange(len(text))]
+    lines = text.splitlines(keepends=True)
+    keyed = [index for index, line in enumerate(lines) if re.match(r"\s*\w+:", line)]
+    valued = [index for index in keyed if lines[index].split(":", 1)[1].strip()]
+    how = chooser.choice(["value"] * 6 + ["drop", "rename", "duplicate"])
+    index = chooser.choice(valued if how == "value" else keyed)
+    key = lines[index].split(":", 1)[0]
+    if how == "value":
+        lines[index] = f"{key}: {chooser.choice(GARBLE_VALUES)}\n"
+    elif how == "drop":
+        del lines[index]
+    elif how == "rename":
+        lines[index] = lines[index].replace(":", "s:", 1)
+    else:
+        lines.insert(index, lines[index])
+    return "".join(lines)
+
+
+def test_garbled_copies(tmp_path):
+    with open(os.path.join(ROOT, "records", "mirror_1to20.yaml"), encoding="utf-8") as handle:
+        original = handle.read()
+    chooser = random.Random(20)
+    path = str(tmp_path / "mirror_1to20.yaml")
+    readable, refused = [], 0
+    for _ in range(200):
+        with open(path, "w", encoding="utf-8") as handle:
+            handle.write(garble(original, chooser))
+        try:
+            record = records.read(path)
+        except RecordError as error:
+            assert error.path == path and str(error).startswith(path + ": ")
+            refused += 1
+            continue
+        for dotted, (low, high) in GARBLE_BOUNDS.items():
+            assert low <= lookup(record, dotted) <= high, dotted
+        half = records.output_units(record) // 2
+        for number in (half, record["reference_units"], record["dummies"]):
+            assert number * max(record["unit"]["fingers"], record["unit"]["cascode_fingers"]) <= 100
+        readable.append(record)
+    assert refused and readable
+    for record in readable[:20]:
+        try:
+            build.layout(record)
+        except BUILD_ERRORS:
+            pass

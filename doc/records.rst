@@ -1,0 +1,152 @@
+Records
+=======
+
+Design
+------
+
+Each cell is built from one YAML sizing record in ``records/``, a mapping whose ``kind`` selects the schema and whose ``kit`` must name ihp-sg13g2. The reader ``rfprimitives.records.read`` loads the file with a safe loader that refuses a key given twice and a list or mapping given as a key. It then checks ``kind`` and ``kit``, every field of the schema in order, the cell name against the file name, and for a mirror the split of its output units and the fingers of each drawn device. The first fault stops the reader with a ``RecordError`` that names the file, the key and the reason. A record that passes holds only sizes and counts within the bounds below, so the build never starts on a size the kit's PCells do not cover.
+
+Lengths are in um on the library's 10 nm grid, and currents are in amperes. Every size has an upper bound. Where the kit states a range, the bound is the kit's. Where it states none, the bound lies well past anything a driver of this kind needs and serves to catch a figure written in the wrong unit or with stray digits.
+
+Isolated NMOS
+-------------
+
+Kind ``isolated_nmos``, one sg13_lv_nmos in an isolated well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 10 10 50
+
+   * - field
+     - unit
+     - lower
+     - upper
+     - source of the bounds
+   * - cell
+     - name
+     -
+     -
+     - equal to the file name without ``.yaml``
+   * - kind
+     - name
+     -
+     -
+     - ``isolated_nmos``
+   * - kit
+     - name
+     -
+     -
+     - ``ihp-sg13g2``
+   * - device.finger_width
+     - um
+     - 0.30
+     - 10
+     - lower, the narrowest finger that holds a contact row, Cnt.a plus twice Cnt.c of the SG13G2 Layout Rules. Upper, the SG13_dev nmos PCell's technology parameters (nmos_maxW), which bound the single finger width ws, the PCell's w divided by ng
+   * - device.length
+     - um
+     - 0.13
+     - 10
+     - the SG13_dev nmos PCell's technology parameters (nmos_minL, nmos_maxL)
+   * - device.fingers
+     - count
+     - 1
+     - 100
+     - upper, the SG13_dev nmos PCell's technology parameters (nmos_maxNG)
+   * - drain_current
+     - A
+     - above 0
+     - 0.1
+     - the library's bound. The record takes 1 mA, and a figure in mA read as A is refused
+
+Cascode mirror
+--------------
+
+Kind ``cascode_mirror``, the 1:5 and 1:20 mirrors. Fields ``cell``, ``kind`` and ``kit`` are as for the isolated NMOS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 10 10 50
+
+   * - field
+     - unit
+     - lower
+     - upper
+     - source of the bounds
+   * - reference_current
+     - A
+     - above 0
+     - 0.01
+     - the library's bound. The records take 0.25 mA, and a figure in mA read as A is refused
+   * - ratio
+     - count
+     - 1
+     - 100
+     - the library's bound. The largest mirror of the source paper is 1:100
+   * - reference_units
+     - count
+     - 1
+     - 8
+     - the library's bound. The records use one or two
+   * - dummies
+     - count
+     - 0
+     - 4
+     - the library's bound, units at each end of each row. The records use one
+   * - unit.finger_width
+     - um
+     - 0.30
+     - 10
+     - as device.finger_width
+   * - unit.length
+     - um
+     - 0.13
+     - 10
+     - as device.length
+   * - unit.fingers
+     - count
+     - 1
+     - 100
+     - as device.fingers, common-source row
+   * - unit.cascode_fingers
+     - count
+     - 1
+     - 100
+     - as device.fingers, common-gate row
+   * - bias_resistor.width
+     - um
+     - 0.50
+     - 1000
+     - lower, Rppd.a of the SG13G2 Layout Rules. Upper, the SG13_dev rppd PCell's technology parameters (rppd_maxW)
+   * - bias_resistor.length
+     - um
+     - 0.50
+     - 1000
+     - lower, Rppd.e of the SG13G2 Layout Rules. Upper, the SG13_dev rppd PCell's technology parameters (rppd_maxL)
+
+The output units, ratio times reference units, must be even so that they split on both sides of the reference. The generator draws each output half, the reference and the dummies at each row end as one nmos PCell, so each of these devices must stay within nmos_maxNG. The reader refuses a record past any of them and names ``unit.fingers`` for the common-source row or ``unit.cascode_fingers`` for the common-gate row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - device
+     - fingers in one PCell
+     - upper
+   * - output half
+     - ratio times reference_units over 2, times the row's fingers
+     - 100
+   * - reference
+     - reference_units times the row's fingers
+     - 100
+   * - dummies
+     - dummies times the row's fingers
+     - 100
+
+Refused records
+---------------
+
+The reader refuses a file that is missing or is not valid YAML, a top level that is not a mapping, an unknown key, a missing field and a key given twice. It refuses a value of the wrong type anywhere, such as a list or mapping where a name or number belongs, a true or false where a number belongs, a number written with a decimal point, even 3.0, where a count belongs, or a list or mapping given as a key. It refuses a length off the 10 nm grid, any value below its lower bound or above its upper bound, an infinite or undefined number, an odd count of output units and a device of more than 100 fingers. It refuses a kit other than ihp-sg13g2, so that ``kit: nokit`` stops the reader on ``kit``, and a cell name that differs from the file name. A key that cannot be named, such as a list given as a key, is reported as ``record``.
+
+::
+
+   records/mirror_1to20.yaml: unit.fingers: the common-source output half would be one nmos PCell of 110 fingers, above the kit's 100
