@@ -97,3 +97,31 @@ A later review of the plan found two further faults. Neither is built yet, and b
      - With k = 0.02 between the 1.3 nH input coil and the 1.98 nH load coil at 5.25 GHz, the reverse admittance is about 0.38 mS. Through the 52.6 mS of M1 over about 7 mS at the drain, this moves the gate admittance by about 2.9 mS against a matched total of 18 mS. Input reflection at ff_cold_high can move from -12.8 dB to about -8.3 dB, past the -10 dB limit, and K falls. The schematic and the extracted netlist both leave this path out.
      - The segment-sum calculation gives the mutual inductance between every pair of coils and coil halves on the placed layout. These are written as coupling elements into the extracted netlist and into the optimiser's netlist.
      - Not built yet. Listed in ``signoff/pending``.
+
+Review at the first landing
+---------------------------
+
+The first cells were reviewed by cutting rings and garbling records on the cells that ``make`` built at 8651d42. Two faults were found in what had landed. Cases N1 to N5 of the same review belong to parts not built yet, the inductor, its model and the own extraction, and will be added here with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 7 25 25 23
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - L1
+     - The ring check proved one enclosing ring for each gate, not each ring.
+     - high
+     - A 0.5 um slot across the inner ptap ring, the ntap diffusion or the outer ptap ring of ``isolated_nmos``, ``mirror_1to5`` or ``mirror_1to20`` passed in 36 of 36 cuts. Only cuts across the NWell ring were caught. The check took any closed ptap ring as enough and never looked at the ntap diffusion, and the planted fault opened every ring at once.
+     - Each of the four rings of the isolated well is proven closed on its own, in its nesting, and a PMOS needs its own closed ntap ring. A tie or NWell shape drawn as an open ring anywhere in the cell is a finding, and each finding names the ring and the point where it is open. A second planted fault leaves out one side of the outer ptap ring only.
+     - ``tests/test_ring_check.py``, with each ring of an isolated NMOS opened alone by a slot on each side, a deleted side and a corner gap, a PMOS ntap ring opened, and 84 single-ring cuts on ``isolated_nmos``, ``mirror_1to5`` and ``mirror_1to20`` built in the test. The faults ``ring_segment_deleted`` and ``outer_ring_side_deleted`` in ``signoff run signoff/primitives.toml``.
+   * - L2
+     - Records had no upper bounds and one type hole.
+     - medium
+     - Of 200 garbled copies of ``records/mirror_1to20.yaml``, 192 were refused with the file and the key named. Seven with a size of a metre or more, such as a bias resistor 1.5e6 um wide or a finger 5e6 um wide, were accepted and the build was still running after 120 s. A list given for ``kind`` stopped the reader with a Python traceback.
+     - Every size and count has an upper bound, the range of the kit's SG13_dev PCells where the kit states one (10 um finger width and gate length, 100 fingers a device, 1000 um of rppd width and length), and otherwise a bound stated in the schema. The fingers of each device that a mirror draws as one PCell are bounded too. A value or key of the wrong type is a record error that names the key. Records lists every bound and its source.
+     - ``tests/test_records.py``, with a value just past each bound refused and the bound accepted, the fingers of each drawn device at 100 and past it, a list for ``kind``, ``kit`` and ``cell``, a mapping for a number, a list and a mapping given as a key, and 200 garbled copies of ``records/mirror_1to20.yaml`` from a fixed seed, each refused with the file named or read within every bound, the first 20 that read built.

@@ -34,12 +34,15 @@ def _on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
 
 
-def length_um(minimum, maximum):
+def length_um(minimum, maximum, floor=None):
+    """A length check; floor names the lower bound where it is not the kit's."""
     def check(value):
         # isfinite overflows on a huge int, so only floats go through it
         if not _number(value) or (isinstance(value, float) and not math.isfinite(value)):
             return "not a number"
         if value < minimum - 1e-9:
+            if floor:
+                return f"{value} um is below {minimum} um, {floor}"
             return f"{value} um is below the kit's minimum of {minimum} um"
         if value > maximum + 1e-9:
             return f"{value} um is above the kit's maximum of {maximum:g} um"
@@ -78,7 +81,7 @@ def text(value):
 
 
 DEVICE = {
-    "finger_width": length_um(FINGER_WIDTH_MIN, FINGER_WIDTH_MAX),
+    "finger_width": length_um(FINGER_WIDTH_MIN, FINGER_WIDTH_MAX, "the narrowest finger that holds a contact row"),
     "length": length_um(GATE_LENGTH_MIN, GATE_LENGTH_MAX),
     "fingers": count(1, FINGERS_MAX),
 }

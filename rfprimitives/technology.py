@@ -86,7 +86,8 @@ CURRENT_SOURCE = "SG13G2 Process Specification, Rev. 1.2, section 2.15"
 # width of each source and drain stripe that sg13_lv_nmos draws
 PCELL_STRIPE_WIDTH = 0.16
 
-# device limits of sg13_lv_nmos
+# nmos_minL of the SG13_dev nmos PCell
 GATE_LENGTH_MIN = 0.13
+# the narrowest finger that holds a contact row, Cnt.a plus twice Cnt.c
 FINGER_WIDTH_MIN = 0.30
 GRID = 0.01

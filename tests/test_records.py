@@ -83,7 +83,7 @@ def test_limit_bases_read(base):
         ("missing_unit_field", "unit.length", "missing field"),
         ("finger_off_grid", "unit.finger_width", "off the 10 nm grid"),
         ("short_gate", "unit.length", "below the kit's minimum of 0.13 um"),
-        ("narrow_finger", "unit.finger_width", "below the kit's minimum of 0.3 um"),
+        ("narrow_finger", "unit.finger_width", "below 0.3 um, the narrowest finger that holds a contact row"),
         ("wrong_kit", "kit", "'nokit' is not ihp-sg13g2"),
         ("garbled", "record", "unreadable YAML"),
         ("not_mapping", "record", "expected a mapping"),
@@ -159,8 +159,8 @@ INSIDE = [
 ]
 
 PAST = [
-    ("mirror_limits", {"unit.finger_width": 0.29}, "unit.finger_width", "below the kit's minimum of 0.3 um"),
-    ("mirror_limits", {"unit.finger_width": 0.299}, "unit.finger_width", "below the kit's minimum of 0.3 um"),
+    ("mirror_limits", {"unit.finger_width": 0.29}, "unit.finger_width", "below 0.3 um, the narrowest finger that holds a contact row"),
+    ("mirror_limits", {"unit.finger_width": 0.299}, "unit.finger_width", "below 0.3 um, the narrowest finger that holds a contact row"),
     ("mirror_limits", {"unit.finger_width": 4.005}, "unit.finger_width", "off the 10 nm grid"),
     ("mirror_limits", {"unit.finger_width": 4.001}, "unit.finger_width", "off the 10 nm grid"),
     ("mirror_limits", {"unit.length": 0.12}, "unit.length", "below the kit's minimum of 0.13 um"),
@@ -201,7 +201,7 @@ PAST = [
     ("isolated_limits", {"device.fingers": 101}, "device.fingers", "101 is above 100"),
     ("isolated_limits", {"device.finger_width": 10.01}, "device.finger_width", "above the kit's maximum of 10 um"),
     ("isolated_limits", {"device.length": 10.01}, "device.length", "above the kit's maximum of 10 um"),
-    ("isolated_limits", {"device.finger_width": 0.29}, "device.finger_width", "below the kit's minimum of 0.3 um"),
+    ("isolated_limits", {"device.finger_width": 0.29}, "device.finger_width", "below 0.3 um, the narrowest finger that holds a contact row"),
     ("isolated_limits", {"device.length": 0.12}, "device.length", "below the kit's minimum of 0.13 um"),
 ]
 

@@ -49,4 +49,4 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A last line
 
 ## Results
 
-Every figure comes from a `make check` run, and each report in `doc/` names the run that made it. The reference manual in `doc/` has Primitives, for the built cells and their sign-off figures, Mirror bias leg, and Design review, with what covers each of its findings. What is not built or not met yet is listed in `signoff/pending`.
+Every figure comes from a `make check` run, and each report in `doc/` names the run that made it. The reference manual in `doc/` has Primitives, for the built cells, their sign-off figures and the ring check, Records, for the sizing records and the bounds of every field, Mirror bias leg, and Design review, with what covers each of its findings. What is not built or not met yet is listed in `signoff/pending`.
