@@ -522,3 +522,28 @@ def test_octagonal_inner_ring_cut_fails(tmp_path):
     findings = check(gds(tmp_path, lambda cell: nmos(cell, inner_ptap=octagon(1400, 400, cut=True))))
     assert [opened(finding)[0] for finding in findings] == ["inner ptap ring"]
     assert near(opened(findings[0])[1], (0, 1.6), 0.3)
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_innermost_nwell_ring_sets_the_well(tmp_path, first):
+    # a second NWell ring outside the outer ptap ring, drawn before or after the well
+    extra = ring(6000, 500)
+    def build(cell):
+        if first:
+            draw(cell, NWELL, extra)
+        nmos(cell)
+        if not first:
+            draw(cell, NWELL, extra)
+    assert check(gds(tmp_path, build)) == []
+
+
+@pytest.mark.parametrize("wide", [-1, 1])
+def test_widest_gap_is_named(tmp_path, wide):
+    # slots of 0.3 and 0.9 um across the top, close enough to be one open ring
+    inner, width = RINGS["outer ptap ring"]
+    shape = db.Region(ring(inner, width))
+    for x, size in ((wide * 1500, 900), (-wide * 1500, 300)):
+        shape -= db.Region(db.Box(x - size // 2, inner, x + size // 2, inner + width))
+    findings = check(gds(tmp_path, lambda cell: nmos(cell, outer_ptap=list(shape.each()))))
+    assert len(findings) == 1
+    assert near(opened(findings[0])[1], (wide * 1.5, 4.95), 0.2), findings[0]
