@@ -2,7 +2,9 @@
 import contextlib
 import io
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -33,8 +35,18 @@ def library():
         for extra in (base, os.path.join(base, "pycell4klayout-api", "source", "python")):
             if extra not in sys.path:
                 sys.path.append(extra)
-        with contextlib.redirect_stdout(io.StringIO()):
-            import sg13g2_pycell_lib  # noqa: F401
+        # The kit's loader writes each preprocessed PCell module under one fixed
+        # name in the temp folder and deletes it, so two builds loading at once
+        # delete each other's files. Each load gets a temp folder of its own.
+        scratch = tempfile.mkdtemp(prefix="sg13_pycells.")
+        shared = tempfile.tempdir
+        tempfile.tempdir = scratch
+        try:
+            with contextlib.redirect_stdout(io.StringIO()):
+                import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = shared
+            shutil.rmtree(scratch, ignore_errors=True)
         _library = db.Library.library_by_name("SG13_dev")
         if _library is None:
             raise KitError("SG13_dev PCell library did not load")
