@@ -256,13 +256,17 @@ def encloses(polygon, target):
     """True if target lies in a hole of polygon without touching it."""
     if not polygon.holes() or not target.interacting(db.Region(polygon)).is_empty():
         return False
-    holes = db.Region([db.Polygon(list(polygon.each_point_hole(n))) for n in range(polygon.holes())])
-    return target.not_inside(holes).is_empty()
+    return target.not_inside(holes(polygon)).is_empty()
 
 
 def hull(polygon):
     """A polygon with its holes filled."""
     return db.Region(db.Polygon(list(polygon.each_point_hull())))
+
+
+def holes(polygon):
+    """The holes of a polygon as a region."""
+    return db.Region([db.Polygon(list(polygon.each_point_hole(n))) for n in range(polygon.holes())])
 
 
 def ring_round(rings, target, name, zone=None):
@@ -309,7 +313,7 @@ def isolated_well_faults(gate, rings):
 def surrounds(marker, polygons):
     """True if the marker lies within one polygon and overlaps one of its holes.
 
-    Unlike enclosed, a ring touching or overlapping the marker counts, and so
+    Unlike encloses, a ring touching or overlapping the marker counts, and so
     does a ring joined only at a corner, since either still carries a loop
     current. A polygon inside the marker is the coil's own metal.
     """
@@ -317,10 +321,7 @@ def surrounds(marker, polygons):
     for polygon in polygons:
         if polygon.holes() == 0 or not db.Region(polygon).inside(target).is_empty():
             continue
-        hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
-        holes = db.Region([db.Polygon(list(polygon.each_point_hole(n)))
-                           for n in range(polygon.holes())])
-        if target.not_inside(hull).is_empty() and not target.overlapping(holes).is_empty():
+        if target.not_inside(hull(polygon)).is_empty() and not target.overlapping(holes(polygon)).is_empty():
             return True
     return False
 
