@@ -11,6 +11,8 @@ from rfprimitives import devices, files, isolated_nmos, kit, lef, mirror, netlis
 GENERATORS = {"cascode_mirror": mirror, "isolated_nmos": isolated_nmos}
 VIEWS = ("gds", "netlist", "lef")
 SUFFIX = {"gds": ".gds", "netlist": ".spice", "lef": ".lef"}
+# the errors that the command reports without a traceback
+ERRORS = (records.RecordError, straps.StrapError, devices.LayoutError, kit.KitError, ValueError)
 
 
 def layout(record):
@@ -67,7 +69,7 @@ def main(argv=None):
     try:
         for target in build(args.record, args.out, views):
             print(f"wrote {target}")
-    except (records.RecordError, straps.StrapError, devices.LayoutError, kit.KitError, ValueError) as error:
+    except ERRORS as error:
         print(f"build: {error}", file=sys.stderr)
         return 1
     return 0

@@ -7,7 +7,7 @@ import re
 import pytest
 import yaml
 
-from rfprimitives import build, devices, kit, records, straps
+from rfprimitives import build, kit, records
 from rfprimitives.records import RecordError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -294,8 +294,6 @@ GARBLE_BOUNDS = {
     "unit.fingers": (1, 100), "unit.cascode_fingers": (1, 100),
     "bias_resistor.width": (0.5, 1000.0), "bias_resistor.length": (0.5, 1000.0),
 }
-# the errors that the build command reports without a traceback
-BUILD_ERRORS = (RecordError, straps.StrapError, devices.LayoutError, kit.KitError, ValueError)
 
 
 def garble(text, chooser):
@@ -344,5 +342,5 @@ def test_garbled_copies(tmp_path):
     for record in readable[:20]:
         try:
             build.layout(record)
-        except BUILD_ERRORS:
+        except build.ERRORS:
             pass

@@ -35,7 +35,6 @@ def ring(inner, width, x=0, drop=None, gap=None, slot=None):
         del boxes[drop]
     shape = db.Region(boxes)
     if slot is not None:
-        middle = (i + o) // 2
         across = [db.Box(-250, -o, 250, -i), db.Box(-250, i, 250, o),
                   db.Box(-o, -250, -i, 250), db.Box(i, -250, o, 250)][slot]
         shape -= db.Region(across)
