@@ -33,20 +33,17 @@ class Drawing:
         """A centred array of square cuts inside a box, at least one; end_margin, if given, holds along y."""
         if end_margin is None:
             end_margin = margin
-        columns = max(1, int(math.floor((x1 - x0 - 2 * margin - size) / pitch + 1e-9)) + 1)
-        rows = max(1, int(math.floor((y1 - y0 - 2 * end_margin - size) / pitch + 1e-9)) + 1)
-        row_pitch = pitch
-        if name in ARRAY_SPACED and columns > 3 and rows > 3:
-            # V1.b1 and Vn.b1 ask for the wider space in one direction of a large array
-            row_pitch = size + RULES["via_array_space"]
-            rows = max(1, int(math.floor((y1 - y0 - 2 * end_margin - size) / row_pitch + 1e-9)) + 1)
-        left = (x0 + x1) / 2 - ((columns - 1) * pitch + size) / 2
-        bottom = (y0 + y1) / 2 - ((rows - 1) * row_pitch + size) / 2
+        columns, rows, row_pitch = cut_grid(name, x1 - x0, y1 - y0, size, pitch, margin, end_margin)
+        # the first cut goes on the grid once and the rest at whole pitches from it, since
+        # snapping each cut alone can round two neighbours apart and leave 5 nm less than the space
+        left = _start(x0 + margin, x1 - margin, (columns - 1) * pitch + size)
+        bottom = _start(y0 + end_margin, y1 - end_margin, (rows - 1) * row_pitch + size)
+        size_nm, pitch_nm, row_pitch_nm = _nm(size), _nm(pitch), _nm(row_pitch)
         for column in range(columns):
             for row in range(rows):
-                x = snap(left + column * pitch)
-                y = snap(bottom + row * row_pitch)
-                self.box(name, x, y, x + size, y + size)
+                x = left + column * pitch_nm
+                y = bottom + row * row_pitch_nm
+                self.box(name, x / 1000, y / 1000, (x + size_nm) / 1000, (y + size_nm) / 1000)
         return columns * rows
 
     def vias(self, lower, upper, x0, y0, x1, y1):
@@ -63,9 +60,46 @@ class Drawing:
         return count
 
 
+def cut_grid(name, width, height, size, pitch, margin, end_margin=None):
+    """Columns, rows and row pitch of the cut array that cuts() draws in a box of width by height."""
+    if end_margin is None:
+        end_margin = margin
+    columns = max(1, int(math.floor((width - 2 * margin - size) / pitch + 1e-9)) + 1)
+    rows = max(1, int(math.floor((height - 2 * end_margin - size) / pitch + 1e-9)) + 1)
+    row_pitch = pitch
+    if name in ARRAY_SPACED and columns > 3 and rows > 3:
+        # V1.b1 and Vn.b1 ask for the wider space in one direction of a large array
+        row_pitch = size + RULES["via_array_space"]
+        rows = max(1, int(math.floor((height - 2 * end_margin - size) / row_pitch + 1e-9)) + 1)
+    return columns, rows, row_pitch
+
+
 # cuts whose arrays of more than 3 by 3 take the wider space
 ARRAY_SPACED = ("Via1", "Via2", "Via3", "Via4")
 
 
+# the kit's manufacturing grid, in nm
+GRID_NM = 5
+
+
 def snap(value, grid=0.005):
     return round(value / grid) * grid
+
+
+def _nm(value):
+    """A length in um as whole nm; a length off the grid is a drawing fault."""
+    nm = round(value * 1000)
+    if abs(value * 1000 - nm) > 1e-6 or nm % GRID_NM:
+        raise ValueError(f"{value} um is off the {GRID_NM} nm grid")
+    return nm
+
+
+def _start(low, high, extent):
+    """First cut's edge in nm, on the grid, the array centred between low and high and kept inside them."""
+    first = math.ceil(low * 1000 / GRID_NM - 1e-6) * GRID_NM
+    last = math.floor(high * 1000 / GRID_NM + 1e-6) * GRID_NM
+    slack = last - first - _nm(extent)
+    if slack >= 0:
+        return first + slack // (2 * GRID_NM) * GRID_NM
+    # one cut in a box too small for it, centred as before
+    return round(((low + high) / 2 - extent / 2) * 1000 / GRID_NM) * GRID_NM

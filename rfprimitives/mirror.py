@@ -12,7 +12,8 @@ import klayout.db as db
 from rfprimitives import isolated_well, kit, records, straps
 from rfprimitives.devices import (BUS_CLEARANCE, GATE_BAR, GATE_BAR_OFFSET, STRAP_INSET, STUB_WIDTH,
                                   DeviceDrawing, LayoutError, device, layer, new_cell)
-from rfprimitives.technology import PCELL_STRIPE_WIDTH
+from rfprimitives.drawing import cut_grid
+from rfprimitives.technology import CUT_LIMITS_MA, PCELL_STRIPE_WIDTH, RULES, VIA_PITCH
 
 # placement, in um
 DUMMY_GAP = 0.30
@@ -84,7 +85,7 @@ class MirrorDrawing(DeviceDrawing):
         cs_y0, cs_y1 = 0.0, wf
         cg_y0, cg_y1 = wf + ROW_GAP, 2 * wf + ROW_GAP
         plate_y0, plate_y1 = wf / 2 + 0.2, cg_y0 + wf / 2 - 0.2
-        if plate_y0 < 0.9 or cs_y1 - plate_y0 < 0.4:
+        if plate_y0 < 0.9 - 1e-9 or cs_y1 - plate_y0 < 0.4 - 1e-9:
             raise LayoutError(f"{record['cell']}: finger width {wf} um leaves no room for the straps")
         cs_bar = (cs_y0 - GATE_BAR_OFFSET - GATE_BAR, cs_y0 - GATE_BAR_OFFSET)
         cg_bar = (cg_y1 + GATE_BAR_OFFSET, cg_y1 + GATE_BAR_OFFSET + GATE_BAR)
@@ -161,13 +162,15 @@ class MirrorDrawing(DeviceDrawing):
         half_ma = output_ma / 2
         self.strap("X plate", "Metal2", plate_y1 - plate_y0, half_ma)
         middle = (plate_y0 + plate_y1) / 2
-        left_stack = (plates["left"][1] - 0.2 - BRIDGE, plates["left"][1] - 0.2)
-        right_stack = (plates["right"][0] + 0.2, plates["right"][0] + 0.2 + BRIDGE)
+        bridge = bridge_width(half_ma, min(plate_y1 - plate_y0, plates["left"][1] - plates["left"][0]) - 0.4,
+                              record["cell"])
+        left_stack = (plates["left"][1] - 0.2 - bridge, plates["left"][1] - 0.2)
+        right_stack = (plates["right"][0] + 0.2, plates["right"][0] + 0.2 + bridge)
         for x0, x1 in (left_stack, right_stack):
-            count = self.vias("Metal2", "Metal4", x0, middle - BRIDGE / 2, x1, middle + BRIDGE / 2)
+            count = self.vias("Metal2", "Metal4", x0, middle - bridge / 2, x1, middle + bridge / 2)
             straps.check_cuts("X bridge vias", "Via2", count, half_ma)
-        self.box("Metal4", left_stack[0], middle - BRIDGE / 2, right_stack[1], middle + BRIDGE / 2)
-        self.strap("X bridge", "Metal4", BRIDGE, half_ma)
+        self.box("Metal4", left_stack[0], middle - bridge / 2, right_stack[1], middle + bridge / 2)
+        self.strap("X bridge", "Metal4", bridge, half_ma)
 
         # buses
         bus_x0 = min(placed[("cs", "left")], placed[("cg", "left")])
@@ -198,12 +201,12 @@ class MirrorDrawing(DeviceDrawing):
         terminals.sort(key=lambda box: box.left)
         if len(terminals) != 2:
             raise LayoutError("rppd PCell: expected two Metal1 terminals")
-        wire = 0.30
         for box, riser in ((terminals[0], riser_left), (terminals[1], riser_right)):
             y = box.center().y
-            self.box("Metal1", min(box.left, riser - RISER_WIDTH / 2), y - wire / 2,
-                     max(box.right, riser + RISER_WIDTH / 2), y + wire / 2)
-            self.strap("bias resistor wire", "Metal1", wire, reference_ma)
+            # the wire covers both the terminal and the riser's pad, so no notch is left between them
+            y0, y1 = min(box.bottom, y - RISER_WIDTH / 2), max(box.top, y + RISER_WIDTH / 2)
+            self.box("Metal1", min(box.left, riser - RISER_WIDTH / 2), y0, max(box.right, riser + RISER_WIDTH / 2), y1)
+            self.strap("bias resistor wire", "Metal1", y1 - y0, reference_ma)
         rppd_y = terminals[0].center().y
         for riser, low in ((riser_left, (cs_strap[0] + cs_strap[1]) / 2), (riser_right, (cg_strap[0] + cg_strap[1]) / 2)):
             for y in (low, rppd_y):
@@ -247,6 +250,20 @@ class MirrorDrawing(DeviceDrawing):
         self.label("Metal3", "IBIAS", riser_right - RISER_WIDTH / 2, rppd_y - 1.5, riser_right + RISER_WIDTH / 2, rppd_y - 1.0)
         bottom = well.ntap
         self.label("Metal1", "VDD", reference_centre - pin / 2, bottom.y0, reference_centre + pin / 2, bottom.y0 + bottom.width)
+
+
+def bridge_width(current_ma, room, cell):
+    """Side of the square via stacks and width of the X bridge that carry an output half's current."""
+    bridge = BRIDGE
+    while True:
+        columns, rows, _ = cut_grid("Via2", bridge, bridge, RULES["via_size"], VIA_PITCH, RULES["via_endcap"])
+        if (columns * rows * CUT_LIMITS_MA["Via2"] >= current_ma - 1e-12
+                and straps.capacity_ma("Metal4", bridge) >= current_ma - 1e-12):
+            return bridge
+        bridge = round(bridge + 0.1, 2)
+        if bridge > room + 1e-9:
+            raise LayoutError(f"{cell}: the X bridge for {current_ma:.3f} mA would be wider than the "
+                              f"{room:.2f} um that the output plates leave; give the unit wider fingers")
 
 
 def stripe_centres(dev, origin):
