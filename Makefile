@@ -14,7 +14,17 @@ PAIRS := $(basename $(notdir $(shell grep -l '^kind: *coil_pair' $(RECORDS) /dev
 COILS := $(basename $(notdir $(shell grep -l '^kind: *spiral_inductor' $(RECORDS) /dev/null))) $(PAIRS)
 EXTRACTED := $(COILS:%=build/extracted/%.spice)
 
-.PHONY: all gds netlist lef models extracted couplings test ring-check signoff check characterise values clean
+# the generator sweep, copies of the records with one to three fields moved, built apart under build/sweep
+SWEEP_RECORDS := $(wildcard tests/cases/sweep/*.yaml)
+SWEEP_CELLS := $(basename $(notdir $(SWEEP_RECORDS)))
+SWEEP_COILS := $(basename $(notdir $(shell grep -l '^kind: *\(spiral_inductor\|coil_pair\)' $(SWEEP_RECORDS) /dev/null)))
+SWEEP_VIEWS := $(SWEEP_CELLS:%=build/sweep/gds/%.gds) $(SWEEP_CELLS:%=build/sweep/netlist/%.spice) \
+               $(SWEEP_CELLS:%=build/sweep/lef/%.lef) $(SWEEP_COILS:%=build/sweep/extracted/%.spice)
+# the generated cell lists of the sign-off configurations
+CONFIGURATION := python -m rfprimitives.configuration
+
+.PHONY: all gds netlist lef models extracted couplings config config-check sweep cell test ring-check signoff check \
+        characterise values clean
 .DELETE_ON_ERROR:
 
 all: gds netlist lef models
@@ -41,6 +51,60 @@ build/models/inductors.lib: rfprimitives/inductor_model.py rfprimitives/technolo
 	$(PYTHON_EXE) -m rfprimitives.inductor_model --lib $@
 
 extracted: $(EXTRACTED)
+
+# the cell lists come from the records; make check fails while a written list is out of date
+config:
+	$(PYTHON_EXE) -m rfprimitives.configuration records --build build --benches --out signoff/primitives.cells.toml
+	$(PYTHON_EXE) -m rfprimitives.configuration tests/cases/sweep --build build/sweep --out signoff/sweep.cells.toml
+
+config-check:
+	@status=0; \
+	$(PYTHON_EXE) -m rfprimitives.configuration records --build build --benches --check \
+	  --out signoff/primitives.cells.toml || status=1; \
+	$(PYTHON_EXE) -m rfprimitives.configuration tests/cases/sweep --build build/sweep --check \
+	  --out signoff/sweep.cells.toml || status=1; \
+	exit $$status
+
+build/sweep/gds/%.gds: tests/cases/sweep/%.yaml $(SOURCES)
+	$(PYTHON_EXE) -m rfprimitives.build $< --out build/sweep --views gds
+
+build/sweep/netlist/%.spice: tests/cases/sweep/%.yaml $(SOURCES)
+	$(PYTHON_EXE) -m rfprimitives.build $< --out build/sweep --views netlist
+
+build/sweep/lef/%.lef: tests/cases/sweep/%.yaml $(SOURCES)
+	$(PYTHON_EXE) -m rfprimitives.build $< --out build/sweep --views lef
+
+build/sweep/extracted/%.spice: build/sweep/gds/%.gds tests/cases/sweep/%.yaml $(SOURCES)
+	$(PYTHON_EXE) -m rfprimitives.coil_extraction $< --record tests/cases/sweep/$*.yaml --out $@ \
+	  --run build/sweep/coil_extraction/$*
+
+# a coil pair of the sweep draws coils of the project's records
+$(SWEEP_COILS:%=build/sweep/gds/%.gds): $(RECORDS)
+
+# every case drawn clean, matched and with its rings closed; the cases have no benches, so the run is partial
+sweep: $(SWEEP_VIEWS) models
+	@status=0; \
+	for gds in $(SWEEP_CELLS:%=build/sweep/gds/%.gds); do \
+	  $(PYTHON_EXE) -m rfprimitives.ring_check $$gds >/dev/null || { $(PYTHON_EXE) -m rfprimitives.ring_check $$gds; status=1; }; \
+	done; \
+	signoff run signoff/sweep.toml --only drc,lvs,pex,lef || status=1; \
+	exit $$status
+
+# one record's views and its drawn checks alone: make cell RECORD=records/NAME.yaml
+cell:
+	@test -n "$(RECORD)" || { echo "cell: give RECORD=records/NAME.yaml"; exit 2; }
+	@test -f "$(RECORD)" || { echo "cell: $(RECORD): no such record"; exit 2; }
+	$(MAKE) --no-print-directory build/gds/$(notdir $(basename $(RECORD))).gds \
+	  build/netlist/$(notdir $(basename $(RECORD))).spice build/lef/$(notdir $(basename $(RECORD))).lef models \
+	  $(if $(filter $(notdir $(basename $(RECORD))),$(COILS)),build/extracted/$(notdir $(basename $(RECORD))).spice)
+	@name=$(notdir $(basename $(RECORD))); rm -rf build/cell/$$name; mkdir -p build/cell/$$name/records; \
+	cp $(RECORD) build/cell/$$name/records/; \
+	$(PYTHON_EXE) -m rfprimitives.configuration build/cell/$$name/records --build build \
+	  --out build/cell/$$name/cells.toml >/dev/null && \
+	printf 'include = ["signoff/primitives.limits.toml", "build/cell/%s/cells.toml"]\nname = "cell_%s"\n\n[spice]\ninclude = ["build/models/inductors.lib"]\n' \
+	  $$name $$name > build/cell/$$name/signoff.toml && \
+	$(PYTHON_EXE) -m rfprimitives.ring_check build/gds/$$name.gds && \
+	signoff run build/cell/$$name/signoff.toml --only drc,lvs,pex,lef
 
 build/extracted/%.spice: build/gds/%.gds records/%.yaml $(SOURCES)
 	$(PYTHON_EXE) -m rfprimitives.coil_extraction $< --record records/$*.yaml --out $@ --run build/coil_extraction/$*
@@ -71,8 +135,10 @@ signoff: all extracted couplings
 
 check: all
 	@status=0; \
+	$(MAKE) --no-print-directory config-check || status=1; \
 	$(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory ring-check || status=1; \
+	$(MAKE) --no-print-directory sweep || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

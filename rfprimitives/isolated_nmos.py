@@ -7,6 +7,7 @@ to a D strap above it.
 from rfprimitives import isolated_well, straps
 from rfprimitives.devices import (BUS_CLEARANCE, GATE_BAR, GATE_BAR_OFFSET, STRAP_INSET, STUB_WIDTH,
                                   DeviceDrawing, LayoutError, device, new_cell)
+from rfprimitives.technology import RULES
 
 
 def build(record):
@@ -22,8 +23,11 @@ class IsolatedNmosDrawing(DeviceDrawing):
             raise straps.StrapError(
                 f"{self.record['cell']}: stripes carry {straps.stripe_current_ma(current, fingers):.3f} mA; "
                 "give the device more fingers")
-        if wf < 1.0:
-            raise LayoutError(f"{self.record['cell']}: finger width {wf} um leaves no room for the straps")
+        # each stripe holds a source or a drain pad on half its width, 0.2 um in from each end
+        least = 2 * (0.4 + RULES["via_size"] + 2 * RULES["via_endcap"])
+        if wf < least - 1e-9:
+            raise LayoutError(f"{self.record['cell']}: finger width {wf} um leaves no room for the straps; "
+                              f"the source and drain pads need {least:.2f} um")
         dev = device(self.layout, self.cache, fingers, wf, length)
         self.place(dev.cell, 0.0, 0.0)
         bar = (-GATE_BAR_OFFSET - GATE_BAR, -GATE_BAR_OFFSET)

@@ -1,0 +1,13 @@
+# written by tests/cases/sweep/generate.py from records/cap_dc_in.yaml
+# least current: current 1e-06
+cell: cap_dc_in_current_least
+kind: cap_cmim_array
+kit: ihp-sg13g2
+target: 5.591e-13
+unit:
+  width: 9.6
+  length: 9.6
+rows: 2
+columns: 2
+dummy_ring: false
+current: 1.0e-06

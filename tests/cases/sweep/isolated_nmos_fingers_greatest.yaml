@@ -1,0 +1,10 @@
+# written by tests/cases/sweep/generate.py from records/isolated_nmos.yaml
+# greatest fingers: device.fingers 100
+cell: isolated_nmos_fingers_greatest
+kind: isolated_nmos
+kit: ihp-sg13g2
+device:
+  finger_width: 4.0
+  length: 0.13
+  fingers: 100
+drain_current: 0.001

@@ -1,0 +1,17 @@
+# written by tests/cases/sweep/generate.py from records/mirror_1to20.yaml
+# a hundred common-source fingers a unit: ratio 2, unit.fingers 100
+cell: mirror_1to20_fingers_greatest
+kind: cascode_mirror
+kit: ihp-sg13g2
+reference_current: 0.00025
+ratio: 2
+reference_units: 1
+dummies: 1
+unit:
+  finger_width: 4.0
+  length: 0.13
+  fingers: 100
+  cascode_fingers: 2
+bias_resistor:
+  width: 0.5
+  length: 2.62

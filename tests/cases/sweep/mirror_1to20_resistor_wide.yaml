@@ -1,0 +1,17 @@
+# written by tests/cases/sweep/generate.py from records/mirror_1to20.yaml
+# a wide bias resistor: bias_resistor.width 10.0, bias_resistor.length 50.0
+cell: mirror_1to20_resistor_wide
+kind: cascode_mirror
+kit: ihp-sg13g2
+reference_current: 0.00025
+ratio: 20
+reference_units: 1
+dummies: 1
+unit:
+  finger_width: 4.0
+  length: 0.13
+  fingers: 3
+  cascode_fingers: 2
+bias_resistor:
+  width: 10.0
+  length: 50.0

@@ -1,0 +1,14 @@
+# written by tests/cases/sweep/generate.py from records/pair_m1.yaml
+# one unit a side: units 1, side_current 0.00072
+cell: pair_m1_units_least
+kind: common_centroid_pair
+kit: ihp-sg13g2
+device: sg13_lv_nmos
+unit:
+  finger_width: 4.0
+  length: 0.13
+  fingers: 4
+units: 1
+dummies: 1
+side_current: 0.00072
+source: VSS

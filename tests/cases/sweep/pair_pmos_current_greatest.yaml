@@ -1,0 +1,14 @@
+# written by tests/cases/sweep/generate.py from records/pair_pmos.yaml
+# PMOS stripes at their limit: side_current 0.00144
+cell: pair_pmos_current_greatest
+kind: common_centroid_pair
+kit: ihp-sg13g2
+device: sg13_lv_pmos
+unit:
+  finger_width: 2.0
+  length: 0.13
+  fingers: 4
+units: 2
+dummies: 1
+side_current: 0.00144
+source: port
