@@ -23,6 +23,11 @@ each of its points. Every MIM and every rppd body (PolyRes) must lie inside a
 closed ptap ring.
 A cell with no gate, coil, MIM, rppd or tie ring fails.
 
+The last line names the cell and, on a pass, counts what was proved: the
+gates and the rings found round each, the coils in their shield rings, the
+MIM and rppd bodies and the ptap rings that hold them, and the closed tie
+rings, all of which hold their contacts.
+
 Usage: python -m rfprimitives.ring_check FILE.gds [--cell NAME]
 """
 
@@ -98,8 +103,59 @@ def check(path, cell=None):
 
 def run(path, cell=None):
     """Return the findings and the number of gates and passive devices checked."""
+    findings, proof = survey(path, cell)
+    return findings, proof.devices
+
+
+class Proof:
+    """What the check found on one cell, for its last line."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        # gates and passive bodies, whatever their findings
+        self.devices = 0
+        # for each gate, the number of its rings found closed
+        self.gate_rings = {"NMOS": [], "PMOS": []}
+        self.bodies = {name: 0 for name in PASSIVES}
+        # the closed ptap rings found round the bodies, by their index
+        self.body_rings = {name: set() for name in PASSIVES}
+        self.coils = 0
+        self.tie_rings = 0
+
+    def passed(self):
+        """The pass line."""
+        parts = []
+        for kind, found in self.gate_rings.items():
+            for rings in sorted(set(found)):
+                gates = found.count(rings)
+                each = " each" if gates > 1 else ""
+                parts.append(f"{counted(gates, kind + ' gate')} in {counted(rings, 'ring')}{each}")
+        if self.coils:
+            parts.append("1 coil in its shield ring cut once" if self.coils == 1
+                         else f"{self.coils} coils in their shield rings cut once")
+        for name, bodies in self.bodies.items():
+            if bodies:
+                rings = counted(len(self.body_rings[name]), "ptap ring")
+                parts.append(f"{counted(bodies, name + ' body', name + ' bodies')} in {rings}")
+        if self.tie_rings:
+            parts.append(f"{counted(self.tie_rings, 'tie ring')} closed and contacted")
+        return f"ring check: {self.cell} PASS: {', '.join(parts)}"
+
+    def failed(self, findings):
+        """The fail line."""
+        return f"ring check: {self.cell} FAIL: {counted(len(findings), 'finding')}"
+
+
+def counted(number, noun, plural=None):
+    """A number with its noun, plural unless the number is one."""
+    return f"{number} {noun if number == 1 else plural or noun + 's'}"
+
+
+def survey(path, cell=None):
+    """Return the findings for one cell of a GDS and the proof of what was checked."""
     layout, top = load(path, cell)
     where = f"{path}: cell {top.name}"
+    proof = Proof(top.name)
 
     def region(layer):
         index = layout.find_layer(*layer)
@@ -114,9 +170,9 @@ def run(path, cell=None):
     markers = list(layers[IND].each_merged())
     passives = {name: list(layers[layer].each_merged()) for name, layer in PASSIVES.items()}
 
-    nmos, pmos, findings, count = [], [], [], 0
+    nmos, pmos, findings = [], [], []
     for gate in gates.each_merged():
-        count += 1
+        proof.devices += 1
         shape = db.Region(gate)
         if not shape.inside(nwell).is_empty():
             pmos.append(gate)
@@ -137,28 +193,36 @@ def run(path, cell=None):
     dbu = layout.dbu
     rings = {"ptap": Rings(ptap, dbu), "ntap": Rings(ntap, dbu), "NWell": Rings(nwell, dbu)}
     # inductor cells hold no gates, and a passive array holds none either
-    drawn_rings = any(layer.closed or layer.open for layer in rings.values())
+    # a closed NWell ring alone is no tie ring, and would pass with nothing proved
+    drawn_rings = rings["ptap"].closed or rings["ntap"].closed or any(layer.open for layer in rings.values())
     if gates.is_empty() and not markers and not any(passives.values()) and not drawn_rings:
-        return [f"{where}: no gate, coil, MIM, rppd or tie ring to check"], 0
+        return [f"{where}: no gate, coil, MIM, rppd or tie ring to check"], proof
     faults = {}
     for gate in nmos:
         target = db.Region(gate)
         if target.not_inside(layers[NBULAY]).count():
             faults.setdefault(("NMOS", "not over nBuLay"), []).append(gate)
-        for fault in isolated_well_faults(target, rings):
+        well_faults, closed = isolated_well_faults(target, rings)
+        proof.gate_rings["NMOS"].append(closed)
+        for fault in well_faults:
             faults.setdefault(("NMOS", fault), []).append(gate)
     # the kit's device NWell merges with the well of the row
     wells = nwell.merged()
     for gate in pmos:
         target = db.Region(gate)
-        for fault in pmos_faults(target, wells.interacting(target), rings):
+        well_faults, closed = pmos_faults(target, wells.interacting(target), rings)
+        proof.gate_rings["PMOS"].append(closed)
+        for fault in well_faults:
             faults.setdefault(("PMOS", fault), []).append(gate)
     for name, bodies in passives.items():
         for body in bodies:
-            count += 1
-            fault = ring_round(rings["ptap"], db.Region(body), "ptap ring")[1]
+            proof.devices += 1
+            proof.bodies[name] += 1
+            _, fault, ring = ring_round(rings["ptap"], db.Region(body), "ptap ring")
             if fault:
                 faults.setdefault((name, fault), []).append(body)
+            else:
+                proof.body_rings[name].add(ring)
     # one finding for each fault, however many devices share it
     for (kind, fault), found in faults.items():
         noun = f"{kind} gate" if kind in ("NMOS", "PMOS") else kind
@@ -169,6 +233,7 @@ def run(path, cell=None):
     reach = round(CONTACT_REACH / dbu)
     for name in ("ptap", "ntap"):
         for polygon in rings[name].closed:
+            proof.tie_rings += 1
             ring = db.Region(polygon)
             bare = ring - (layers[CONT] & ring).sized(reach)
             if not bare.is_empty():
@@ -188,13 +253,14 @@ def run(path, cell=None):
                  for layer, conductor in conductors.items()}
         right = top.bbox().right + 1
         for marker in markers:
+            proof.coils += 1
             faults = [loop_fault([layer]) for layer, polygons in loops.items() if surrounds(marker, polygons)]
             faults.insert(0, shield(marker, conductors[METAL1], layers[IND], layout.dbu))
             faults.append(loop_fault(linked(marker, conductors, cuts, right)))
             # one report per fault
             faults = [fault for n, fault in enumerate(faults) if fault and fault not in faults[:n]]
             findings.extend(f"{where}: IND marker at {point(marker, layout)}: {fault}" for fault in faults)
-    return findings, count
+    return findings, proof
 
 
 def load(path, cell):
@@ -300,18 +366,21 @@ def holes(polygon):
 
 
 def ring_round(rings, target, name, zone=None):
-    """The zone inside the innermost ring of rings round target, and the fault or None.
+    """The zone inside the innermost ring of rings round target, the fault or None, and the ring's index or None.
 
     Only rings inside zone count, and with no ring at all the zone is None.
     An open ring counts where its bbox holds the target; the finding names
-    where it is open.
+    where it is open. The index is that of the closed ring found in
+    rings.closed.
     """
     def fits(region):
         return zone is None or region.not_inside(zone).is_empty()
 
-    closed = [polygon for polygon in rings.closed if encloses(polygon, target) and fits(db.Region(polygon))]
+    closed = [(hull(polygon), index) for index, polygon in enumerate(rings.closed)
+              if encloses(polygon, target) and fits(db.Region(polygon))]
     if closed:
-        return min((hull(polygon) for polygon in closed), key=lambda region: region.area()), None
+        inner, index = min(closed, key=lambda found: found[0].area())
+        return inner, None, index
     inside = target.bbox()
     gaps = [(index, group) for index, group in enumerate(rings.open)
             if group.bbox().contains(inside.p1) and group.bbox().contains(inside.p2)
@@ -319,16 +388,16 @@ def ring_round(rings, target, name, zone=None):
     if gaps:
         index, group = min(gaps, key=lambda found: found[1].bbox().area())
         rings.reported.add(index)
-        return db.Region(group.bbox()), f"{name} open at {gap_point(group, rings.dbu)}"
-    return None, f"no closed {name}"
+        return db.Region(group.bbox()), f"{name} open at {gap_point(group, rings.dbu)}", None
+    return None, f"no closed {name}", None
 
 
 def isolated_well_faults(gate, rings):
-    """The faults of the four rings round one NMOS gate, from the inside out."""
+    """The faults of the four rings round one NMOS gate, from the inside out, and the number found closed."""
     faults = []
-    zone, fault = ring_round(rings["NWell"], gate, "NWell ring")
+    zone, fault, _ = ring_round(rings["NWell"], gate, "NWell ring")
     faults.append(fault)
-    inner, fault = ring_round(rings["ptap"], gate, "inner ptap ring", zone)
+    inner, fault, _ = ring_round(rings["ptap"], gate, "inner ptap ring", zone)
     faults.append(fault)
     faults.append(ring_round(rings["ntap"], gate, "ntap ring", zone)[1])
     # the outer ring goes round the NWell ring, or round the inner ring where no NWell ring is
@@ -337,18 +406,18 @@ def isolated_well_faults(gate, rings):
         faults.append("no closed outer ptap ring")
     else:
         faults.append(ring_round(rings["ptap"], around, "outer ptap ring")[1])
-    return [fault for fault in faults if fault]
+    return [fault for fault in faults if fault], faults.count(None)
 
 
 def pmos_faults(gate, well, rings):
-    """The faults of the two rings round one PMOS gate in its well, from the inside out."""
+    """The faults of the two rings round one PMOS gate in its well, from the inside out, and the number found closed."""
     faults = [ring_round(rings["ntap"], gate, "ntap ring", well)[1]]
     # the outer ring goes round the well with its holes filled
     extent = db.Region()
     for polygon in well.each():
         extent += hull(polygon)
     faults.append(ring_round(rings["ptap"], extent, "outer ptap ring")[1])
-    return [fault for fault in faults if fault]
+    return [fault for fault in faults if fault], faults.count(None)
 
 
 def surrounds(marker, polygons):
@@ -518,16 +587,16 @@ def main(argv=None):
     parser.add_argument("--cell")
     args = parser.parse_args(argv)
     try:
-        findings, devices = run(args.gds, args.cell)
+        findings, proof = survey(args.gds, args.cell)
     except RingCheckError as error:
         print(f"ring check: FAIL ({error})")
         return 1
     for finding in findings:
         print(finding)
     if findings:
-        print(f"ring check: FAIL ({len(findings)} findings, {devices} devices)")
+        print(proof.failed(findings))
         return 1
-    print(f"ring check: PASS ({devices} devices)")
+    print(proof.passed())
     return 0
 
 

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from rfprimitives import build
+from rfprimitives import build, records
 from rfprimitives.ring_check import RingCheckError, check, main
 
 ACTIV, GATPOLY, METAL1, PSD, IND, NWELL, NBULAY = (1, 0), (5, 0), (8, 0), (14, 0), (27, 0), (31, 0), (32, 0)
@@ -239,6 +239,17 @@ def test_nothing_to_check_fails(tmp_path):
     assert check(path) == [f"{path}: cell TOP: no gate, coil, MIM, rppd or tie ring to check"]
 
 
+@pytest.mark.parametrize("cut", [{}, {"slot": 0}])
+def test_nwell_ring_alone(tmp_path, cut):
+    # a closed NWell ring is no tie ring, so nothing is left to check; an open one is a finding
+    path = gds(tmp_path, lambda cell: draw(cell, NWELL, ring(2000, 500, **cut)))
+    findings = check(path)
+    if not cut:
+        assert findings == [f"{path}: cell TOP: no gate, coil, MIM, rppd or tie ring to check"]
+    else:
+        assert len(findings) == 1 and opened(findings[0])[0] == "NWell ring"
+
+
 def ptap_ring(cell, x=0, **cut):
     boxes = ring(2000, 500, x, **cut)
     draw(cell, ACTIV, boxes)
@@ -269,7 +280,8 @@ def test_passive_in_closed_ptap_ring_passes(tmp_path, kind, capsys):
         passive(cell, kind)
         ptap_ring(cell)
     assert main([gds(tmp_path, build)]) == 0
-    assert capsys.readouterr().out == "ring check: PASS (1 devices)\n"
+    line = f"ring check: TOP PASS: 1 {kind} body in 1 ptap ring, 1 tie ring closed and contacted"
+    assert capsys.readouterr().out == line + "\n"
 
 
 @pytest.mark.parametrize("cut", [{"slot": side} for side in range(4)] + [{"drop": side} for side in range(4)]
@@ -705,14 +717,134 @@ def test_inductor_without_gates_passes(tmp_path, capsys):
         draw(cell, IND, [MARKER])
         draw(cell, METAL1, square(cuts=[(0, 4000)]))
     assert main([gds(tmp_path, build)]) == 0
-    assert capsys.readouterr().out == "ring check: PASS (0 devices)\n"
+    assert capsys.readouterr().out == "ring check: TOP PASS: 1 coil in its shield ring cut once\n"
 
 
 def test_command_line(tmp_path):
     path = gds(tmp_path, nmos, name="NMOS_ISO")
     result = subprocess.run([sys.executable, "-m", "rfprimitives.ring_check", path, "--cell", "NMOS_ISO"],
                             cwd=ROOT, capture_output=True, text=True)
-    assert (result.returncode, result.stdout) == (0, "ring check: PASS (1 devices)\n")
+    assert (result.returncode, result.stdout) == (
+        0, "ring check: NMOS_ISO PASS: 1 NMOS gate in 4 rings, 3 tie rings closed and contacted\n")
+
+
+def passives_in_rings(cell, rings):
+    """Two MIM bodies at 0 and 10 um, in one ptap ring round both or in a ring each."""
+    for x in (0, 10000):
+        passive(cell, "MIM", x)
+    if rings == 1:
+        draw(cell, ACTIV, ring(7000, 500, 5000))
+        draw(cell, PSD, ring(7000, 500, 5000))
+    else:
+        ptap_ring(cell)
+        ptap_ring(cell, x=10000)
+
+
+def two_coils(cell):
+    draw(cell, IND, [MARKER, MARKER.moved(300000, 0)])
+    draw(cell, METAL1, square(cuts=[(0, 4000)]))
+    draw(cell, METAL1, square(x=300000, cuts=[(0, 4000)]))
+
+
+@pytest.mark.parametrize("build, line", [
+    pytest.param(lambda cell: (nmos(cell), pmos(cell, x=PMOS_X)),
+                 "1 NMOS gate in 4 rings, 1 PMOS gate in 2 rings, 5 tie rings closed and contacted",
+                 id="NMOS and PMOS"),
+    pytest.param(lambda cell: (nmos(cell), gate(cell, 1500)),
+                 "2 NMOS gates in 4 rings each, 3 tie rings closed and contacted", id="two gates"),
+    pytest.param(lambda cell: passives_in_rings(cell, 1),
+                 "2 MIM bodies in 1 ptap ring, 1 tie ring closed and contacted", id="one ring"),
+    pytest.param(lambda cell: passives_in_rings(cell, 2),
+                 "2 MIM bodies in 2 ptap rings, 2 tie rings closed and contacted", id="two rings"),
+    pytest.param(lambda cell: (nmos(cell), passive(cell, "rppd")),
+                 "1 NMOS gate in 4 rings, 1 rppd body in 1 ptap ring, 3 tie rings closed and contacted",
+                 id="rppd in the well"),
+    pytest.param(two_coils, "2 coils in their shield rings cut once", id="two coils"),
+    pytest.param(ptap_ring, "1 tie ring closed and contacted", id="tie ring alone"),
+])
+def test_pass_line_counts(tmp_path, capsys, build, line):
+    assert main([gds(tmp_path, build)]) == 0
+    assert capsys.readouterr().out == f"ring check: TOP PASS: {line}\n"
+
+
+def test_pass_line_names_the_cell_checked(tmp_path, capsys):
+    # the isolated NMOS in a cell of its own, placed in the top cell
+    layout = db.Layout()
+    layout.dbu = 0.001
+    device = layout.create_cell("DEVICE")
+    nmos(device)
+    contact_rings(device)
+    layout.create_cell("WRAPPER").insert(db.CellInstArray(device.cell_index(), db.Trans()))
+    path = str(tmp_path / "ring.gds")
+    layout.write(path)
+    line = "PASS: 1 NMOS gate in 4 rings, 3 tie rings closed and contacted"
+    for args, name in [([path], "WRAPPER"), ([path, "--cell", "DEVICE"], "DEVICE")]:
+        assert main(args) == 0
+        assert capsys.readouterr().out == f"ring check: {name} {line}\n"
+
+
+@pytest.mark.parametrize("names", [["inner ptap ring"], ["outer ptap ring"], ["inner ptap ring", "outer ptap ring"]])
+def test_fail_lines_name_the_cell(tmp_path, capsys, names):
+    # the words that the planted faults of the sign-off configuration look for
+    changed = {name.replace(" ring", "").replace(" ", "_"): ring(*RINGS[name], slot=1) for name in names}
+    path = gds(tmp_path, lambda cell: nmos(cell, **changed), name="NMOS_ISO")
+    assert main([path]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == len(names) + 1, lines
+    for line, name in zip(lines, names):
+        assert line.startswith(f"{path}: cell NMOS_ISO: NMOS gate at (0.000, 0.000): {name} open at ("), line
+    assert lines[-1] == f"ring check: NMOS_ISO FAIL: {len(names)} finding{'s' if len(names) > 1 else ''}"
+
+
+def test_nothing_to_check_fail_line(tmp_path, capsys):
+    path = gds(tmp_path, lambda cell: draw(cell, METAL1, ring(2000, 500)), name="EMPTY")
+    assert main([path]) == 1
+    assert capsys.readouterr().out.splitlines() == [
+        f"{path}: cell EMPTY: no gate, coil, MIM, rppd or tie ring to check", "ring check: EMPTY FAIL: 1 finding"]
+
+
+def expected_pass_line(name):
+    """The pass line of a built cell, with its counts taken from its record."""
+    data = records.read(os.path.join(ROOT, "records", name + ".yaml"))
+    kind, unit = data["kind"], data.get("unit", {})
+    nmos_rings = "3 tie rings closed and contacted"
+    if kind == "isolated_nmos":
+        parts = [f"{data['device']['fingers']} NMOS gates in 4 rings each", nmos_rings]
+    elif kind == "cascode_mirror":
+        # reference and output units and a row's dummies, in both rows; the bias resistor lies in the inner ptap ring
+        units = data["reference_units"] * (1 + data["ratio"]) + 2 * data["dummies"]
+        gates = units * (unit["fingers"] + unit["cascode_fingers"])
+        parts = [f"{gates} NMOS gates in 4 rings each", "1 rppd body in 1 ptap ring", nmos_rings]
+    elif kind == "common_centroid_pair":
+        gates = 2 * (data["units"] + data["dummies"]) * unit["fingers"]
+        if data["device"] == "sg13_lv_pmos":
+            parts = [f"{gates} PMOS gates in 2 rings each", "2 tie rings closed and contacted"]
+        else:
+            parts = [f"{gates} NMOS gates in 4 rings each", nmos_rings]
+    elif kind == "cap_cmim_array":
+        units = data["rows"] * data["columns"]
+        if data["dummy_ring"]:
+            units += 2 * (data["rows"] + data["columns"]) + 4
+        parts = [f"{units} MIM bodies in 1 ptap ring", "1 tie ring closed and contacted"]
+    elif kind == "rppd_array":
+        units = data["series"] * data["parallel"] + 2 * data["dummies"]
+        parts = [f"{units} rppd bodies in 1 ptap ring", "1 tie ring closed and contacted"]
+    elif kind == "spiral_inductor":
+        parts = ["1 coil in its shield ring cut once"]
+    else:
+        parts = ["2 coils in their shield rings cut once"]
+    return f"ring check: {name} PASS: {', '.join(parts)}"
+
+
+# a cell of each kind, the mirror for gates and a resistor together and the pair of coils for two coils
+KINDS = ["isolated_nmos", "mirror_1to5", "pair_pmos", "cap_decap", "res_input", "coil_input", "coil_pair_test"]
+
+
+@pytest.mark.parametrize("name", KINDS)
+def test_built_cell_pass_line(tmp_path, capsys, name):
+    path = build.build(os.path.join(ROOT, "records", name + ".yaml"), str(tmp_path), ["gds"])[0]
+    assert main([path]) == 0
+    assert capsys.readouterr().out == expected_pass_line(name) + "\n"
 
 
 CELLS = ["isolated_nmos", "mirror_1to5", "mirror_1to20", "pair_m1", "pair_pmos"]
