@@ -30,16 +30,16 @@ The cells below are built from YAML sizing records in ``records/`` by ``make``. 
      - one sg13_lv_nmos of 40 fingers of 4 um, source on its own port, 5 mA, the driver's M2
    * - ``cap_dc_in``
      - ``cap_cmim_array``
-     - 2 by 2 units of 9.6 um in a dummy ring, 0.56 pF, the input DC block
+     - 2 by 2 units of 9.6 um, 0.56 pF, the input DC block
    * - ``cap_dc_out``
      - ``cap_cmim_array``
-     - 2 by 2 units of 7.26 um in a dummy ring, 0.32 pF, the output DC block
+     - 2 by 2 units of 7.26 um, 0.32 pF, the output DC block
    * - ``cap_bypass``
      - ``cap_cmim_array``
      - 2 by 2 units of 17.75 um, 1.9 pF, the bypass of each cascode gate
    * - ``cap_decap``
      - ``cap_cmim_array``
-     - 4 by 5 units of 25.8 um, 20 pF, the supply decoupling
+     - 4 by 6 units of 25.8 um, 24 pF, the supply decoupling, at least 20 pF at every corner
    * - ``res_input``
      - ``rppd_array``
      - two units of 2 by 2.65 um in parallel, 189 ohm, the input real part
@@ -587,11 +587,67 @@ Every closed ptap and ntap ring must hold a contact within 1 um of each of its p
 
 Every MIM and every rppd body, found by the MIM and PolyRes layers, must lie inside a closed ptap ring, which ties the substrate under the array to VSS. Findings name the device and the ring as for gates, ``MIM at (x, y): ptap ring open at (x, y)``, and devices that share a fault give one finding.
 
-Round every IND marker the check asks for one Metal1 shield ring cut by exactly one gap of at most 10 um, and for no closed loop of any metal, poly or diffusion, alone or through contacts and vias. The shield ring is the piece of Metal1 within 30 um of the marker whose narrowest notch, once closed, makes a ring round the marker, so other Metal1 nearby is no part of it, and two such pieces are two rings. The gap is the true distance between the ring's two ends, so a gap cut across a corner counts at its diagonal. Only the coil's own TopMetal1, TopMetal2 and TopVia2 are taken away inside the marker, and any other conductor there still closes a loop. A tie ring round a coil is therefore ruled out either way, since closed it is a shorted turn and cut it is an open tie ring. The check fails on a missing file, an unreadable GDS, a missing layer, a missing cell, and a cell with no gate, coil, MIM, rppd or tie ring. A cell that holds a closed tie ring and nothing else passes. The tests also draw Metal1 beside a cut shield ring, in the corner of its band and inside it, a second cut ring, gaps across a corner of 9.998, 10.013 and 14.001 um, a loop of Metal2 alone and of Metal1 and Metal2 through vias that runs across the marker, and the coil's own TopMetal2 and TopMetal1 inside the marker. They draw a ptap and an ntap ring without contacts, stretches of 1.9 and 2.1 um without contacts, and strip the contacts of each ring of isolated_nmos and pair_pmos and of the rings of res_input and cap_bypass, and draw MIM and rppd bodies in closed, slotted, cut and missing rings, in an ntap ring, and two side by side with only one ringed, in both orders.
+Round every IND marker the check asks for one Metal1 shield ring cut by exactly one gap of at most 10 um, and for no closed loop of any metal, poly or diffusion, alone or through contacts and vias. The shield ring is the piece of Metal1 within 30 um of the marker whose narrowest notch, once closed, makes a ring round the marker, so other Metal1 nearby is no part of it, and two such pieces are two rings. The gap is the true distance between the ring's two ends, so a gap cut across a corner counts at its diagonal. Only the coil's own TopMetal1, TopMetal2 and TopVia2 are taken away inside the marker, and any other conductor there still closes a loop. A tie ring round a coil is therefore ruled out either way, since closed it is a shorted turn and cut it is an open tie ring. The check fails on a missing file, an unreadable GDS, a missing layer, a missing cell, and a cell with no gate, coil, MIM, rppd or tie ring. A cell that holds a closed tie ring and nothing else passes. An NWell ring is no tie ring, so a cell whose only ring is a closed NWell ring fails as one with nothing to check. The tests also draw Metal1 beside a cut shield ring, in the corner of its band and inside it, a second cut ring, gaps across a corner of 9.998, 10.013 and 14.001 um, a loop of Metal2 alone and of Metal1 and Metal2 through vias that runs across the marker, and the coil's own TopMetal2 and TopMetal1 inside the marker. They draw a ptap and an ntap ring without contacts, stretches of 1.9 and 2.1 um without contacts, and strip the contacts of each ring of isolated_nmos and pair_pmos and of the rings of res_input and cap_bypass, and draw MIM and rppd bodies in closed, slotted, cut and missing rings, in an ntap ring, and two side by side with only one ringed, in both orders.
 
-``make ring-check`` runs it on every built cell. Two planted faults in ``signoff/primitives.toml`` must make it fail. ``ring_segment_deleted`` deletes the right side of every guard ring in the generator, and ``outer_ring_side_deleted`` leaves out the right side of the outer ptap ring of each isolated well and no other ring.
+``make ring-check`` runs it on every built cell. Two planted faults in ``signoff/primitives.toml`` must make it fail. ``ring_segment_deleted`` deletes the right side of every guard ring in the generator, and ``outer_ring_side_deleted`` leaves out the right side of the outer ptap ring of each isolated well and no other ring. Each patch was applied to a copy of the project on commit 4da39dc, and ``make ring-check`` failed on both. The findings of isolated_nmos, mirror_1to5, mirror_1to20, pair_m1 and m2_device held ``inner ptap ring open at`` with the first patch and ``outer ptap ring open at`` with the second, the words that the two faults look for.
+
+Each run ends with one line that names the cell checked, the top cell of the GDS or the cell given with ``--cell``. A failing cell prints its findings, each of which starts with the file and the cell, and then ``ring check: CELL FAIL: N findings``. A file or cell that cannot be read prints ``ring check: FAIL (...)`` with the file, the cell where it is known, and the reason. A passing cell prints ``ring check: CELL PASS:`` and then counts what the check found and judged, in the parts below, in this order. A part with nothing to count is left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - part
+     - counts
+   * - ``6 NMOS gates in 4 rings each``, ``24 PMOS gates in 2 rings each``
+     - the gates of each kind and the rings found closed round each, the four rings of the isolated well round an NMOS gate and the ntap and outer ptap rings round a PMOS gate
+   * - ``1 coil in its shield ring cut once``
+     - the IND markers, each in one Metal1 shield ring with one gap of at most 10 um and no closed loop round it
+   * - ``4 MIM bodies in 1 ptap ring``, ``4 rppd bodies in 1 ptap ring``
+     - the bodies of each kind and the closed ptap rings that hold them, the innermost round each body
+   * - ``3 tie rings closed and contacted``
+     - the closed ptap and ntap rings, each with a contact within 1 um of each of its points
+
+``make ring-check`` on commit 4da39dc passed every built cell with these lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - cell
+     - pass line after ``PASS:``
+   * - isolated_nmos
+     - 6 NMOS gates in 4 rings each, 3 tie rings closed and contacted
+   * - mirror_1to5
+     - 42 NMOS gates in 4 rings each, 1 rppd body in 1 ptap ring, 3 tie rings closed and contacted
+   * - mirror_1to20
+     - 115 NMOS gates in 4 rings each, 1 rppd body in 1 ptap ring, 3 tie rings closed and contacted
+   * - pair_m1
+     - 168 NMOS gates in 4 rings each, 3 tie rings closed and contacted
+   * - pair_pmos
+     - 24 PMOS gates in 2 rings each, 2 tie rings closed and contacted
+   * - m2_device
+     - 40 NMOS gates in 4 rings each, 3 tie rings closed and contacted
+   * - cap_dc_in, cap_dc_out, cap_bypass
+     - 4 MIM bodies in 1 ptap ring, 1 tie ring closed and contacted
+   * - cap_decap
+     - 24 MIM bodies in 1 ptap ring, 1 tie ring closed and contacted
+   * - cap_feedback
+     - 1 MIM body in 1 ptap ring, 1 tie ring closed and contacted
+   * - res_input, res_feedback, res_cascode_feed
+     - 4 rppd bodies in 1 ptap ring, 1 tie ring closed and contacted
+   * - res_bias
+     - 3 rppd bodies in 1 ptap ring, 1 tie ring closed and contacted
+   * - coil_input, coil_load, coil_load_ct
+     - 1 coil in its shield ring cut once
+   * - coil_pair_test
+     - 2 coils in their shield rings cut once
+
+The gates are the fingers of every device, the dummies included, and the rppd of each mirror is its bias resistor, which lies in the inner ptap ring of the isolated well. The bodies of the rppd arrays count the dummies at both ends.
 
 The tests in ``tests/test_ring_check.py`` open each of the four rings of an isolated NMOS and both rings of a PMOS alone by a slot across each side, by a deleted side and by a corner gap, and do the same in a cell that holds a PMOS beside an isolated NMOS, drawn in both orders. They also draw the outer ptap ring of a PMOS inside its NWell, across the NWell's edge, in a hole of it, touching it and round only part of it, the ntap ring in another NWell, two PMOS wells of which only one has its outer ring, in both orders, and octagonal rings round a gate and away from gates. On ``isolated_nmos``, ``mirror_1to5``, ``mirror_1to20``, ``pair_m1`` and ``pair_pmos``, built in the test, they cut each ring alone on a copy, by slots at five places and by two deleted sides, 126 cuts in all. Every cut must give a finding that names the cut ring, and the ntap ring beside it when the NWell is cut, at a point within 0.3 um of a slot or along the deleted side.
+
+The pass line is held on isolated_nmos, mirror_1to5, pair_pmos, cap_decap, res_input, coil_input and coil_pair_test, built in the test, with its counts taken from each record. It is also held on drawn cells, an NMOS beside a PMOS, two gates in one well, two MIM bodies in one ring and in a ring each, an rppd body in an isolated well, two coils and a tie ring alone, and it must name the cell checked, the top cell or the one given with ``--cell``. A cell with its inner or outer ptap ring opened, or both, must print each finding with the cell's name and then the fail line with the number of findings, and so must a cell with nothing to check. A closed NWell ring alone must fail as nothing to check, and an open one as an open ring.
 
 Multi-finger output device
 --------------------------
