@@ -21,7 +21,7 @@ Usage
    python -m rfprimitives.coil_extraction build/gds/CELL.gds --record records/CELL.yaml \
        --out build/extracted/CELL.spice [--run FOLDER] [--magic magic]
 
-``make extracted`` writes ``build/extracted/CELL.spice`` for every record of kind ``spiral_inductor``, and ``make signoff`` builds them first. Magic runs in ``build/coil_extraction/CELL/``, which the script empties first and which keeps the copy without the coils, the Tcl script, Magic's log, its ``.ext`` file and its netlist. The script writes the netlist through a temporary file, so a failed run leaves any older netlist as it was.
+``make extracted`` writes ``build/extracted/CELL.spice`` for every record of kind ``spiral_inductor`` or ``coil_pair``, and ``make signoff`` builds them first. Magic runs in ``build/coil_extraction/CELL/``, which the script empties first and which keeps the copy without the coils, the Tcl script, Magic's log, its ``.ext`` file and its netlist. The script writes the netlist through a temporary file, so a failed run leaves any older netlist as it was.
 
 Magic starts with the kit's start-up file under ``$PDK_ROOT/ihp-sg13g2/libs.tech/magic/``, as ``magic -dnull -noconsole``, and reads the copy after ``gds readonly true``. It extracts in one thread and has no time limit, since it only reads the copy, extracts it once and quits at the script's last line, with its standard input closed.
 

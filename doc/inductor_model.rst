@@ -50,7 +50,9 @@ The series inductance is the current-sheet expression of Mohan et al. (Simple Ac
 
 L = mu0 n^2 d_avg c1 / 2 (ln(c2 / rho) + c3 rho + c4 rho^2),
 
-with d_avg and rho the mean and the fill ratio of the inner and outer diameters above. It holds neither the leads nor the crossings. inductor3 splits it into two halves. Each half holds one side of every turn, so it is taken as a spiral of n/2 turns at twice the pitch whose centre lines lie midway between the coil's turns, from d + p to d_out - p. Its current-sheet value is L_half, and the mutual inductance is M = (L - 2 L_half) / 2, so that LA to LB sees L. A sum of partial inductances of centre-line filaments, without the crossings and leads, run once outside the project on five inductor3 sizes of two to six turns, gave k within 0.03 of this split (0.59 against 0.57 for two turns, 0.74 against 0.77 for four). The comparison with the segment sum of the drawn segments is not built yet.
+with d_avg and rho the mean and the fill ratio of the inner and outer diameters above. It holds neither the leads nor the crossings. inductor3 splits it into two halves. Each half holds one side of every turn, so it is taken as a spiral of n/2 turns at twice the pitch whose centre lines lie midway between the coil's turns, from d + p to d_out - p. Its current-sheet value is L_half, and the mutual inductance is M = (L - 2 L_half) / 2, so that LA to LB sees L. A sum of partial inductances of centre-line filaments, without the crossings and leads, run once outside the project on five inductor3 sizes of two to six turns, gave k within 0.03 of this split (0.59 against 0.57 for two turns, 0.74 against 0.77 for four).
+
+The inductance is compared with the sum of the partial inductances of the drawn segments, which ``rfprimitives.partial_inductance`` takes from the PCell as drawn (Coil coupling, Inductance of one coil). The segment sum lies 4.8 to 6.3 percent below the current sheet for the six coils of that section, and 5.5, 5.6 and 4.8 percent below the model for coil_input, coil_load and coil_load_ct in a run at commit 7521429. ``test_model_against_segment_sum`` in ``tests/test_partial_inductance.py`` holds the model's inductance of each coil record within 8 percent of its segment sum, the bound that section sets out. For the four turns of coil_load_ct the segment sums give halves of 1.085 and 1.086 nH with k = 0.736, against 1.119 nH and 0.769 from the split above. No test holds the split to the segment sums.
 
 Series resistance
 -----------------
@@ -280,10 +282,36 @@ Tests
      - a 1.33 nH coil with 0.688 pF in series resonance at 5.25 GHz, at 27 and -40 C, within 0.1 dB, and the same with a ``hertz`` resistance, which must read over 0.5 dB high
    * - limits
      - w, s, d and turns just inside and just past the PCell's limits, temperature just past -40 and 125 C, and garbled values
+   * - oxide capacitance of coil_input and coil_load, built from their records (N4)
+     - Magic's capacitance of the whole cell less that of a copy without the coil, within 10 percent, and the self-resonance with Magic's figure in place of the oxide's, within 5 percent
+   * - inductance of each coil record
+     - the segment sum of its drawn segments, within 8 percent, in ``tests/test_partial_inductance.py``
 
 The ngspice runs use the kit's ``.spiceinit`` with ``PDK=ihp-sg13g2``. Run at 1d78d37, the two gains agreed to 0.0005 dB at 27, -40 and 85 C (9.708 dB at 27 C), and the ``hertz`` resistance read 1.53 dB high.
+
+The comparison with Magic is ``test_oxide_capacitance_and_resonance_against_magic`` in ``tests/test_inductor_model.py``. Its figures below were printed by a run of the same calculation at commit 7521429. The oxide of the isolator rows alone, 1.74 times the model's, lies outside the 10 percent, and the test requires that too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - coil
+     - Magic, cell less copy (fF)
+     - model oxide (fF)
+     - self-resonance, model (GHz)
+     - with Magic's figure (GHz)
+   * - ``coil_input``
+     - 39.18
+     - 40.08
+     - 43.7
+     - 44.2
+   * - ``coil_load``
+     - 52.88
+     - 53.52
+     - 30.7
+     - 30.9
 
 Not in the model
 ----------------
 
-The comparison of the oxide capacitance and the self-resonance with Magic's area and fringe capacitance of the coil metal, and of the inductance with the segment sum of the drawn segments, are held in ``tests/test_inductor_model.py`` as two skipped tests until those parts land. The model leaves out the fringing capacitance, the inductance of the leads and of the tap stub, the capacitance where a TopMetal1 strand crosses under TopMetal2, the temperature dependence of the TopVia2 arrays and of the substrate, and the process spread of every value.
+The model leaves out the fringing capacitance, the inductance of the leads and of the tap stub, the capacitance where a TopMetal1 strand crosses under TopMetal2, the temperature dependence of the TopVia2 arrays and of the substrate, and the process spread of every value.
