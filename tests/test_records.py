@@ -54,13 +54,14 @@ def write_variant(tmp_path, base, changes):
     return path
 
 
+# the project's records, so that a new record needs no test edit
+PROJECT_RECORDS = sorted(glob.glob(os.path.join(ROOT, "records", "*.yaml")))
+
+
 def test_project_records_read():
-    paths = sorted(glob.glob(os.path.join(ROOT, "records", "*.yaml")))
-    names = [os.path.splitext(os.path.basename(path))[0] for path in paths]
-    assert names == ["cap_bypass", "cap_dc_in", "cap_dc_out", "cap_decap", "cap_feedback", "coil_input", "coil_load",
-                     "coil_load_ct", "coil_pair_test", "isolated_nmos", "m2_device", "mirror_1to20",
-                     "mirror_1to5", "pair_m1", "pair_pmos", "res_bias", "res_cascode_feed", "res_feedback", "res_input"]
-    read = {name: records.read(path) for name, path in zip(names, paths)}
+    assert PROJECT_RECORDS, "no records in records/"
+    names = [os.path.splitext(os.path.basename(path))[0] for path in PROJECT_RECORDS]
+    read = {name: records.read(path) for name, path in zip(names, PROJECT_RECORDS)}
     assert read["mirror_1to20"]["ratio"] == 20
     assert records.output_units(read["mirror_1to20"]) == 20
     assert read["mirror_1to5"]["ratio"] == 5
@@ -84,6 +85,22 @@ def test_project_records_read():
         assert (read[name]["pcell"], read[name]["turns"]) == ("inductor2", 2)
     assert read["coil_load_ct"]["pcell"] == "inductor3"
     assert read["coil_load_ct"]["turns"] % 2 == 0
+    # every number field reaches the generators as a number
+    for name, record in read.items():
+        fields = list(number_fields(records.SCHEMAS[record["kind"]], record))
+        assert fields, name
+        for field, unit, value in fields:
+            assert not isinstance(value, bool), (name, field)
+            assert isinstance(value, int if unit is records.COUNT else (int, float)), (name, field)
+
+
+def number_fields(schema, record, prefix=""):
+    """Each field of a record read in a unit, with its unit and value."""
+    for key, rule in schema.items():
+        if isinstance(rule, dict):
+            yield from number_fields(rule, record[key], prefix + key + ".")
+        elif getattr(rule, "unit", None):
+            yield prefix + key, rule.unit, record[key]
 
 
 @pytest.mark.parametrize("base", ["mirror_limits", "isolated_limits", "pair_limits", "output_limits", "cap_limits",
@@ -108,6 +125,7 @@ def test_limit_bases_read(base):
         ("current_in_milliamperes", "reference_current", "0.25 A is above 0.01 A"),
         ("drain_current_in_milliamperes", "drain_current", "5 A is above 0.1 A"),
         ("cell_name", "cell", "differs from the file name"),
+        ("unknown_key_close", "side_curent", "unknown key; did you mean side_current?"),
     ],
 )
 def test_bad_case_names_file_key_and_reason(name, key, reason):
@@ -243,7 +261,8 @@ PAST = [
     ("mirror_limits", {"reference_current": 0.0100001}, "reference_current", "above 0.01 A"),
     ("mirror_limits", {"reference_current": 0.0}, "reference_current", "must be positive"),
     ("mirror_limits", {"reference_current": -0.25e-3}, "reference_current", "must be positive"),
-    ("mirror_limits", {"reference_current": "0.25 mA"}, "reference_current", "not a number"),
+    ("mirror_limits", {"reference_current": "0.25 mA"}, "reference_current",
+     "'0.25 mA' is not a current; the field takes amperes, such as 0.25e-3 or 0.25mA"),
     ("mirror_limits", {"ratio": 0}, "ratio", "0 is below 1"),
     ("mirror_limits", {"ratio": 101}, "ratio", "101 is above 100"),
     ("mirror_limits", {"reference_units": 0}, "reference_units", "0 is below 1"),
@@ -289,7 +308,8 @@ PAST = [
     ("output_limits", {"device.fingers": 101}, "device.fingers", "101 is above 100"),
     ("output_limits", {"device.finger_width": 10.01}, "device.finger_width", "above the kit's maximum of 10 um"),
     ("output_limits", {"drain_current": 0.1000001}, "drain_current", "above 0.1 A"),
-    ("output_limits", {"drain_current": "5 mA"}, "drain_current", "not a number"),
+    ("output_limits", {"drain_current": "5 mA"}, "drain_current",
+     "'5 mA' is not a current; the field takes amperes, such as 5e-3 or 5mA"),
     ("cap_limits", {"unit.width": 2.39}, "unit.width", "below 2.4 um, where the kit's cmim PCell draws its top plate"),
     ("cap_limits", {"unit.length": 28.81}, "unit.length", "above 28.8 um, where the bottom plate would need slits"),
     ("cap_limits", {"rows": 0}, "rows", "0 is below 1"),
@@ -334,8 +354,8 @@ PAST = [
     ("coil_limits", {"inner_diameter": 340.01}, "inner_diameter", "above 340 um, the largest IND marker less its margin"),
     ("coil_limits", {"current": 0.1000001}, "current", "above 0.1 A"),
     ("coil_limits", {"current": 0.0}, "current", "must be positive"),
-    ("coil_limits", {"current": "15 mA"}, "current", "not a number"),
-    ("coil_limits", {"inner_diameter": "200u"}, "inner_diameter", "not a number"),
+    ("coil_limits", {"current": "15 mA"}, "current",
+     "'15 mA' is not a current; the field takes amperes, such as 15e-3 or 15mA"),
     ("coil_limits", {"pcell": ["inductor2"]}, "pcell", "is not one of inductor2, inductor3"),
 ]
 
@@ -422,6 +442,380 @@ def test_wrong_type(tmp_path, changes, key, reason):
     expect_error(write_variant(tmp_path, "mirror_limits", changes), key, reason)
 
 
+# records written with SPICE suffixes and exponents read as their plain bases
+SPELLED_CASES = [("mirror_spelled", "mirror_limits"), ("isolated_exponents", "isolated_limits"),
+                 ("cap_spelled", "cap_limits"), ("rppd_spelled", "rppd_limits"), ("coil_spelled", "coil_limits")]
+
+
+@pytest.mark.parametrize("name, base", SPELLED_CASES)
+def test_spelled_case_reads_as_its_base(name, base):
+    with open(case(name), encoding="utf-8") as handle:
+        given = yaml.safe_load(handle)
+    assert any(isinstance(value, str) for _, _, value in number_fields(records.SCHEMAS[given["kind"]], given))
+    spelled, plain = records.read(case(name)), records.read(case(base))
+    assert dict(spelled, cell=base) == plain
+    for (_, _, value), (_, _, expected) in zip(number_fields(records.SCHEMAS[plain["kind"]], spelled),
+                                               number_fields(records.SCHEMAS[plain["kind"]], plain)):
+        assert type(value) is type(expected) or {type(value), type(expected)} == {int, float}
+
+
+# isolated_limits carries more current than its stripes take, so it is read and not drawn
+@pytest.mark.parametrize("name, base", [pair for pair in SPELLED_CASES if pair[1] != "isolated_limits"])
+def test_spelled_case_draws_as_its_base(name, base):
+    # each layout held, as a cell dies with its layout
+    (spelled, spelled_top), (plain, plain_top) = (build.layout(records.read(case(each))) for each in (name, base))
+    assert spelled_top.bbox() == plain_top.bbox()
+    assert spelled_top.bbox().area() > 0
+
+
+def test_netlist_of_spelled_record():
+    # the netlist writer validates the mapping it is given and reads it, not the returned one
+    from rfprimitives import netlist
+    with open(case("mirror_spelled"), encoding="utf-8") as handle:
+        spelled = dict(yaml.safe_load(handle), cell="mirror_limits")
+    with open(case("mirror_limits"), encoding="utf-8") as handle:
+        plain = yaml.safe_load(handle)
+    assert netlist.text(spelled) == netlist.text(plain)
+
+
+def test_validate_writes_numbers_back():
+    with open(case("mirror_spelled"), encoding="utf-8") as handle:
+        data = yaml.safe_load(handle)
+    assert data["unit"]["length"] == "130n"
+    assert records.validate(data) is data
+    assert (data["reference_current"], data["reference_units"]) == (0.25e-3, 1)
+    assert (data["unit"]["finger_width"], data["unit"]["length"]) == (4.0, 0.13)
+    assert (data["bias_resistor"]["width"], data["bias_resistor"]["length"]) == (0.5, 1.5)
+
+
+def test_refused_record_left_as_given():
+    with open(case("mirror_spelled"), encoding="utf-8") as handle:
+        data = yaml.safe_load(handle)
+    data["ratio"] = 1
+    with pytest.raises(RecordError) as caught:
+        records.validate(data)
+    assert caught.value.key == "ratio"
+    assert (data["reference_current"], data["reference_units"]) == ("0.25mA", "1")
+    assert (data["unit"]["finger_width"], data["unit"]["length"]) == ("4um", "130n")
+
+
+# each accepted spelling of each kind of number, and the number it reads as
+SPELLED = [
+    # lengths in um, from metres with a scale
+    ("mirror_limits", "unit.finger_width", "4u", 4.0),
+    ("mirror_limits", "unit.finger_width", "4um", 4.0),
+    ("mirror_limits", "unit.finger_width", "4UM", 4.0),
+    ("mirror_limits", "unit.finger_width", "4Um", 4.0),
+    ("mirror_limits", "unit.finger_width", "4000n", 4.0),
+    ("mirror_limits", "unit.finger_width", "4000nm", 4.0),
+    ("mirror_limits", "unit.finger_width", "4000000p", 4.0),
+    ("mirror_limits", "unit.finger_width", "4e9fm", 4.0),
+    ("mirror_limits", "unit.finger_width", "0.004m", 4.0),
+    ("mirror_limits", "unit.finger_width", "0.004mm", 4.0),
+    ("mirror_limits", "unit.finger_width", "4e-3Mm", 4.0),
+    ("mirror_limits", "unit.finger_width", "4e-9k", 4.0),
+    ("mirror_limits", "unit.finger_width", "4e-9km", 4.0),
+    ("mirror_limits", "unit.finger_width", "4e-12meg", 4.0),
+    ("mirror_limits", "unit.finger_width", "4e-12MEGm", 4.0),
+    ("mirror_limits", "unit.finger_width", "4e-15g", 4.0),
+    ("mirror_limits", "unit.finger_width", "4e-18T", 4.0),
+    ("mirror_limits", "unit.finger_width", "4.01u", 4.01),
+    ("mirror_limits", "unit.length", "130n", 0.13),
+    ("mirror_limits", "unit.length", "130nm", 0.13),
+    ("mirror_limits", "unit.length", "0.13u", 0.13),
+    ("mirror_limits", "unit.length", ".13um", 0.13),
+    ("mirror_limits", "bias_resistor.length", "1mm", 1000.0),
+    ("coil_limits", "inner_diameter", "200u", 200.0),
+    ("coil_limits", "inner_diameter", "0.2mm", 200.0),
+    # a plain number stays in um
+    ("mirror_limits", "unit.finger_width", "4", 4.0),
+    ("mirror_limits", "unit.finger_width", "4.0", 4.0),
+    ("mirror_limits", "unit.finger_width", "4e0", 4.0),
+    ("mirror_limits", "unit.finger_width", "+4E0", 4.0),
+    ("mirror_limits", "unit.finger_width", "4.", 4.0),
+    ("coil_limits", "inner_diameter", "2e2", 200.0),
+    # currents in A
+    ("mirror_limits", "reference_current", "0.25m", 0.25e-3),
+    ("mirror_limits", "reference_current", "0.25mA", 0.25e-3),
+    ("mirror_limits", "reference_current", "0.25MA", 0.25e-3),
+    ("mirror_limits", "reference_current", "0.25ma", 0.25e-3),
+    ("mirror_limits", "reference_current", "250u", 0.25e-3),
+    ("mirror_limits", "reference_current", "250uA", 0.25e-3),
+    ("mirror_limits", "reference_current", "250000n", 0.25e-3),
+    ("mirror_limits", "reference_current", "250000nA", 0.25e-3),
+    ("mirror_limits", "reference_current", "250e6p", 0.25e-3),
+    ("mirror_limits", "reference_current", "250e9fA", 0.25e-3),
+    ("mirror_limits", "reference_current", "0.25e-6k", 0.25e-3),
+    ("mirror_limits", "reference_current", "0.25e-9megA", 0.25e-3),
+    ("mirror_limits", "reference_current", "0.25e-12G", 0.25e-3),
+    ("mirror_limits", "reference_current", "0.25e-15tA", 0.25e-3),
+    ("mirror_limits", "reference_current", "0.25e-3A", 0.25e-3),
+    ("mirror_limits", "reference_current", "250e-6", 0.25e-3),
+    ("mirror_limits", "reference_current", "2.5E-4", 0.25e-3),
+    ("mirror_limits", "reference_current", "10mA", 0.01),
+    ("isolated_limits", "drain_current", "0.1A", 0.1),
+    ("isolated_limits", "drain_current", "100mA", 0.1),
+    ("isolated_limits", "drain_current", "5e-3", 5e-3),
+    ("pair_limits", "side_current", "5e-3", 5e-3),
+    ("pair_limits", "side_current", "1E-3", 1e-3),
+    ("cap_limits", "current", "2mA", 2e-3),
+    ("rppd_limits", "current", "1m", 1e-3),
+    ("coil_limits", "current", "15mA", 15e-3),
+    # capacitances in F; F alone is femto, as in SPICE
+    ("cap_limits", "target", "0.56p", 0.56e-12),
+    ("cap_limits", "target", "0.56pF", 0.56e-12),
+    ("cap_limits", "target", "0.56PF", 0.56e-12),
+    ("cap_limits", "target", "0.56pf", 0.56e-12),
+    ("cap_limits", "target", "560f", 0.56e-12),
+    ("cap_limits", "target", "560fF", 0.56e-12),
+    ("cap_limits", "target", "560F", 0.56e-12),
+    ("cap_limits", "target", "0.00056n", 0.56e-12),
+    ("cap_limits", "target", "0.00056nF", 0.56e-12),
+    ("cap_limits", "target", "5.6e-7uF", 0.56e-12),
+    ("cap_limits", "target", "5.6e-10mF", 0.56e-12),
+    ("cap_limits", "target", "5.6e-13", 0.56e-12),
+    ("cap_limits", "target", "0.56E-12", 0.56e-12),
+    # resistances in ohm
+    ("rppd_limits", "target", "189", 189.0),
+    ("rppd_limits", "target", "189ohm", 189.0),
+    ("rppd_limits", "target", "189Ohm", 189.0),
+    ("rppd_limits", "target", "189OHM", 189.0),
+    ("rppd_limits", "target", "0.189k", 189.0),
+    ("rppd_limits", "target", "0.189kohm", 189.0),
+    ("rppd_limits", "target", "0.189KOhm", 189.0),
+    ("rppd_limits", "target", "189e-6meg", 189.0),
+    ("rppd_limits", "target", "189e-6MEGohm", 189.0),
+    ("rppd_limits", "target", "189e3mohm", 189.0),
+    ("rppd_limits", "target", "1.89e2", 189.0),
+    # counts in digits
+    ("mirror_limits", "ratio", "20", 20),
+    ("mirror_limits", "ratio", "+20", 20),
+    ("mirror_limits", "dummies", "0", 0),
+    ("cap_limits", "rows", "2", 2),
+    ("coil_limits", "turns", "2", 2),
+]
+
+
+# the spellings of the table in Records, Numbers and units, in the project's records
+TABLE = [
+    ("mirror_1to20", "unit.finger_width", ["4", "4.0", "4e0", "4u", "4um", "4000n", "4000nm", "0.004mm"], 4.0),
+    ("mirror_1to20", "reference_current",
+     ["0.25e-3", "2.5E-4", "0.25m", "0.25mA", "0.25MA", "250u", "250uA"], 0.25e-3),
+    ("cap_dc_in", "target", ["0.56e-12", "5.6e-13", "0.56p", "0.56pF", "560f", "560fF"], 0.56e-12),
+    ("res_cascode_feed", "target", ["3000", "3e3", "3k", "3kohm", "3kOhm", "3e-3meg"], 3000.0),
+    ("mirror_1to20", "ratio", ["20"], 20),
+]
+
+
+@pytest.mark.parametrize("name, field, spellings, value", TABLE)
+def test_table_of_spellings(tmp_path, name, field, spellings, value):
+    with open(os.path.join(ROOT, "records", name + ".yaml"), encoding="utf-8") as handle:
+        data = yaml.safe_load(handle)
+    *parents, last = field.split(".")
+    node = data
+    for parent in parents:
+        node = node[parent]
+    assert node[last] == value
+    path = tmp_path / (name + ".yaml")
+    for text in spellings:
+        node[last] = text
+        path.write_text(yaml.safe_dump(data), encoding="utf-8")
+        read = lookup(records.read(str(path)), field)
+        assert (read, type(read)) == (value, type(value)), text
+
+
+@pytest.mark.parametrize("base, field, text, value", SPELLED)
+def test_spelled_number_reads(tmp_path, base, field, text, value):
+    path = write_variant(tmp_path, base, {field: text})
+    with open(path, encoding="utf-8") as handle:
+        assert lookup(yaml.safe_load(handle), field) == text
+    read = lookup(records.read(path), field)
+    assert read == value
+    assert type(read) is type(value)
+
+
+# just past a bound, or off the grid, with a suffix; the checks apply to the number read
+SPELLED_PAST = [
+    ("mirror_limits", {"unit.finger_width": "0.29u"}, "unit.finger_width", "0.29 um is below 0.3 um"),
+    ("mirror_limits", {"unit.finger_width": "299nm"}, "unit.finger_width", "0.299 um is below 0.3 um"),
+    ("mirror_limits", {"unit.finger_width": "10.01um"}, "unit.finger_width",
+     "10.01 um is above the kit's maximum of 10 um"),
+    ("mirror_limits", {"unit.finger_width": "4.005u"}, "unit.finger_width", "4.005 um is off the 10 nm grid"),
+    ("mirror_limits", {"unit.finger_width": "4005nm"}, "unit.finger_width", "4.005 um is off the 10 nm grid"),
+    ("mirror_limits", {"unit.length": "129n"}, "unit.length", "0.129 um is below the kit's minimum of 0.13 um"),
+    ("mirror_limits", {"unit.length": "135nm"}, "unit.length", "0.135 um is off the 10 nm grid"),
+    ("mirror_limits", {"bias_resistor.length": "1.00001mm"}, "bias_resistor.length",
+     "1000.01 um is above the kit's maximum of 1000 um"),
+    # a plain number stays in um, so a length in metres falls below the bound
+    ("mirror_limits", {"unit.finger_width": "4e-6"}, "unit.finger_width", "4e-06 um is below 0.3 um"),
+    # m alone is milli, as in SPICE
+    ("mirror_limits", {"unit.finger_width": "4m"}, "unit.finger_width",
+     "4000.0 um is above the kit's maximum of 10 um"),
+    ("mirror_limits", {"unit.finger_width": "4M"}, "unit.finger_width",
+     "4000.0 um is above the kit's maximum of 10 um"),
+    ("mirror_limits", {"reference_current": "10.0001mA"}, "reference_current", "0.0100001 A is above 0.01 A"),
+    ("mirror_limits", {"reference_current": "0mA"}, "reference_current", "must be positive"),
+    ("mirror_limits", {"reference_current": "-0.25mA"}, "reference_current", "must be positive"),
+    ("isolated_limits", {"drain_current": "100.0001mA"}, "drain_current", "0.1000001 A is above 0.1 A"),
+    ("isolated_limits", {"drain_current": "5A"}, "drain_current", "5.0 A is above 0.1 A"),
+    ("rppd_limits", {"current": "4.81mA"}, "current", "over 1.2 mA/um"),
+    ("cap_limits", {"target": "1.1nF"}, "target", "1.1e-09 F is above 1e-09 F"),
+    ("cap_limits", {"target": "1000.001pF"}, "target", "1.000001e-09 F is above 1e-09 F"),
+    ("cap_limits", {"target": "0pF"}, "target", "must be positive"),
+    ("cap_limits", {"target": "0.5706pF"}, "unit", "more than 2 percent"),
+    ("cap_limits", {"target": "548.1fF"}, "unit", "more than 2 percent"),
+    # F alone is femto, as in SPICE, so a figure in farads with F is a thousand-millionth of the target
+    ("cap_limits", {"target": "0.56e-12F"}, "rows", "the nearest whole number to 5.6e-16 pF is 1"),
+    ("rppd_limits", {"target": "1.000001meg"}, "target", "1000001.0 ohm is above 1e+06 ohm"),
+    ("rppd_limits", {"target": "0ohm"}, "target", "must be positive"),
+    ("rppd_limits", {"target": "190.64ohm"}, "unit", "more than 1 percent from 190.64 ohm"),
+    ("rppd_limits", {"target": "0.18685k"}, "unit", "more than 1 percent from 186.85 ohm"),
+    # M is milli, as in SPICE
+    ("rppd_limits", {"target": "0.189Mohm"}, "unit", "more than 1 percent from 0.000189 ohm"),
+    ("coil_limits", {"width": "1.99u"}, "width", "1.99 um is below the kit's minimum of 2.0 um"),
+    ("coil_limits", {"inner_diameter": "91.79um"}, "inner_diameter", "91.79 um is below 91.795 um"),
+    ("coil_limits", {"current": "100.0001mA"}, "current", "0.1000001 A is above 0.1 A"),
+]
+
+
+@pytest.mark.parametrize("base, changes, key, reason", SPELLED_PAST)
+def test_spelled_past_limit(tmp_path, base, changes, key, reason):
+    expect_error(write_variant(tmp_path, base, changes), key, reason)
+
+
+# a unit that is not the field's, or a space before the suffix
+WRONG_UNIT = [
+    ("mirror_limits", "unit.finger_width", "4uF", "'4uF' is not a length; the field takes micrometres, such as 4 or 4um"),
+    ("mirror_limits", "unit.finger_width", "4uA", "'4uA' is not a length; the field takes micrometres, such as 4 or 4um"),
+    ("mirror_limits", "unit.finger_width", "4 um", "'4 um' is not a length; the field takes micrometres, "
+     "such as 4 or 4um"),
+    ("mirror_limits", "unit.finger_width", "4mil", "'4mil' is not a length; the field takes micrometres, "
+     "such as 4e3 or 4mm"),
+    ("mirror_limits", "unit.length", "130nohm", "'130nohm' is not a length; the field takes micrometres, "
+     "such as 130e-3 or 130nm"),
+    ("mirror_limits", "unit.length", "0.13uV", "'0.13uV' is not a length"),
+    ("coil_limits", "spacing", "2.1µm", "'2.1µm' is not a length; the field takes micrometres, such as 4 or 4um"),
+    ("mirror_limits", "reference_current", "0.25mV",
+     "'0.25mV' is not a current; the field takes amperes, such as 0.25e-3 or 0.25mA"),
+    ("mirror_limits", "reference_current", "0.25mF", "'0.25mF' is not a current; the field takes amperes"),
+    ("mirror_limits", "reference_current", "0.25mohm", "'0.25mohm' is not a current; the field takes amperes"),
+    ("mirror_limits", "reference_current", "0.25mAmp", "'0.25mAmp' is not a current; the field takes amperes"),
+    ("mirror_limits", "reference_current", "2.5e-4V", "'2.5e-4V' is not a current; the field takes amperes, "
+     "such as 0.00025 or 2.5e-4A"),
+    ("pair_limits", "side_current", "5mW", "'5mW' is not a current; the field takes amperes, such as 5e-3 or 5mA"),
+    ("cap_limits", "current", "2mF", "'2mF' is not a current; the field takes amperes, such as 2e-3 or 2mA"),
+    ("cap_limits", "target", "0.56pH",
+     "'0.56pH' is not a capacitance; the field takes farads, such as 0.56e-12 or 0.56pF"),
+    ("cap_limits", "target", "0.56pA", "'0.56pA' is not a capacitance; the field takes farads"),
+    ("cap_limits", "target", "0.56 pF", "'0.56 pF' is not a capacitance; the field takes farads, "
+     "such as 0.56e-12 or 0.56pF"),
+    # a bare unit word F would read as femto, so the message gives the field's own example
+    ("cap_limits", "target", "5.6e-13V", "'5.6e-13V' is not a capacitance; the field takes farads, "
+     "such as 1e-12 or 1pF"),
+    ("rppd_limits", "target", "189V", "'189V' is not a resistance; the field takes ohms, such as 189 or 189ohm"),
+    ("rppd_limits", "target", "0.189kF", "'0.189kF' is not a resistance; the field takes ohms, "
+     "such as 0.189e3 or 0.189kohm"),
+    ("rppd_limits", "target", "0.189k ohm", "'0.189k ohm' is not a resistance; the field takes ohms"),
+    ("rppd_limits", "target", "189Ω", "'189Ω' is not a resistance; the field takes ohms, such as 3000 or 3kohm"),
+    ("rppd_limits", "target", "189ohms", "'189ohms' is not a resistance"),
+    ("rppd_limits", "unit.width", "2uohm", "'2uohm' is not a length; the field takes micrometres"),
+    # a count takes no suffix, exponent or decimal point
+    ("mirror_limits", "ratio", "20k", "'20k' is not a whole number"),
+    ("mirror_limits", "ratio", "2e1", "'2e1' is not a whole number"),
+    ("mirror_limits", "ratio", "20.0", "'20.0' is not a whole number"),
+    ("mirror_limits", "unit.fingers", "3u", "'3u' is not a whole number"),
+    ("cap_limits", "rows", "2 rows", "'2 rows' is not a whole number"),
+    ("coil_limits", "turns", "2n", "'2n' is not a whole number"),
+    ("pair_limits", "unit.fingers", "4meg", "'4meg' is not a whole number"),
+]
+
+
+@pytest.mark.parametrize("base, field, text, reason", WRONG_UNIT)
+def test_wrong_unit(tmp_path, base, field, text, reason):
+    expect_error(write_variant(tmp_path, base, {field: text}), field, reason)
+
+
+# one field of each kind of number, and the start of its message on text it cannot read
+FIELD_KINDS = [
+    ("mirror_limits", "unit.finger_width", "is not a length; the field takes micrometres, such as "),
+    ("coil_limits", "inner_diameter", "is not a length; the field takes micrometres, such as "),
+    ("mirror_limits", "reference_current", "is not a current; the field takes amperes, such as "),
+    ("cap_limits", "target", "is not a capacitance; the field takes farads, such as "),
+    ("rppd_limits", "target", "is not a resistance; the field takes ohms, such as "),
+    ("mirror_limits", "ratio", "is not a whole number"),
+]
+GARBLED_TEXT = ["abc", "", " ", "4u4", "4..0u", "u4", "4uum", "--4", "0x10", "1e", "4,5", "four", "4e-u", "4_u",
+                "1/2", "4uA2", "e3"]
+
+
+@pytest.mark.parametrize("text", GARBLED_TEXT)
+@pytest.mark.parametrize("base, field, reason", FIELD_KINDS)
+def test_garbled_text(tmp_path, base, field, reason, text):
+    expect_error(write_variant(tmp_path, base, {field: text}), field, f"{text!r} {reason}")
+
+
+@pytest.mark.parametrize("text", ["nan", "NaN", "-nan", "inf", "-inf", "Infinity", "1e999", "-1e999", "1e999u",
+                                  ".nan", ".inf"])
+@pytest.mark.parametrize("base, field, reason", FIELD_KINDS)
+def test_text_that_is_no_finite_number(tmp_path, base, field, reason, text):
+    path = write_variant(tmp_path, base, {field: text})
+    if field == "ratio":
+        expect_error(path, field, f"{text!r} is not a whole number")
+    elif text.startswith("."):
+        # written quoted, so text that float does not read
+        expect_error(path, field, f"{text!r} {reason}")
+    else:
+        expect_error(path, field, "not a number")
+
+
+# text past what a float, an int or a message holds
+OVERSIZED = [
+    ("mirror_limits", "unit.finger_width", "1e999999999u", "not a number"),
+    ("mirror_limits", "unit.finger_width", "1e99999999999999999999u", "not a number"),
+    ("mirror_limits", "reference_current", "1" * 5000 + "mA", "not a number"),
+    ("mirror_limits", "unit.finger_width", "1e-999999999u", "0.0 um is below 0.3 um"),
+    ("mirror_limits", "ratio", "9" * 200, "9" * 200 + " is above 100"),
+    ("mirror_limits", "ratio", "1" * 5000, "'" + "1" * 37 + "...' is not a whole number"),
+    ("cap_limits", "target", "x" * 100 + "pF", "'" + "x" * 37 + "...' is not a capacitance"),
+]
+
+
+@pytest.mark.parametrize("base, field, text, reason", OVERSIZED)
+def test_oversized_text(tmp_path, base, field, text, reason):
+    expect_error(write_variant(tmp_path, base, {field: text}), field, reason)
+
+
+@pytest.mark.parametrize("value", [True, False, None, [0.25e-3], {"value": 1}])
+@pytest.mark.parametrize("base, field, reason", FIELD_KINDS)
+def test_not_a_number(tmp_path, base, field, reason, value):
+    expected = "not a whole number" if field == "ratio" else "not a number"
+    expect_error(write_variant(tmp_path, base, {field: value}), field, expected)
+
+
+@pytest.mark.parametrize(
+    "base, field, reason",
+    [
+        ("pair_limits", "side_curent", "unknown key; did you mean side_current?"),
+        ("mirror_limits", "reference_curent", "unknown key; did you mean reference_current?"),
+        ("mirror_limits", "unit.finger_widht", "unknown key; did you mean finger_width?"),
+        ("rppd_limits", "dumies", "unknown key; did you mean dummies?"),
+        ("coil_limits", "inner_diameters", "unknown key; did you mean inner_diameter?"),
+        # the closer of two near keys, in both orders
+        ("mirror_limits", "unit.fingers_", "unknown key; did you mean fingers?"),
+        ("mirror_limits", "unit.cascode_finger", "unknown key; did you mean cascode_fingers?"),
+        ("mirror_limits", "reference_unit", "unknown key; did you mean reference_units?"),
+        ("mirror_limits", "reference_curren", "unknown key; did you mean reference_current?"),
+        # none close: the keys of that mapping
+        ("mirror_limits", "spacing", "unknown key; the keys here are cell, kind, kit, reference_current, ratio, "
+         "reference_units, dummies, unit, bias_resistor"),
+        ("mirror_limits", "bias_resistor.fingers", "unknown key; the keys here are width, length"),
+    ],
+)
+def test_unknown_key_names_the_closest(tmp_path, base, field, reason):
+    error = expect_error(write_variant(tmp_path, base, {field: 1}), field, reason)
+    assert error.reason == reason
+
+
 @pytest.mark.parametrize("name, reason", [("list_key", "a list given as a key on line 9"),
                                           ("mapping_key", "a dict given as a key on line 10")])
 def test_collection_as_key(name, reason):
@@ -430,7 +824,8 @@ def test_collection_as_key(name, reason):
 
 # a few values within the bounds, so that some copies read and build
 GARBLE_VALUES = ["[1, 2]", "{a: 1}", "text", "null", "true", "-3", "-0.5", "0", "0.0",
-                 "1.0e+6", "5.0e+6", "1500000", "2.5", "3.0", "2", "10.0", "1000"]
+                 "1.0e+6", "5.0e+6", "1500000", "2.5", "3.0", "2", "10.0", "1000",
+                 "4u", "130n", "0.25mA", "5e-3", "20k", "1e2", "4uF", "2 mA"]
 GARBLE_BOUNDS = {
     "reference_current": (0.0, 0.01), "ratio": (1, 100), "reference_units": (1, 8), "dummies": (0, 4),
     "unit.finger_width": (0.3, 10.0), "unit.length": (0.13, 10.0),
