@@ -6,7 +6,63 @@ Design
 
 Each cell is built from one YAML sizing record in ``records/``, a mapping whose ``kind`` selects the schema and whose ``kit`` must name ihp-sg13g2. The reader ``rfprimitives.records.read`` loads the file with a safe loader that refuses a key given twice and a list or mapping given as a key. It then checks ``kind`` and ``kit``, every field of the schema in order, the cell name against the file name, and for a mirror the split of its output units and the fingers of each drawn device. The first fault stops the reader with a ``RecordError`` that names the file, the key and the reason. A record that passes holds only sizes and counts within the bounds below, so the build never starts on a size the kit's PCells do not cover.
 
-Lengths are in um on the library's 10 nm grid, and currents are in amperes. Every size has an upper bound. Where the kit states a range, the bound is the kit's. Where it states none, the bound lies well past anything a driver of this kind needs and serves to catch a figure written in the wrong unit or with stray digits.
+Lengths are in um on the library's 10 nm grid, currents in amperes, capacitance targets in farads and resistance targets in ohms. Every size has an upper bound. Where the kit states a range, the bound is the kit's. Where it states none, the bound lies well past anything a driver of this kind needs and serves to catch a figure written in the wrong unit or with stray digits.
+
+Numbers and units
+-----------------
+
+A number field takes a plain number in the field's unit, as the tables below give it, or a number with a SPICE scale suffix. YAML 1.1 reads a mantissa without a decimal point, such as ``5e-3``, as text, so the reader reads such text as Python's ``float`` reads it. The scale suffixes are those of SPICE, f, p, n, u, m, k, meg, g and t, in either case, so that m and M are both milli and only meg is mega. After the suffix an optional unit word may follow, and it must be the field's own, A for a current, F for a capacitance, ohm for a resistance and m for a length. A length with a suffix is in metres, as SPICE writes lengths, and is handed on in um, so that ``130n`` reads as 0.13. The record that ``read`` and ``validate`` return holds the number read in place of the text, and every bound, grid and check of the tables applies to that number, so that ``4.005u`` is off the 10 nm grid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 22 30 22
+
+   * - field kind
+     - unit
+     - plain number
+     - with a suffix
+     - reads as
+   * - length
+     - um
+     - ``4``, ``4.0``, ``4e0``
+     - ``4u``, ``4um``, ``4000n``, ``4000nm``, ``0.004mm``
+     - 4 um
+   * - current
+     - A
+     - ``0.25e-3``, ``2.5E-4``
+     - ``0.25m``, ``0.25mA``, ``0.25MA``, ``250u``, ``250uA``
+     - 0.25 mA
+   * - capacitance
+     - F
+     - ``0.56e-12``, ``5.6e-13``
+     - ``0.56p``, ``0.56pF``, ``560f``, ``560fF``
+     - 0.56 pF
+   * - resistance
+     - ohm
+     - ``3000``, ``3e3``
+     - ``3k``, ``3kohm``, ``3kOhm``, ``3e-3meg``
+     - 3 kohm
+   * - count
+     - count
+     - ``20``, also quoted as ``"20"``
+     - none
+     - 20
+
+The SPICE reading holds a few traps. F alone is femto and m alone is milli, so ``1e-12F`` is 1e-27 F and ``4m`` in a length is 4 mm. M is milli too, so ``1Mohm`` is 1 milliohm. A or ohm alone is the unit, so ``1e-3A`` and ``189ohm`` read as written. The tests of the reader hold that the bounds and the array checks refuse ``1e-12F`` as a capacitance target, ``4m`` as a finger width and ``0.189Mohm`` as a resistance target. SPICE takes no space before the suffix, and neither does the reader.
+
+The reader refuses a unit word that is not the field's, other text, ``nan``, ``inf`` and any number too large for a float, and true or false. A count takes digits only, so ``3.0``, ``1e2`` and ``20k`` are not whole numbers. The message names the unit that the field takes and shows the figure spelled as the field takes it, or a fixed example where the text holds no figure.
+
+::
+
+   records/mirror_1to20.yaml: reference_current: '0.25mV' is not a current; the field takes amperes, such as 0.25e-3 or 0.25mA
+   records/pair_m1.yaml: unit.fingers: '4k' is not a whole number
+
+An unknown key names the closest known key of its mapping, as the standard library's ``difflib`` finds it, and where none is close the message lists the keys of that mapping.
+
+::
+
+   records/pair_m1.yaml: side_curent: unknown key; did you mean side_current?
+   records/mirror_1to20.yaml: bias_resistor.fingers: unknown key; the keys here are width, length
 
 Isolated NMOS
 -------------
@@ -359,7 +415,7 @@ Kind ``coil_pair``, the test cell ``coil_pair_test``. It names two ``spiral_indu
 Refused records
 ---------------
 
-The reader refuses a file that is missing or is not valid YAML, a top level that is not a mapping, an unknown key, a missing field and a key given twice. It refuses a value of the wrong type anywhere, such as a list or mapping where a name or number belongs, a true or false where a number belongs, a number written with a decimal point, even 3.0, where a count belongs, or a list or mapping given as a key. It refuses a length off the 10 nm grid, any value below its lower bound or above its upper bound, an infinite or undefined number, an odd count of output units, an odd finger count in a pair's unit or an output device, an odd turn count of inductor3, an inner diameter that the inductor PCell would raise, a pair's source tied to the rail of the other body, a device of more than 100 fingers, a passive array whose units miss its target, and an rppd branch past its current density. It refuses a kit other than ihp-sg13g2, so that ``kit: nokit`` stops the reader on ``kit``, and a cell name that differs from the file name. A key that cannot be named, such as a list given as a key, is reported as ``record``.
+The reader refuses a file that is missing or is not valid YAML, a top level that is not a mapping, an unknown key, a missing field and a key given twice. It refuses a value of the wrong type anywhere, such as a list or mapping where a name or number belongs, a true or false where a number belongs, text in a number field that is no number of the field's unit, a number written with a decimal point, even 3.0, an exponent or a suffix where a count belongs, or a list or mapping given as a key. It refuses a length off the 10 nm grid, any value below its lower bound or above its upper bound, an infinite or undefined number, an odd count of output units, an odd finger count in a pair's unit or an output device, an odd turn count of inductor3, an inner diameter that the inductor PCell would raise, a pair's source tied to the rail of the other body, a device of more than 100 fingers, a passive array whose units miss its target, and an rppd branch past its current density. It refuses a kit other than ihp-sg13g2, so that ``kit: nokit`` stops the reader on ``kit``, and a cell name that differs from the file name. A key that cannot be named, such as a list given as a key, is reported as ``record``.
 
 ::
 
