@@ -104,7 +104,7 @@ def test_greatest_distance(tmp_path):
     ({"mirrored": "yes"}, "mirrored", "not true or false"),
     ({"distance": -300.0}, "distance", "never negative"),
     ({"distance": 300.005}, "distance", "off the 10 nm grid"),
-    ({"distance": "300 um"}, "distance", "not a number"),
+    ({"distance": "300 um"}, "distance", "'300 um' is not a length; the field takes micrometres, such as 300 or 300um"),
 ])
 def test_refused_records(tmp_path, changes, key, reason):
     expect_error(write_variant(tmp_path, **changes), key, reason)
