@@ -243,6 +243,9 @@ MIM_UNIT = {
 }
 # the nearest whole number of units lies within this of the target
 CAPACITANCE_TOLERANCE = 0.02
+# MIM.gR of the SG13G2 Layout Rules, the most MIM a chip may hold, in um2; the kit's deck counts it
+# over every cell of a run, so an array alone beyond it can never be placed
+MIM_AREA_MAX = 174800.0
 RESISTANCE_TOLERANCE = 0.01
 
 # a pair's unit and the output device start and end on a source stripe
@@ -493,6 +496,11 @@ def _check_cap_array(path, record):
     if abs(total / record["target"] - 1) > CAPACITANCE_TOLERANCE:
         raise RecordError(path, "unit", f"{units} units give {total * 1e12:.4g} pF, more than "
                           f"{CAPACITANCE_TOLERANCE * 100:g} percent from {record['target'] * 1e12:g} pF")
+    drawn = (record["rows"] + 2) * (record["columns"] + 2) if record["dummy_ring"] else units
+    area = drawn * unit["width"] * unit["length"]
+    if area > MIM_AREA_MAX + 1e-6:
+        raise RecordError(path, "rows", f"{drawn} units draw {area:.0f} um2 of MIM, above the {MIM_AREA_MAX:g} um2 "
+                          "that a chip may hold (MIM.gR)")
 
 
 def _check_rppd_array(path, record):

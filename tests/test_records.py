@@ -215,6 +215,11 @@ INSIDE = [
     ("cap_limits", {"target": 0.5482e-12}),
     ("cap_limits", {"dummy_ring": False}),
     ("cap_limits", {"current": 0.1, "rows": 1, "columns": 4}),
+    # MIM.gR: 400 units of 20.9 um draw 174724 um2, and 441 of 19.9 um with the dummy ring 174640 um2
+    ("cap_limits", {"rows": 20, "columns": 20, "unit.width": 20.9, "unit.length": 20.9, "dummy_ring": False,
+                    "target": 263.4236e-12}),
+    ("cap_limits", {"rows": 19, "columns": 19, "unit.width": 19.9, "unit.length": 19.9,
+                    "target": 215.588839e-12}),
     # 2 in parallel of 377.445 ohm give 188.723 ohm, within 1 percent of each target
     ("rppd_limits", {"target": 186.86}),
     ("rppd_limits", {"target": 190.62}),
@@ -321,6 +326,10 @@ PAST = [
     ("cap_limits", {"target": 0.5706e-12}, "unit", "more than 2 percent"),
     ("cap_limits", {"target": 0.5481e-12}, "unit", "more than 2 percent"),
     ("cap_limits", {"current": 0.1000001}, "current", "above 0.1 A"),
+    ("cap_limits", {"rows": 20, "columns": 20, "unit.width": 20.91, "unit.length": 20.91, "dummy_ring": False,
+                    "target": 263.6751e-12}, "rows", "400 units draw 174891 um2 of MIM, above the 174800 um2"),
+    ("cap_limits", {"rows": 19, "columns": 19, "unit.width": 19.91, "unit.length": 19.91,
+                    "target": 215.80599e-12}, "rows", "441 units draw 174816 um2 of MIM"),
     ("rppd_limits", {"target": 186.85}, "unit", "more than 1 percent"),
     ("rppd_limits", {"target": 190.64}, "unit", "more than 1 percent"),
     ("rppd_limits", {"target": 0}, "target", "must be positive"),
