@@ -20,7 +20,7 @@ import sys
 
 import klayout.db as db
 
-from rfprimitives import files, inductor_model, kit, netlist, records
+from rfprimitives import files, inductor_model, kit, netlist, partial_inductance, records
 
 IND = (27, 0)
 # the PCell's terminal names and its cell name with its sizes, both drawn inside the marker
@@ -195,8 +195,10 @@ def terminals(layout, cell, markers, coil_list, pcell_texts):
     found = []
     for coil, marker in _pairs(layout, cell, marker_list, coil_list, metal, labels, pcell_texts):
         where = f"{cell.name}: coil {coil.name}"
-        # the PCell writes its sizes at the left corner of the marker's box, which may lie just off the octagon
-        _check_pcell(coil, [text.string for text in _texts_in(pcell_texts[PCELL_TEXT], marker.bbox())], where)
+        # the PCell writes its sizes on the left edge of the marker's box, just off the octagon or, for many
+        # turns round a small diameter, above the marker
+        column = partial_inductance.label_column(marker.bbox(), layout.dbu)
+        _check_pcell(coil, [text.string for text in _texts_in(pcell_texts[PCELL_TEXT], column)], where)
         points = {}
         for text in _texts_in(pcell_texts[IND_TEXT], marker):
             points.setdefault(text.string, []).append(text.position())

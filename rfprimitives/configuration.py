@@ -1,10 +1,10 @@
 """The cells of a sign-off configuration, written from a folder of records.
 
 Each record becomes a cell of the library with its ports in the netlist
-writer's order. Passive arrays take wire resistance, since their plates and
-links set Q and add to R. Cells that hold a coil take the project's own
-extraction. With --benches, each passive record also gets its value bench,
-and each pair and output device its characterisation benches.
+writer's order. Cells that hold a coil take the project's own extraction.
+With --benches, each passive record also gets its value bench, read with
+wire resistance since the plates and links set Q and add to R, and each pair
+and output device its characterisation benches.
 
 Usage: python -m rfprimitives.configuration RECORDS --build build --out signoff/primitives.cells.toml
        [--benches] [--check]
@@ -57,7 +57,7 @@ def text(folder, build, benches=False, command=None):
     for record in found:
         cell, kind = record["cell"], record["kind"]
         lines += ["", "[[cell]]", f'name = "{cell}"', f'ports = "{" ".join(netlist.ports(record))}"']
-        if kind in RESISTIVE:
+        if benches and kind in RESISTIVE:
             lines.append('parasitics = "rc"')
         if kind in COILED:
             lines.append(f'extracted = "{build}/extracted/{cell}.spice"')

@@ -55,6 +55,8 @@ DEFAULT_NAME = "XL1"
 # Mohan et al., current-sheet approximation, octagonal coefficients
 CURRENT_SHEET = (1.07, 2.29, 0.0, 0.19)
 
+# how far above or below its marker the PCell's parameter label may lie, in um
+LABEL_REACH = 1000.0
 # the label that the PCell writes for LVS, with its parameters in um
 PARAMETER_LABEL = re.compile(r"width=([0-9.]+)\s+space=([0-9.]+)\s+diameter=([0-9.]+)\s+turns=([0-9]+)")
 
@@ -719,25 +721,33 @@ def _parameters(layout, cell, marker, name):
     """The w, s, d and nr_r of the PCell's parameter label in the marker's box; None without one.
 
     The PCell puts the label on the marker's left edge at a height of its own, which for some sizes lies
-    on the slanted edge's outside, so the box is searched and not the marker.
+    on the slanted edge's outside and for many turns round a small diameter above the marker, so the
+    column of the marker's box is searched and not the marker.
     """
     layer = _layer(layout, TEXT)
     if layer is None:
         return None
     found = []
-    iterator = db.RecursiveShapeIterator(layout, cell, layer, marker.bbox())
+    column = label_column(marker.bbox(), layout.dbu)
+    iterator = db.RecursiveShapeIterator(layout, cell, layer, column)
     while not iterator.at_end():
         shape = iterator.shape()
         if shape.is_text():
             match = PARAMETER_LABEL.search(shape.text_string)
             text = shape.text.transformed(iterator.trans())
-            if match and marker.bbox().contains(db.Point(text.x, text.y)):
+            if match and column.contains(db.Point(text.x, text.y)):
                 found.append({"w": float(match.group(1)), "s": float(match.group(2)),
                               "d": float(match.group(3)), "nr": int(match.group(4))})
         iterator.next()
     if len(found) > 1:
         raise CoilError(f"coil {name}: {len(found)} PCell parameter labels")
     return found[0] if found else None
+
+
+def label_column(box, dbu):
+    """The marker's box stretched up and down by 1 mm, where the PCell's parameter label lies."""
+    reach = round(LABEL_REACH / dbu)
+    return db.Box(box.left, box.bottom - reach, box.right, box.top + reach)
 
 
 def _shapes(layout, cell, pair, box):

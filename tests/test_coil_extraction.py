@@ -423,9 +423,11 @@ def draw_kit_coil(path, pcell, width, spacing, diameter, turns):
     return path
 
 
-@pytest.mark.parametrize("pcell, width, diameter, turns", [("inductor2", 10.0, 150.0, 2), ("inductor3", 8.0, 150.0, 4)])
+@pytest.mark.parametrize("pcell, width, diameter, turns", [("inductor2", 10.0, 150.0, 2), ("inductor3", 8.0, 150.0, 4),
+                                                          ("inductor2", 2.0, 45.54, 36)])
 def test_kit_pcell_goes_back_between_its_stubs(tmp_path, pcell, width, diameter, turns):
-    # the kit writes inductor3's sizes just off its octagon at four turns
+    # the kit writes inductor3's sizes just off its octagon at four turns, and those of 36 turns round
+    # 45.54 um above the marker
     gds = draw_kit_coil(tmp_path / "coil.gds", pcell, width, 2.1, diameter, turns)
     spec = dict(record(pcell), width=width, inner_diameter=diameter, turns=turns)
     _, lines = subcircuit(extract(tmp_path, gds, spec))

@@ -40,13 +40,19 @@ def run(*args):
 
 def test_cells_ports_and_extraction(tmp_path):
     folder = folder_of(tmp_path, "res_input", "coil_load_ct", "pair_pmos")
-    found = entries(configuration.text(str(folder), "build"))
-    assert [entry["name"] for entry in found] == ["coil_load_ct", "pair_pmos", "res_input"]
-    coil, pair, resistor = found
+    found = entries(configuration.text(str(folder), "build", benches=True))
+    cells = [entry for entry in found if entry["table"] == "[[cell]]"]
+    assert [entry["name"] for entry in cells] == ["coil_load_ct", "pair_pmos", "res_input"]
+    coil, pair, resistor = cells
     assert coil["ports"] == "LA LB LC VSS" and coil["extracted"] == "build/extracted/coil_load_ct.spice"
     assert "parasitics" not in coil
     assert pair["ports"] == "GA GB DA DB S VDD VSS" and "parasitics" not in pair and "extracted" not in pair
     assert resistor["ports"] == "A B VSS" and resistor["parasitics"] == "rc" and "extracted" not in resistor
+
+
+def test_no_wire_resistance_without_benches(tmp_path):
+    folder = folder_of(tmp_path, "res_input", "cap_dc_in")
+    assert "parasitics" not in configuration.text(str(folder), "build")
 
 
 def test_benches_of_each_kind(tmp_path):
@@ -110,3 +116,14 @@ def test_every_record_is_a_signed_off_cell():
         assert f'[[cell]]\nname = "{name}"\n' in text
     with open(os.path.join(ROOT, "signoff", "primitives.toml"), encoding="utf-8") as handle:
         assert '"signoff/primitives.cells.toml"' in handle.read()
+
+
+def test_listed_misses_are_read(tmp_path):
+    import conftest
+    path = tmp_path / "pending"
+    path.write_text("tests:*   any case\ntests:sweep:refused_cases_present   a reason in words\n"
+                    "cascode_driver:spec:gain   not built yet\ntests:passive_values:q_cross_check   no test yet\n")
+    assert conftest.listed(str(path)) == {("sweep", "refused_cases_present"): "a reason in words",
+                                          ("passive_values", "q_cross_check"): "no test yet"}
+    with pytest.raises(FileNotFoundError):
+        conftest.listed(str(tmp_path / "missing"))

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from scipy import integrate, special
 
-from rfprimitives import build, inductor_model, records, spiral
+from rfprimitives import build, files, inductor_model, records, spiral
 from rfprimitives import partial_inductance as partial
 from rfprimitives.partial_inductance import CoilError, Segment
 
@@ -229,6 +229,29 @@ def test_record_cells_read_as_drawn(tmp_path, name):
     # the shield ring and the stubs outside the marker leave the coil as the bare PCell has it
     assert partial.inductance_h(coil.segments) == pytest.approx(
         partial.inductance_h(partial.drawn_coil(*geometry).segments), rel=1e-6, abs=0)
+
+
+def test_label_above_the_marker_is_read(tmp_path):
+    # 36 turns of 2 um round 45.54 um, where the PCell writes its sizes 28 um above the marker
+    path = os.path.join(ROOT, "tests", "cases", "sweep", "coil_input_turns_greatest.yaml")
+    record = records.read(path)
+    build.build(path, str(tmp_path), ["gds"])
+    layout, cell = files.read_layout(str(tmp_path / "gds" / "coil_input_turns_greatest.gds"))
+    marker = db.Region(cell.begin_shapes_rec(layout.find_layer(*partial.IND))).merged()
+    (text,) = [shape for shape in db.Texts(cell.begin_shapes_rec(layout.find_layer(*partial.TEXT))).each()
+               if "width" in shape.string]
+    assert text.position().y > marker.bbox().top
+    (piece,) = list(marker.each())
+    assert partial._parameters(layout, cell, piece, "XL1") == {"w": 2.0, "s": 2.1, "d": record["inner_diameter"],
+                                                               "nr": 36}
+
+
+def test_many_turns_read_as_drawn(tmp_path):
+    # a listed miss: the segment reader takes the PCell's TopMetal1 underpass of 36 turns of 2 um for no band
+    path = os.path.join(ROOT, "tests", "cases", "sweep", "coil_input_turns_greatest.yaml")
+    build.build(path, str(tmp_path), ["gds"])
+    (coil,) = partial.read_gds(str(tmp_path / "gds" / "coil_input_turns_greatest.gds"))
+    assert coil.parameters["nr"] == 36
 
 
 def test_drawn_diameters():

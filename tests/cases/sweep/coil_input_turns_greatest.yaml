@@ -7,5 +7,5 @@ pcell: inductor2
 turns: 36
 width: 2.0
 spacing: 2.1
-inner_diameter: 45.54
+inner_diameter: 45.53
 current: 0.005

@@ -5,5 +5,5 @@ kind: coil_pair
 kit: ihp-sg13g2
 first: coil_input
 second: coil_load
-distance: 290.54
+distance: 290.53
 mirrored: false

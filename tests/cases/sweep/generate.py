@@ -10,6 +10,7 @@ Usage: python3 tests/cases/sweep/generate.py [FOLDER]
 """
 import copy
 import glob
+import math
 import os
 import sys
 
@@ -29,7 +30,12 @@ def base(name):
 def least_diameter(record):
     """The coil's least inner diameter on the 10 nm grid."""
     least = records.minimum_inner_diameter(record["width"], record["spacing"], record["turns"])
-    return round(-(-least // 0.01) * 0.01, 2)
+    return up(least)
+
+
+def up(value):
+    """Up to the 10 nm grid, a float's last digit aside."""
+    return round(math.ceil(value / 0.01 - 1e-6) * 0.01, 2)
 
 
 def greatest_diameter(record):
@@ -284,7 +290,7 @@ def make(name, source, moves):
     if moves.get("distance") == "least":
         first, second = records.pair_coils(record)
         least = records.pair_distance_min(first, second)
-        record["distance"] = round(-(-least // 0.01) * 0.01, 2)
+        record["distance"] = up(least)
     follow_target(record)
     return record
 

@@ -41,13 +41,22 @@ make
 make check
 ```
 
-`make` builds the layout, the schematic netlist and the LEF abstract of every record under `build/`. `make check` runs the unit tests, the project's own layout check (the ring check, on every built cell) and both sign-off runs, `signoff run signoff/primitives.toml` and `signoff run signoff/cascode_driver.toml`, then prints `signoff/pending`.
+`make` builds the layout, the schematic netlist and the LEF abstract of every record under `build/`. `make check` runs the unit tests, the project's own layout check (the ring check, on every built cell), the generator sweep and both sign-off runs, `signoff run signoff/primitives.toml` and `signoff run signoff/cascode_driver.toml`, then prints `signoff/pending`.
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
-`make values` gives the value of every passive array and coil at the three corners beside its target. `make characterise` runs the characterisation benches of the driver's M1 pair and M2 at the three corners, on the schematic and on the extracted netlists, and writes `build/characterise/table.rst`. It is not part of `make check`.
+The generator sweep, `make sweep`, builds each record of `tests/cases/sweep/`, copies of the landed records with one to three fields moved to the reader's bounds and the strap check's limits, and runs the ring check and `signoff run signoff/sweep.toml --only drc,lvs,pex,lef` on them. Its last line is `SIGNOFF PARTIAL` when every case is clean, as the cases have no benches. The records are written by `tests/cases/sweep/generate.py`.
+
+`make values` gives the value of every passive array and coil at the three corners beside its target. `make characterise` runs the characterisation benches of the pairs and output devices at the three corners, on the schematic and on the extracted netlists, and writes `build/characterise/table.rst`. Neither is part of `make check`.
 
 `.ci/run` installs the packages and runs both commands.
+
+## Adding a cell
+
+1. Copy a record of the same kind into `records/` under the new cell's name, set `cell:` to that name and change its sizes. `doc/records.rst` gives every field, its unit and its bounds.
+2. `make config` writes the cell into `signoff/primitives.cells.toml`, the generated list of the sign-off cells with their ports, extraction and benches. Commit the record and that file together. `make check` fails while the list is out of date with `records/`.
+3. `make cell RECORD=records/NAME.yaml` builds the one cell and runs its ring check and `signoff run` with drc, lvs, pex and lef on it alone, in `build/cell/NAME/`.
+4. `make check` then signs it off with the others.
 
 ## Results
 
