@@ -91,7 +91,7 @@ A later review of the plan found two further faults. Neither is built yet, and b
      - The closed shield ring around each inductor is a shorted turn, and no model holds it.
      - A two-turn gate coil of 1.3 nH and 85 um mean radius, inside a closed Metal1 ring 10 um wide at 120 um radius, couples about 0.3 nH to the ring. The ring has about 0.6 nH and 8 ohm, so it reflects about 1.7 - j4.3 ohm into the coil at 5.25 GHz. The coil loses about 10 percent of its inductance and its Q falls from 10 to about 6.4. Input reflection at ff_cold_high moves from -12.8 dB to about -8.6 dB, while the pi model without the ring still passes.
      - Each shield ring is cut once and tied to VSS at one point. The ring check requires exactly that one gap and no other closed metal loop around a coil.
-     - The case holds: ``ngspice -b benches/review/shield_ring.sp``, the coil, ring and coupling alone at 5.25 GHz, gives 1.17 nH against 1.30 nH, Q 6.43 against 10 and 1.72 - j4.25 ohm reflected. The ring check's rule is built, with cases for a ring cut once, closed, cut twice, missing, bridged through vias and paired with a closed loop on another metal in ``tests/test_ring_check.py``. The inductor is not built yet and is listed in ``signoff/pending`` with the cut ring in its row.
+     - The case holds: ``ngspice -b benches/review/shield_ring.sp``, the coil, ring and coupling alone at 5.25 GHz, gives 1.17 nH against 1.30 nH, Q 6.43 against 10 and 1.72 - j4.25 ohm reflected. The ring check's rule is built, with cases for a ring cut once, closed, cut twice, missing, bridged through vias and paired with a closed loop on another metal in ``tests/test_ring_check.py``. The coils are built with their shield rings cut once, and ``make ring-check`` passes coil_input, coil_load, coil_load_ct and coil_pair_test with the line "in its shield ring cut once".
    * - S2
      - No netlist holds the magnetic coupling between the input and load coils.
      - With k = 0.02 between the 1.3 nH input coil and the 1.98 nH load coil at 5.25 GHz, the reverse admittance is about 0.38 mS. Through the 52.6 mS of M1 over about 7 mS at the drain, this moves the gate admittance by about 2.9 mS against a matched total of 18 mS. Input reflection at ff_cold_high can move from -12.8 dB to about -8.3 dB, past the -10 dB limit, and K falls. The schematic and the extracted netlist both leave this path out.
@@ -259,3 +259,31 @@ Cases N1, N2, N4 and N5 of the review of the plan belong to the spiral inductor,
      - TopMetal2's 3800 ppm/K makes the cold coil's resistance about half the scored value.
      - The model follows the metals' temperature coefficients and states a lower and an upper Q bound, and the library's ``upper_q`` parameter selects the upper one. At either bound alone the resistance at -40 C is 0.81 to 0.85 of its 27 C value, since the skin depth shrinks with the resistivity; against the scored value, the lower bound at 27 C, the cold upper bound is 0.55 for the two-turn coils and 0.576 for coil_load_ct, just over the review's 0.57.
      - ``tests/test_inductor_model.py``: R at 27, -40 and 85 C at both bounds against a hand calculation, and the cold upper bound of the 1.98 nH coil against the scored value within 0.50 to 0.57. The optimiser's scoring test is not built, as the optimiser is not.
+
+Review of the primitives' landing
+---------------------------------
+
+The primitives that landed at 7521429 were run on inputs that no test of the project held: records drawn at random inside the reader's bounds, a first trial of the library as a new designer makes it, and a second calculation of each reported figure. Cases V1 and V2 are mended here. V3 and V4, the coils' fringe and the arrays' Q, and V5, the sizing netlist, come with later parts and are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 7 25 25 23
+
+   * - id
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - V1
+     - Records inside the reader's bounds drew cells that fail the kit's DRC.
+     - high
+     - 4 of 229 random accepted records failed. ``pair_m1`` at 2.5 mA a side, ``pair_m1`` with two dummies and 0.3 um gates of 9.23 um, and two ``isolated_nmos`` records broke V1.b, and ``mirror_1to20`` with 0.26 um gates broke M1.b.
+     - Each cut array is now placed on the 5 nm grid once and its cuts at whole pitches from the first. Snapping each cut alone had rounded neighbours apart to 0.215 um, under V1.b's 0.22 um. The mirror's bias-resistor wire now covers both the rppd terminal and the riser's pad, which had left a 0.12 um notch. The sweep found more and each is mended in the generator or the reader. The mirror's X bridge is sized for the output current, a 1.4 um mirror unit is no longer refused by a rounding error, the isolated NMOS refuses fingers too short for its pads (under 1.38 um) instead of drawing them, and the reader refuses a cap_cmim array above MIM.gR's 174800 um2.
+     - ``make sweep`` in ``make check`` builds the 100 records of ``tests/cases/sweep/``, copies of the landed records with one to three fields moved to each bound of the reader and each limit of the strap check, the five cases above among them. It runs the ring check and ``signoff run signoff/sweep.toml --only drc,lvs,pex,lef`` on them. SWEEP_RUN. ``tests/test_sweep.py`` holds the sweep to its generator, each kind's least and greatest value of every bounded size, and the 9 records in ``tests/cases/sweep/refused/`` to the build's refusal with its reason.
+   * - V2
+     - A designer's new record was never signed off, and ordinary numbers were refused.
+     - medium
+     - A record added to ``records/`` built, and ``make check`` printed SIGNOFF PASS without judging it, as the sign-off cell list was written out in ``signoff/primitives.toml``. The record test's fixed list of names failed, and ``5e-3`` was refused as "not a number".
+     - ``make config`` writes ``signoff/primitives.cells.toml`` from the records, with each cell's ports, its extraction and its value and characterisation benches, and ``make check`` fails while that file is out of date. ``make cell RECORD=records/NAME.yaml`` signs off one cell alone. The reader takes any number that Python's ``float`` reads, SPICE suffixes with the field's own unit, and names the closest key of a misspelt one.
+     - ``tests/test_configuration.py`` copies a record under a new name with one size changed into a scratch project, runs ``make config`` and ``make cell`` there, and finds the cell in the generated list and judged by signoff's drc and lvs. It also holds the committed lists current with ``records/`` and ``tests/cases/sweep/``, and the check's failure on a stale or missing list. ``tests/test_records.py`` takes the project's records from the folder and holds every accepted spelling, a wrong unit for each kind of field, and the closest-key message.

@@ -298,7 +298,7 @@ Kind ``cap_cmim_array``, the arrays ``cap_dc_in``, ``cap_dc_out``, ``cap_bypass`
      - 0.1
      - the library's bound, the largest DC or RMS RF current through the plates
 
-Within these sides a unit's area lies within MIM.f and MIM.g. The unit's capacitance is taken from the SG13G2 Process Specification, section 2.12, as 1.5 fF/um2 over its area and 40 aF/um over its perimeter. Rows times columns must be the nearest whole number of units to the target, and that number of units must lie within 2 percent of it.
+Within these sides a unit's area lies within MIM.f and MIM.g. The unit's capacitance is taken from the SG13G2 Process Specification, section 2.12, as 1.5 fF/um2 over its area and 40 aF/um over its perimeter. Rows times columns must be the nearest whole number of units to the target, and that number of units must lie within 2 percent of it. The MIM that the array draws, its dummy ring included, may not exceed 174800 um2, MIM.gR of the SG13G2 Layout Rules, which the kit's deck counts over every cell of a run, so a larger array could never be placed.
 
 rppd array
 ----------

@@ -102,6 +102,9 @@ class DeviceDrawing(Drawing):
     def stripe_vias(self, name, centre, y0, y1, current_ma):
         """Via1 on a widened Metal1 pad over a stripe, with Metal2 over it."""
         x0, x1 = centre - PAD_WIDTH / 2, centre + PAD_WIDTH / 2
+        if y1 - y0 < RULES["via_size"] + 2 * RULES["via_endcap"] - 1e-9:
+            raise LayoutError(f"{self.record['cell']}: the {name} pad of {y1 - y0:.3f} um holds no Via1 with its "
+                              "endcaps (V1.c1); give the device wider fingers")
         self.box("Metal1", x0, y0, x1, y1)
         # a pad 0.21 um wide keeps 0.01 um beside the cut, so the endcaps lie along the stripe
         count = self.cuts("Via1", x0, y0, x1, y1, RULES["via_size"], VIA_PITCH, RULES["via_endcap"] - 0.04,

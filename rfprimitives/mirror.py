@@ -85,8 +85,12 @@ class MirrorDrawing(DeviceDrawing):
         cs_y0, cs_y1 = 0.0, wf
         cg_y0, cg_y1 = wf + ROW_GAP, 2 * wf + ROW_GAP
         plate_y0, plate_y1 = wf / 2 + 0.2, cg_y0 + wf / 2 - 0.2
-        if plate_y0 < 0.9 - 1e-9 or cs_y1 - plate_y0 < 0.4 - 1e-9:
-            raise LayoutError(f"{record['cell']}: finger width {wf} um leaves no room for the straps")
+        # the shortest via pads, on the common-source sources and the common-gate drains, lie 0.45 um
+        # short of half a finger and must hold a Via1 with its endcaps
+        least = 2 * (0.45 + RULES["via_size"] + 2 * RULES["via_endcap"])
+        if wf < least - 1e-9:
+            raise LayoutError(f"{record['cell']}: finger width {wf} um leaves no room for the straps; "
+                              f"the via pads need {least:.2f} um")
         cs_bar = (cs_y0 - GATE_BAR_OFFSET - GATE_BAR, cs_y0 - GATE_BAR_OFFSET)
         cg_bar = (cg_y1 + GATE_BAR_OFFSET, cg_y1 + GATE_BAR_OFFSET + GATE_BAR)
         cs_strap = (cs_bar[0] + STRAP_INSET, cs_bar[1] - STRAP_INSET)

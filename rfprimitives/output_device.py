@@ -7,9 +7,11 @@ middle, where its port sits on the device's centre line. Gate bars at both
 ends of the fingers are joined by a Metal1 riser at each end of the row. The
 body is the isolated p-well, tied to VSS by a Metal2 bus below the source bus.
 """
+import math
+
 from rfprimitives import isolated_well, straps
 from rfprimitives.devices import (GATE_BAR, GATE_BAR_OFFSET, PAD_WIDTH, STRAP_INSET, STUB_WIDTH,
-                                  DeviceDrawing, device, new_cell)
+                                  DeviceDrawing, LayoutError, device, new_cell)
 from rfprimitives.drawing import snap
 from rfprimitives.technology import PCELL_STRIPE_WIDTH, RULES, VIA_PITCH
 
@@ -33,6 +35,11 @@ class OutputDeviceDrawing(DeviceDrawing):
         spec = self.record["device"]
         wf, length, fingers = spec["finger_width"], spec["length"], spec["fingers"]
         current = self.record["drain_current"] * 1e3
+        # each stripe's pad runs the finger's width and must hold M1.d's area
+        least = math.ceil(RULES["metal1_min_area"] / PAD_WIDTH / 0.01 - 1e-6) * 0.01
+        if wf < least - 1e-9:
+            raise LayoutError(f"{self.record['cell']}: finger width {wf} um leaves the stripe pads under M1.d's "
+                              f"{RULES['metal1_min_area']} um2; the pads need {least:.2f} um")
         dev = device(self.layout, self.cache, fingers, wf, length)
         self.place(dev.cell, 0.0, 0.0)
         # the device's centre line, which the feeds of both buses sit on

@@ -68,6 +68,7 @@ RULES = {
     "metal1_width": 0.16,            # M1.a
     "metal1_space": 0.18,            # M1.b
     "metal1_wide_space": 0.22,       # M1.e
+    "metal1_min_area": 0.09,         # M1.d
     "metal_width": 0.20,             # Mn.a
     "metal_space": 0.21,             # Mn.b
     "metal_wide_space": 0.24,        # Mn.e

@@ -1,5 +1,6 @@
 """The sign-off configuration's cells, written from the records."""
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -127,3 +128,35 @@ def test_listed_misses_are_read(tmp_path):
                                           ("passive_values", "q_cross_check"): "no test yet"}
     with pytest.raises(FileNotFoundError):
         conftest.listed(str(tmp_path / "missing"))
+
+
+def test_new_record_is_judged_without_other_edits(tmp_path):
+    # V2: a copy of a landed record under a new name, one size changed, and no other file edited
+    project = tmp_path / "project"
+    project.mkdir()
+    for name in ("rfprimitives", "records", "signoff", os.path.join("tests", "cases", "sweep")):
+        shutil.copytree(os.path.join(ROOT, name), project / name,
+                        ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(os.path.join(ROOT, "Makefile"), project)
+    text = (project / "records" / "pair_pmos.yaml").read_text()
+    assert "cell: pair_pmos\n" in text and "  fingers: 4\n" in text
+    text = text.replace("cell: pair_pmos\n", "cell: pair_pmos_wide\n").replace("  fingers: 4\n", "  fingers: 6\n")
+    (project / "records" / "pair_pmos_wide.yaml").write_text(text)
+    environment = dict(os.environ, PYTHON_EXE=sys.executable)
+
+    def make(*targets):
+        return subprocess.run(["make", "--no-print-directory", *targets], cwd=project, env=environment,
+                              capture_output=True, text=True, timeout=600)
+
+    stale = make("config-check")
+    assert stale.returncode != 0 and "out of date" in stale.stderr
+    assert make("config").returncode == 0
+    assert make("config-check").returncode == 0
+    cells = (project / "signoff" / "primitives.cells.toml").read_text()
+    assert '[[cell]]\nname = "pair_pmos_wide"\nports = "GA GB DA DB S VDD VSS"\n' in cells
+    judged = make("cell", "RECORD=records/pair_pmos_wide.yaml")
+    assert judged.returncode == 0, judged.stdout + judged.stderr
+    assert "ring check: pair_pmos_wide PASS" in judged.stdout
+    for check in ("drc", "lvs", "pex", "lef"):
+        assert re.search(rf"^PASS\s+{check}\s", judged.stdout, re.M), judged.stdout
+    assert "SIGNOFF PARTIAL cell_pair_pmos_wide" in judged.stdout

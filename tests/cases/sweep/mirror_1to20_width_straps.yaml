@@ -1,5 +1,5 @@
 # written by tests/cases/sweep/generate.py from records/mirror_1to20.yaml
-# least width the straps take: unit.finger_width 1.4
+# least width the via pads take: unit.finger_width 1.48
 cell: mirror_1to20_width_straps
 kind: cascode_mirror
 kit: ihp-sg13g2
@@ -8,7 +8,7 @@ ratio: 20
 reference_units: 1
 dummies: 1
 unit:
-  finger_width: 1.4
+  finger_width: 1.48
   length: 0.13
   fingers: 3
   cascode_fingers: 2
