@@ -126,15 +126,36 @@ def rppd_figures(output):
     return {"resistance_ohm": VOLTS / current}
 
 
-def run(kind, cell):
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    missing = [name for name, value in (("SIGNOFF_DIR", folder), ("SIGNOFF_HEADER", header),
-                                        ("SIGNOFF_NETLIST", netlist)) if not value]
+def signoff_paths():
+    """SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST, each of which must be set."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    values = [os.environ.get(name) for name in names]
+    missing = [name for name, value in zip(names, values) if not value]
     if missing:
         raise MeasureError(f"{', '.join(missing)} not set")
-    deck = os.path.join(folder, f"{cell}_value.sp")
+    return values
+
+
+# lines of ngspice's output that void a run
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|interrupted due to error", re.M)
+
+
+def simulate(folder, name, text):
+    """ngspice on a deck written to folder as NAME.sp, its output kept as NAME.log and returned."""
+    deck = os.path.join(folder, name + ".sp")
+    with open(deck, "w", encoding="utf-8") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=600)
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, name + ".log"), "w", encoding="utf-8") as handle:
+        handle.write(output)
+    if result.returncode != 0 or ERROR.search(output):
+        raise MeasureError(f"ngspice failed on {deck}")
+    return output
+
+
+def run(kind, cell):
+    folder, header, netlist = signoff_paths()
     if kind == "rppd":
         text = RPPD_DECK.format(cell=cell, header=header, netlist=netlist, volts=VOLTS)
     else:
@@ -143,14 +164,7 @@ def run(kind, cell):
         tap = "LC " if kind == "coil" and tapped(netlist, cell) else ""
         text = TWO_PORT_DECK.format(cell=cell, header=header, netlist=netlist, frequency=FREQUENCY, first=first,
                                     second=second, tap=tap)
-    with open(deck, "w", encoding="utf-8") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=600)
-    output = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{cell}_value.log"), "w", encoding="utf-8") as handle:
-        handle.write(output)
-    if result.returncode != 0 or re.search(r"^Error", output, re.M):
-        raise MeasureError(f"ngspice failed on {deck}")
+    output = simulate(folder, f"{cell}_value", text)
     return {"cap": cap_figures, "rppd": rppd_figures, "coil": coil_figures}[kind](output)
 
 
