@@ -1,14 +1,19 @@
-"""Characterisation table and model cross-check of pair_m1 and m2_device.
+"""Characterisation table and model cross-check of transistor cells.
 
-Reads the run logs that `make characterise` copies out of signoff's sim
-folders, RUNS/VIEW/BENCH/CORNER/run.log, and writes RUNS/table.rst. Then
-compares the admittance figures of the schematic tt runs with the kit
-model's operating-point values in RUNS/model/char_model/tt/run.log.
+Reads the logs that `make characterise` copies out of signoff's sim
+folders, RUNS/VIEW/char_CELL/CORNER/command.log, and writes RUNS/table.rst.
+The cells are those given, or else every char_CELL run in the folder, and
+each cell's record names its kind. Then compares each cell's admittance
+figures of the schematic tt run with the kit model's operating-point
+values in RUNS/model/char_model_CELL/tt/command.log, and the devices that
+run summed with those of side A in the cell's schematic netlist.
 
-A missing log, a missing, repeated or garbled figure, or a check past its
-tolerance is an error, and the exit status is 1.
+A missing log or record, a kind that is not characterised, a missing,
+repeated or garbled figure, or a check past its tolerance is an error,
+and the exit status is 1.
 
-Usage: python3 benches/characterise.py RUNS [--views schematic extracted]
+Usage: python3 benches/characterise.py RUNS [CELL ...] [--views schematic extracted]
+       [--records records] [--netlists build/netlist]
 """
 
 import argparse
@@ -17,14 +22,16 @@ import os
 import re
 import sys
 
+import yaml
+
 VIEWS = ("schematic", "extracted")
 CORNERS = ("tt", "ss_hot_low", "ff_cold_high")
 
-# bench, device as the table names it, prefix of its figures in char_model
-DEVICES = (
-    ("char_pair", "pair_m1 side A", "pair_"),
-    ("char_output", "m2_device", "output_"),
-)
+# the device as the table names it, and the schematic instances that the model run sums
+KINDS = {
+    "common_centroid_pair": ("{cell} side A", r"XMA\d+"),
+    "output_device": ("{cell}", r"XM"),
+}
 
 # figure, its words in the table, decimals
 FIGURES = (
@@ -76,19 +83,75 @@ def read_figures(path, names):
 
 
 def run_log(runs, view, bench, corner):
-    return os.path.join(runs, view, bench, corner, "run.log")
+    return os.path.join(runs, view, bench, corner, "command.log")
 
 
-def read_runs(runs, views):
-    """Figures by (bench, view, corner) for the views that were run."""
+def bench(cell):
+    return "char_" + cell
+
+
+def model_bench(cell):
+    return "char_model_" + cell
+
+
+def load(records, cell):
+    """A cell's record as read from records/CELL.yaml."""
+    path = os.path.join(records, cell + ".yaml")
+    if not os.path.isfile(path):
+        raise CharacteriseError(f"{path}: missing")
+    with open(path, encoding="utf-8") as handle:
+        try:
+            data = yaml.safe_load(handle)
+        except yaml.YAMLError as error:
+            raise CharacteriseError(f"{path}: not a record ({error})") from None
+    if not isinstance(data, dict):
+        raise CharacteriseError(f"{path}: not a record")
+    return data
+
+
+def given(cells):
+    """The cells in their order, each once."""
+    repeated = sorted({cell for cell in cells if cells.count(cell) > 1})
+    if repeated:
+        raise CharacteriseError(f"{', '.join(repeated)} given twice")
+    return list(cells)
+
+
+def cells_in(runs, views, prefix):
+    """The cells of the runs folder's benches named PREFIX + CELL, by name."""
+    found = set()
+    for view in views:
+        folder = os.path.join(runs, view)
+        if os.path.isdir(folder):
+            found.update(name[len(prefix):] for name in os.listdir(folder)
+                         if name.startswith(prefix) and os.path.isdir(os.path.join(folder, name)))
+    if not found:
+        raise CharacteriseError(f"{runs}: no cell given and no {prefix}CELL run found")
+    return sorted(found)
+
+
+def devices(records, cells):
+    """Each cell with its device as the table names it and the pattern of its summed instances."""
+    found = []
+    for cell in cells:
+        kind = load(records, cell).get("kind")
+        if kind not in KINDS:
+            raise CharacteriseError(f"{cell}: kind {kind} is not characterised, only {' and '.join(KINDS)}")
+        words, pattern = KINDS[kind]
+        found.append((cell, words.format(cell=cell), pattern))
+    return found
+
+
+def read_runs(runs, cells, views):
+    """Figures by (cell, view, corner) for the views that were run."""
     names = [name for name, _, _ in FIGURES]
     results = {}
     errors = []
-    for bench, _, _ in DEVICES:
+    for cell in cells:
         for view in views:
             for corner in CORNERS:
                 try:
-                    results[bench, view, corner] = read_figures(run_log(runs, view, bench, corner), names)
+                    results[cell, view, corner] = read_figures(run_log(runs, view, bench(cell), corner), names)
                 except CharacteriseError as error:
                     errors.append(str(error))
     if errors:
@@ -96,8 +159,8 @@ def read_runs(runs, views):
     return results
 
 
-def table(results):
-    """A list-table of every figure, with a column for each view."""
+def table(results, named):
+    """A list-table of every figure of each (cell, device) in named, with a column for each view."""
     lines = [
         ".. list-table::",
         "   :header-rows: 1",
@@ -109,12 +172,12 @@ def table(results):
         "     - schematic",
         "     - extracted",
     ]
-    for bench, device, _ in DEVICES:
+    for cell, device in named:
         for corner in CORNERS:
             for name, words, decimals in FIGURES:
                 cells = [device, corner, words]
                 for view in VIEWS:
-                    values = results.get((bench, view, corner))
+                    values = results.get((cell, view, corner))
                     cells.append(f"{values[name]:.{decimals}f}" if values else "not run")
                 lines.append(f"   * - {cells[0]}")
                 lines.extend(f"     - {cell}" for cell in cells[1:])
@@ -125,59 +188,67 @@ def disagreement_pct(admittance, model):
     return abs(admittance - model) / model * 100
 
 
-def instances(path, prefix):
-    """Instances of the schematic netlist whose names start with prefix and a number."""
+def instances(path, pattern):
+    """Instances of the schematic netlist whose whole names match pattern."""
     if not os.path.isfile(path):
         raise CharacteriseError(f"{path}: missing")
     with open(path, encoding="utf-8", errors="replace") as handle:
-        found = [line for line in handle if re.match(rf"{prefix}\d+\s", line)]
+        found = [line for line in handle if re.match(rf"{pattern}\s", line)]
     if not found:
-        raise CharacteriseError(f"{path}: no instance {prefix}1")
+        raise CharacteriseError(f"{path}: no instance {pattern}")
     return len(found)
 
 
-def cross_check(runs, pair_cells):
-    """Lines of the comparison at tt on the schematic, and whether all agree.
+def cross_check(runs, cell, device, schematic_devices):
+    """Lines of one cell's comparison at tt on the schematic, and whether all agree.
 
-    pair_cells is the number of devices of side A in the schematic, each of
-    which the model deck must have found and summed.
+    schematic_devices is the number of devices of the schematic that the
+    model run must have found and summed.
     """
-    model_names = [prefix + name for _, _, prefix in DEVICES for name in CHECKED] + ["pair_cells"]
-    model = read_figures(run_log(runs, "model", "char_model", "tt"), model_names)
-    if model["pair_cells"] != pair_cells:
-        raise CharacteriseError(f"char_model summed {model['pair_cells']:g} devices of side A, "
-                                f"the schematic has {pair_cells}")
+    model = read_figures(run_log(runs, "model", model_bench(cell), "tt"), ["devices", *CHECKED])
+    if model["devices"] != schematic_devices:
+        raise CharacteriseError(f"{model_bench(cell)} summed {model['devices']:g} devices of {device}, "
+                                f"the schematic has {schematic_devices}")
+    admittance = read_figures(run_log(runs, "schematic", bench(cell), "tt"), CHECKED)
     lines = []
     agree = True
-    for bench, device, prefix in DEVICES:
-        admittance = read_figures(run_log(runs, "schematic", bench, "tt"), CHECKED)
-        for name in CHECKED:
-            difference = disagreement_pct(admittance[name], model[prefix + name])
-            verdict = "agrees" if difference <= TOLERANCE_PCT else "DISAGREES"
-            agree = agree and difference <= TOLERANCE_PCT
-            lines.append(
-                f"{device} {name}: admittance {admittance[name]:.6g}, model {model[prefix + name]:.6g},"
-                f" {difference:.2f} % apart, {verdict} within {TOLERANCE_PCT:g} %"
-            )
+    for name in CHECKED:
+        difference = disagreement_pct(admittance[name], model[name])
+        verdict = "agrees" if difference <= TOLERANCE_PCT else "DISAGREES"
+        agree = agree and difference <= TOLERANCE_PCT
+        lines.append(
+            f"{device} {name}: admittance {admittance[name]:.6g}, model {model[name]:.6g},"
+            f" {difference:.2f} % apart, {verdict} within {TOLERANCE_PCT:g} %"
+        )
     return lines, agree
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("runs", help="folder of the copied run logs")
+    parser.add_argument("cells", nargs="*", help="cells in the table's order; by default every char_CELL run")
     parser.add_argument("--views", nargs="+", choices=VIEWS, default=list(VIEWS))
-    parser.add_argument("--pair-netlist", default=os.path.join("build", "netlist", "pair_m1.spice"),
-                        help="schematic of pair_m1, whose side A devices the model deck sums")
+    parser.add_argument("--records", default="records")
+    parser.add_argument("--netlists", default=os.path.join("build", "netlist"),
+                        help="folder of the schematic netlists, whose devices each model run sums")
     arguments = parser.parse_args(argv)
     out = os.path.join(arguments.runs, "table.rst")
     if os.path.exists(out):
         os.remove(out)
+    lines = []
+    agree = True
     try:
-        results = read_runs(arguments.runs, arguments.views)
+        cells = given(arguments.cells) if arguments.cells else cells_in(arguments.runs, arguments.views, "char_")
+        named = devices(arguments.records, cells)
+        results = read_runs(arguments.runs, cells, arguments.views)
         with open(out, "w", encoding="utf-8") as handle:
-            handle.write(table(results))
+            handle.write(table(results, [(cell, device) for cell, device, _ in named]))
         print(f"wrote {out}")
-        lines, agree = cross_check(arguments.runs, instances(arguments.pair_netlist, "XMA"))
+        for cell, device, pattern in named:
+            count = instances(os.path.join(arguments.netlists, cell + ".spice"), pattern)
+            cell_lines, cell_agrees = cross_check(arguments.runs, cell, device, count)
+            lines += cell_lines
+            agree = agree and cell_agrees
     except CharacteriseError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

@@ -4,18 +4,31 @@ import pathlib
 import re
 import shutil
 import subprocess
+import sys
 
 import pytest
 
 from rfprimitives import netlist, records
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCHES = os.path.join(ROOT, "benches")
+RECORDS = os.path.join(ROOT, "records")
 
-_spec = importlib.util.spec_from_file_location("characterise", os.path.join(ROOT, "benches", "characterise.py"))
-characterise = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(characterise)
+
+def script(name):
+    if BENCHES not in sys.path:
+        sys.path.insert(0, BENCHES)
+    spec = importlib.util.spec_from_file_location(name, os.path.join(BENCHES, name + ".py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+characterise = script("characterise")
+device = script("characterise_device")
 
 CharacteriseError = characterise.CharacteriseError
+MeasureError = device.MeasureError
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 MODELS = os.path.join(KIT, "libs.tech", "ngspice", "models")
@@ -29,16 +42,23 @@ DEVICE_FIGURES = {
     "cdrain_ff": 170.2643071,
 }
 
+# the cells of the synthetic runs, with the device each stands for in the table
+CELLS = [("pair_m1", "pair_m1 side A", r"XMA\d+"), ("m2_device", "m2_device", r"XM")]
 
 # side A of pair_m1 as the schematic writes it
-PAIR_CELLS = len(netlist.pair_cells(records.read(os.path.join(ROOT, "records", "pair_m1.yaml"))))
+PAIR_CELLS = len(netlist.pair_cells(records.read(os.path.join(RECORDS, "pair_m1.yaml"))))
+
+# the schematic tt figures of char_pair.sp and char_output.sp on commit 7521429, each printed to 11 digits
+PAIR_M1_TT = {"gate_v": 5.2985415193e-01, "gm_ms": 5.4828817650e+01, "gds_ms": 2.0649456637e+00,
+              "cgs_ff": 2.6750600016e+02, "cgd_ff": 1.4742840196e+02, "cdrain_ff": 2.0192057700e+02}
+M2_DEVICE_TT = {"gate_v": 1.0582257139e+00, "gm_ms": 4.3534426528e+01, "gds_ms": 2.2062272204e+00,
+                "cgs_ff": 1.3105141021e+02, "cgd_ff": 6.4600484434e+01, "cdrain_ff": 9.2309744104e+01}
 
 
-def model_figures(scale=1.0):
-    figures = {"pair_cells": PAIR_CELLS}
-    for _, _, prefix in characterise.DEVICES:
-        for name in characterise.CHECKED:
-            figures[prefix + name] = DEVICE_FIGURES[name] * scale
+def model_figures(scale=1.0, devices=PAIR_CELLS):
+    figures = {"devices": devices}
+    for name in characterise.CHECKED:
+        figures[name] = DEVICE_FIGURES[name] * scale
     return figures
 
 
@@ -51,14 +71,23 @@ def write_log(path, figures, extra=""):
     return path
 
 
-def write_runs(runs, views=("schematic",), model_scale=1.0):
+def write_runs(runs, views=("schematic",), model_scale=1.0, figures=None):
+    """Logs of both cells in every corner of the views, the model runs, and the schematic netlists."""
     runs = pathlib.Path(runs)
-    for bench, _, _ in characterise.DEVICES:
+    figures = figures or {}
+    for cell, _, _ in CELLS:
         for view in views:
             for corner in characterise.CORNERS:
-                write_log(characterise.run_log(str(runs), view, bench, corner), DEVICE_FIGURES)
-    write_log(characterise.run_log(str(runs), "model", "char_model", "tt"), model_figures(model_scale))
-    netlist.write(records.read(os.path.join(ROOT, "records", "pair_m1.yaml")), str(runs / "pair_m1.spice"))
+                write_log(characterise.run_log(str(runs), view, characterise.bench(cell), corner),
+                          figures.get(cell, DEVICE_FIGURES))
+        devices = PAIR_CELLS if cell == "pair_m1" else 1
+        write_log(characterise.run_log(str(runs), "model", characterise.model_bench(cell), "tt"),
+                  model_figures(model_scale, devices))
+        netlist.write(records.read(os.path.join(RECORDS, cell + ".yaml")), str(runs / (cell + ".spice")))
+
+
+def main(runs, *cells, views=("schematic",)):
+    return characterise.main([str(runs), *cells, "--views", *views, "--records", RECORDS, "--netlists", str(runs)])
 
 
 def test_figures_read(tmp_path):
@@ -103,71 +132,182 @@ def test_figure_printed_twice(tmp_path):
         characterise.read_figures(str(path), ["gm_ms"])
 
 
+def named():
+    return [(cell, words) for cell, words, _ in CELLS]
+
+
+def cells():
+    return [cell for cell, _, _ in CELLS]
+
+
 def test_table_marks_views_not_run(tmp_path):
     write_runs(tmp_path)
-    text = characterise.table(characterise.read_runs(str(tmp_path), ["schematic"]))
+    text = characterise.table(characterise.read_runs(str(tmp_path), cells(), ["schematic"]), named())
     assert "     - 54.83\n     - not run" in text
     assert "     - 170.3\n     - not run" in text
     rows = text.count("   * - ")
-    assert rows == 1 + len(characterise.DEVICES) * len(characterise.CORNERS) * len(characterise.FIGURES)
+    assert rows == 1 + len(CELLS) * len(characterise.CORNERS) * len(characterise.FIGURES)
 
 
 def test_view_asked_for_but_not_run(tmp_path):
     write_runs(tmp_path)
     with pytest.raises(CharacteriseError, match="extracted.*missing"):
-        characterise.read_runs(str(tmp_path), ["schematic", "extracted"])
+        characterise.read_runs(str(tmp_path), cells(), ["schematic", "extracted"])
 
 
 @pytest.mark.parametrize("scale, agree", [(1.0, True), (1.0499, True), (0.9501, True), (1.0501, False), (0.9499, False)])
 def test_cross_check_tolerance(tmp_path, scale, agree):
     # admittance over model, just inside and just past 5 % on either side
     write_runs(tmp_path, model_scale=1 / scale)
-    lines, agreed = characterise.cross_check(str(tmp_path), PAIR_CELLS)
-    assert agreed is agree
-    assert len(lines) == len(characterise.DEVICES) * len(characterise.CHECKED)
+    for cell, words, pattern in CELLS:
+        count = characterise.instances(str(tmp_path / (cell + ".spice")), pattern)
+        lines, agreed = characterise.cross_check(str(tmp_path), cell, words, count)
+        assert agreed is agree
+        assert len(lines) == len(characterise.CHECKED)
 
 
 def test_cross_check_one_figure_apart(tmp_path):
     write_runs(tmp_path)
-    figures = model_figures()
-    figures["output_cdrain_ff"] *= 2
-    write_log(characterise.run_log(str(tmp_path), "model", "char_model", "tt"), figures)
-    lines, agreed = characterise.cross_check(str(tmp_path), PAIR_CELLS)
+    figures = model_figures(devices=1)
+    figures["cdrain_ff"] *= 2
+    write_log(characterise.run_log(str(tmp_path), "model", "char_model_m2_device", "tt"), figures)
+    lines, agreed = characterise.cross_check(str(tmp_path), "pair_m1", "pair_m1 side A", PAIR_CELLS)
+    assert agreed and not [line for line in lines if "DISAGREES" in line]
+    lines, agreed = characterise.cross_check(str(tmp_path), "m2_device", "m2_device", 1)
     assert not agreed
     assert [line for line in lines if "DISAGREES" in line] == [line for line in lines if line.startswith("m2_device cdrain_ff")]
 
 
 def test_cross_check_without_model_run(tmp_path):
     write_runs(tmp_path)
-    os.remove(characterise.run_log(str(tmp_path), "model", "char_model", "tt"))
-    with pytest.raises(CharacteriseError, match="missing"):
-        characterise.cross_check(str(tmp_path), PAIR_CELLS)
+    os.remove(characterise.run_log(str(tmp_path), "model", "char_model_pair_m1", "tt"))
+    with pytest.raises(CharacteriseError, match="char_model_pair_m1.*missing"):
+        characterise.cross_check(str(tmp_path), "pair_m1", "pair_m1 side A", PAIR_CELLS)
 
 
 def test_main_writes_table(tmp_path, capsys):
     write_runs(tmp_path)
-    assert characterise.main([str(tmp_path), "--views", "schematic", "--pair-netlist", str(tmp_path / "pair_m1.spice")]) == 0
+    assert main(tmp_path, "pair_m1", "m2_device") == 0
     assert (tmp_path / "table.rst").read_text(encoding="utf-8").startswith(".. list-table::")
-    assert "agrees within 5 %" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert out.count("agrees within 5 %") == len(CELLS) * len(characterise.CHECKED)
 
 
 def test_main_fails_on_missing_run_and_leaves_no_table(tmp_path):
     write_runs(tmp_path)
     (tmp_path / "table.rst").write_text("stale\n", encoding="utf-8")
-    os.remove(characterise.run_log(str(tmp_path), "schematic", "char_output", "ss_hot_low"))
-    assert characterise.main([str(tmp_path), "--views", "schematic", "--pair-netlist", str(tmp_path / "pair_m1.spice")]) == 1
+    os.remove(characterise.run_log(str(tmp_path), "schematic", "char_m2_device", "ss_hot_low"))
+    assert main(tmp_path, "pair_m1", "m2_device") == 1
     assert not (tmp_path / "table.rst").exists()
 
 
 def test_main_fails_on_disagreement(tmp_path):
     write_runs(tmp_path, model_scale=0.5)
-    assert characterise.main([str(tmp_path), "--views", "schematic", "--pair-netlist", str(tmp_path / "pair_m1.spice")]) == 1
+    assert main(tmp_path, "pair_m1", "m2_device") == 1
+
+
+def test_missing_log_names_its_cell(tmp_path, capsys):
+    # a cell given whose runs are not there at all
+    write_runs(tmp_path)
+    assert main(tmp_path, "pair_m1", "pair_pmos", "m2_device") == 1
+    err = capsys.readouterr().err
+    assert "char_pair_pmos/tt/command.log: missing" in err
+    assert "char_pair_m1" not in err and "char_m2_device" not in err
+    assert not (tmp_path / "table.rst").exists()
+
+
+def test_garbled_figure_fails_main(tmp_path, capsys):
+    write_runs(tmp_path)
+    path = characterise.run_log(str(tmp_path), "schematic", "char_pair_m1", "ff_cold_high")
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write("gate_v = 0.51\ngm_ms = 5.9e+01x\n")
+    assert main(tmp_path, "pair_m1", "m2_device") == 1
+    assert "char_pair_m1/ff_cold_high/command.log:2: gm_ms: not a number" in capsys.readouterr().err
+
+
+def device_rows(text):
+    """The table's rows as (device, corner, figure, schematic)."""
+    cells = re.findall(r"^   \* - (.*)\n     - (.*)\n     - (.*)\n     - (.*)\n", text, re.M)
+    return cells[1:]
+
+
+@pytest.mark.parametrize("order", [["pair_m1", "m2_device"], ["m2_device", "pair_m1"]])
+def test_two_cells_in_either_order(tmp_path, order):
+    # unequal figures, so a row that took the other cell's log shows
+    other = {name: value * 2 for name, value in DEVICE_FIGURES.items()}
+    write_runs(tmp_path, figures={"m2_device": other})
+    write_log(characterise.run_log(str(tmp_path), "model", "char_model_m2_device", "tt"),
+              dict({name: other[name] for name in characterise.CHECKED}, devices=1))
+    assert main(tmp_path, *order) == 0
+    rows = device_rows((tmp_path / "table.rst").read_text(encoding="utf-8"))
+    words = {"pair_m1": "pair_m1 side A", "m2_device": "m2_device"}
+    assert [row[0] for row in rows[::len(characterise.FIGURES) * len(characterise.CORNERS)]] == [words[cell] for cell in order]
+    for device_name, corner, figure, value in rows:
+        expected = DEVICE_FIGURES["gm_ms"] * (2 if device_name == "m2_device" else 1)
+        if figure == "gm (mS)":
+            assert value == f"{expected:.2f}", (device_name, corner)
+
+
+def test_cells_from_the_runs_folder(tmp_path):
+    write_runs(tmp_path)
+    assert characterise.cells_in(str(tmp_path), ["schematic"], "char_") == ["m2_device", "pair_m1"]
+    assert main(tmp_path) == 0
+    with pytest.raises(CharacteriseError, match="no cell given"):
+        characterise.cells_in(str(tmp_path / "empty"), ["schematic"], "char_")
+
+
+def test_cell_given_twice(tmp_path, capsys):
+    write_runs(tmp_path)
+    assert main(tmp_path, "pair_m1", "m2_device", "pair_m1") == 1
+    assert "pair_m1 given twice" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("cell, reason", [("isolated_nmos", "kind isolated_nmos is not characterised"),
+                                          ("cap_dc_in", "kind cap_cmim_array is not characterised"),
+                                          ("nocell", "nocell.yaml: missing")])
+def test_unknown_kind_or_record(tmp_path, capsys, cell, reason):
+    write_runs(tmp_path)
+    assert main(tmp_path, "pair_m1", cell) == 1
+    assert reason in capsys.readouterr().err
+    with pytest.raises(CharacteriseError, match=reason):
+        characterise.devices(RECORDS, [cell])
+
+
+@pytest.mark.parametrize("found", [PAIR_CELLS - 1, PAIR_CELLS + 1])
+def test_cross_check_needs_every_device_of_side_a(tmp_path, found):
+    write_runs(tmp_path)
+    write_log(characterise.run_log(str(tmp_path), "model", "char_model_pair_m1", "tt"), model_figures(devices=found))
+    with pytest.raises(CharacteriseError, match=f"summed {found} devices of pair_m1 side A"):
+        characterise.cross_check(str(tmp_path), "pair_m1", "pair_m1 side A", PAIR_CELLS)
+
+
+@pytest.mark.parametrize("found", [0, 2])
+def test_cross_check_needs_the_output_device(tmp_path, found):
+    write_runs(tmp_path)
+    write_log(characterise.run_log(str(tmp_path), "model", "char_model_m2_device", "tt"), model_figures(devices=found or 1e-3))
+    with pytest.raises(CharacteriseError, match="devices of m2_device, the schematic has 1"):
+        characterise.cross_check(str(tmp_path), "m2_device", "m2_device", 1)
+
+
+def test_instances_of_the_schematic(tmp_path):
+    write_runs(tmp_path)
+    assert characterise.instances(str(tmp_path / "pair_m1.spice"), r"XMA\d+") == PAIR_CELLS == 40
+    assert characterise.instances(str(tmp_path / "m2_device.spice"), r"XM") == 1
+    with pytest.raises(CharacteriseError, match="missing"):
+        characterise.instances(str(tmp_path / "absent.spice"), r"XMA\d+")
+    (tmp_path / "empty.spice").write_text("* nothing\n", encoding="utf-8")
+    with pytest.raises(CharacteriseError, match="no instance XMA"):
+        characterise.instances(str(tmp_path / "empty.spice"), r"XMA\d+")
 
 
 def bench(name, changes=()):
     """A bench deck's text, with each (old, new) replaced once."""
-    with open(os.path.join(ROOT, "benches", name + ".sp"), encoding="utf-8") as handle:
+    with open(os.path.join(BENCHES, name + ".sp"), encoding="utf-8") as handle:
         text = handle.read()
+    return changed(text, changes)
+
+
+def changed(text, changes):
     for old, new in changes:
         assert text.count(old) == 1, old
         text = text.replace(old, new)
@@ -187,7 +327,7 @@ def simulate(tmp_path, deck, cells, seed=None):
     header += [".temp 27", ".param vdd=1.2"]
     for cell in cells:
         path = tmp_path / (cell + ".spice")
-        netlist.write(records.read(os.path.join(ROOT, "records", cell + ".yaml")), str(path))
+        netlist.write(records.read(os.path.join(RECORDS, cell + ".yaml")), str(path))
         header.append(f".include {path}")
     body = deck.split("\n", 1)[1]
     path = tmp_path / "deck.sp"
@@ -236,71 +376,207 @@ def test_diffpair_sweep_apart_withholds_offset(tmp_path):
     assert not re.search(r"^offset_mv =", output, re.M)
 
 
-def test_char_output_search_from_below_threshold(tmp_path):
-    near = simulate(tmp_path, bench("char_output"), ["m2_device"])
-    far = simulate(tmp_path, bench("char_output", [("let gate = 1.0\n", "let gate = 0.3\n")]), ["m2_device"])
-    assert figure(far, "gate_v") == pytest.approx(figure(near, "gate_v"), abs=1e-7)
-    assert figure(far, "cdrain_ff") == pytest.approx(figure(near, "cdrain_ff"), rel=1e-6, abs=0)
+# corners as signoff's header gives them: MOS section, supply and temperature
+TT = ("mos_tt", 1.2, 27)
+SS_HOT_LOW = ("mos_ss", 1.14, 85)
 
 
-def test_char_output_unreachable_current_prints_no_figures(tmp_path):
-    output = simulate(tmp_path, bench("char_output", [(".csparam idrain=5e-3", ".csparam idrain=-1e-3")]), ["m2_device"])
-    assert "did not converge in 40 steps" in output
+def device_run(folder, monkeypatch, cell, model=False, changes=(), corner=TT):
+    """characterise_device.run on the cell's schematic in its own folder, each (old, new) of changes made once in the deck."""
+    assert os.path.isdir(MODELS), f"{MODELS}: kit models not found"
+    assert shutil.which("ngspice"), "ngspice not found"
+    folder.mkdir(parents=True)
+    shutil.copy(os.path.join(KIT, "libs.tech", "ngspice", ".spiceinit"), folder / ".spiceinit")
+    section, vdd, temp = corner
+    header = folder / "header.spice"
+    header.write_text(f"* test corner\n.lib {MODELS}/cornerMOSlv.lib {section}\n.temp {temp}\n.param vdd={vdd}\n",
+                      encoding="utf-8")
+    path = netlist.write(records.read(os.path.join(RECORDS, cell + ".yaml")), str(folder / (cell + ".spice")))
+    # the kit's .spiceinit finds its compiled models through these
+    monkeypatch.setenv("PDK_ROOT", os.path.dirname(KIT))
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", path)
+    name = "model_deck" if model else "admittance_deck"
+    writer = getattr(device, name)
+    with monkeypatch.context() as patch:
+        patch.setattr(device, name, lambda *arguments: changed(writer(*arguments), changes))
+        return device.run(cell, model)
+
+
+def deck(cell, model=False):
+    writer = device.model_deck if model else device.admittance_deck
+    return writer(device.read_record(cell), "HEADER", "NETLIST")
+
+
+def test_pair_deck():
+    text = deck("pair_m1")
+    assert "\nXDUT GA GB DA DB VDD VSS pair_m1\n" in text
+    assert "\nVS " not in text
+    assert ".csparam idrain=0.005\n" in text
+    assert "\nVGA GA 0 dc 0.6 ac 0\nVGB GB 0 0.6\n" in text
+    assert "\nVDA DA 0 dc {vdrain} ac 0\nVDB DB 0 {vdrain}\n" in text
+    assert ".param vdrain=1.2\n" in text
+    assert "  alter vga = gate_a\n  alter vgb = gate_b\n" in text
+    assert "  let error_a = -i(vda) - idrain\n  let error_b = -i(vdb) - idrain\n" in text
+    assert "  if (abs(error_a) < 1e-9) and (abs(error_b) < 1e-9)\n" in text
+    assert "  let gate_v = gate_a\n" in text
+    assert text.startswith("pair_m1 side A small-signal admittance")
+    assert "\n.include HEADER\n.include NETLIST\n" in text
+
+
+def test_pair_model_deck():
+    text = deck("pair_m1", model=True)
+    assert "\nIDA 0 DA {idrain}\nIDB 0 DB {idrain}\n" in text
+    assert "\nBGA GA 0 v = 0.6 + 0.6 * tanh(1e5 * (v(DA) - v(DRAIN_REFERENCE)))\n" in text
+    assert "\nforeach device " + " ".join(f"xma{index}" for index in range(1, PAIR_CELLS + 1)) + "\n" in text
+    assert "@n.xdut.{$device}.nsg13_lv_nmos[gm]" in text
+    assert "xmb" not in text
+    assert "\nprint devices gate_v drain_v gm_ms gds_ms cgs_ff cgd_ff cdrain_ff\n" in text
+
+
+def test_pmos_pair_deck():
+    # source and body at VDD, each drain 1.2 V below, and the search on the source to gate voltage
+    text = deck("pair_pmos")
+    assert "\nXDUT GA GB DA DB S VDD VSS pair_pmos\n" in text
+    assert "\nVS S 0 {vsource}\n" in text
+    assert ".param vsource={vdd}\n.csparam vsource={vdd}\n" in text
+    assert ".param vdrain={vdd - 1.2}\n" in text
+    assert ".csparam idrain=0.0002\n" in text
+    assert "\nlet gate_a = 0.6\nlet gate_b = 0.6\n" in text
+    assert "  alter vga = vsource - gate_a\n  alter vgb = vsource - gate_b\n" in text
+    assert "  let error_a = i(vda) - idrain\n  let error_b = i(vdb) - idrain\n" in text
+    assert "  let gate_v = vsource - gate_a\n" in text
+    model = deck("pair_pmos", model=True)
+    assert "\nIDA DA 0 {idrain}\nIDB DB 0 {idrain}\n" in model
+    assert "\nBGA GA 0 v = {vsource - 0.6} + 0.6 * tanh(1e5 * (v(DA) - v(DRAIN_REFERENCE)))\n" in model
+    assert "\nforeach device xma1 xma2 xma3 xma4\n" in model
+    assert "@n.xdut.{$device}.nsg13_lv_pmos[gm]" in model and "nsg13_lv_nmos" not in model
+
+
+def test_output_device_deck():
+    text = deck("m2_device")
+    assert "\nXDUT G D S VDD VSS m2_device\n" in text
+    assert "\nVS S 0 {vsource}\n" in text and ".param vsource=0.4\n" in text
+    assert "\nVG G 0 dc 1 ac 0\n" in text and "\nVD D 0 dc {vdrain} ac 0\n" in text
+    assert "\nlet gate = 1\n" in text
+    assert "  alter vg = gate\n" in text and "  let error = -i(vd) - idrain\n" in text
+    assert "  if abs(error) < 1e-9\n" in text
+    assert "stays put" not in text
+    model = deck("m2_device", model=True)
+    assert "\nID 0 D {idrain}\n" in model
+    assert "\nBG G 0 v = 1 + 0.6 * tanh(1e5 * (v(D) - v(DRAIN_REFERENCE)))\n" in model
+    assert "\nforeach device xm\n" in model
+
+
+@pytest.mark.parametrize("cell, reason", [("isolated_nmos", "kind isolated_nmos is not characterised"),
+                                          ("mirror_1to5", "kind cascode_mirror is not characterised"),
+                                          ("nocell", "nocell.yaml: missing")])
+def test_deck_of_an_unknown_kind(cell, reason):
+    with pytest.raises(MeasureError, match=reason):
+        deck(cell)
+
+
+def test_command_line_fails_without_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert device.main(["pair_m1"]) == 1
+    assert "SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST not set" in capsys.readouterr().err
+    assert device.main(["isolated_nmos"]) == 1
+    assert "kind isolated_nmos is not characterised" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        device.main([])
+
+
+@pytest.mark.parametrize("cell, figures", [("pair_m1", PAIR_M1_TT), ("m2_device", M2_DEVICE_TT)])
+def test_figures_as_the_decks_gave(tmp_path, monkeypatch, cell, figures):
+    assert device_run(tmp_path / cell, monkeypatch, cell) == pytest.approx(figures, rel=1e-9, abs=0)
+
+
+def test_output_search_from_below_threshold(tmp_path, monkeypatch):
+    near = device_run(tmp_path / "near", monkeypatch, "m2_device")
+    far = device_run(tmp_path / "far", monkeypatch, "m2_device", changes=[("let gate = 1\n", "let gate = 0.3\n")])
+    assert far["gate_v"] == pytest.approx(near["gate_v"], abs=1e-7)
+    assert far["cdrain_ff"] == pytest.approx(near["cdrain_ff"], rel=1e-6, abs=0)
+
+
+def test_pmos_search_from_below_threshold(tmp_path, monkeypatch):
+    near = device_run(tmp_path / "near", monkeypatch, "pair_pmos")
+    far = device_run(tmp_path / "far", monkeypatch, "pair_pmos",
+                     changes=[("let gate_a = 0.6\n", "let gate_a = 0.2\n"), ("let gate_b = 0.6\n", "let gate_b = 1.1\n")])
+    assert far["gate_v"] == pytest.approx(near["gate_v"], abs=1e-7)
+    assert far["gm_ms"] == pytest.approx(near["gm_ms"], rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("cell, current", [("m2_device", "0.005"), ("pair_pmos", "0.0002")])
+def test_unreachable_current_fails(tmp_path, monkeypatch, cell, current):
+    with pytest.raises(MeasureError, match="did not converge in 40 steps"):
+        device_run(tmp_path / cell, monkeypatch, cell, changes=[(f".csparam idrain={current}", ".csparam idrain=-1e-3")])
+    output = (tmp_path / cell / f"{cell}_admittance.log").read_text(encoding="utf-8")
     assert not re.search(r"^(gm_ms|cgd_ff|cdrain_ff) =", output, re.M)
 
 
-def write_simulated_runs(tmp_path, pair_changes=()):
+def test_failed_simulation_fails(tmp_path, monkeypatch):
+    with pytest.raises(MeasureError, match="ngspice failed"):
+        device_run(tmp_path / "broken", monkeypatch, "m2_device", changes=[("XDUT G D S VDD VSS m2_device", "XDUT G D S VDD VSS nocell")])
+
+
+def simulated_runs(tmp_path, monkeypatch, cells, changes=None):
+    """The schematic tt runs of both decks of each cell, written as signoff's logs."""
     runs = tmp_path / "runs"
-    for name, deck, cells in (("char_pair", bench("char_pair", pair_changes), ["pair_m1"]),
-                              ("char_output", bench("char_output"), ["m2_device"]),
-                              ("char_model", bench("char_model"), ["pair_m1", "m2_device"])):
-        folder = tmp_path / name
-        folder.mkdir()
-        view = "model" if name == "char_model" else "schematic"
-        path = characterise.run_log(str(runs), view, name, "tt")
-        os.makedirs(os.path.dirname(path))
-        with open(path, "w", encoding="utf-8") as handle:
-            handle.write(simulate(folder, deck, cells))
+    changes = changes or {}
+    for cell in cells:
+        for model in (False, True):
+            view, name = ("model", characterise.model_bench(cell)) if model else ("schematic", characterise.bench(cell))
+            figures = device_run(tmp_path / name, monkeypatch, cell, model, changes.get(name, ()))
+            write_log(characterise.run_log(str(runs), view, name, "tt"), figures)
     return str(runs)
 
 
-def test_cross_check_of_simulated_runs(tmp_path):
-    lines, agreed = characterise.cross_check(write_simulated_runs(tmp_path), PAIR_CELLS)
+def schematic_devices(cell):
+    pattern = dict((name, pattern) for name, _, pattern in CELLS + [("pair_pmos", "", r"XMA\d+")])[cell]
+    return len([line for line in netlist.text(records.read(os.path.join(RECORDS, cell + ".yaml"))).splitlines()
+                if re.match(rf"{pattern}\s", line)])
+
+
+@pytest.mark.parametrize("cell, words", [("pair_m1", "pair_m1 side A"), ("m2_device", "m2_device"),
+                                         ("pair_pmos", "pair_pmos side A")])
+def test_cross_check_of_simulated_runs(tmp_path, monkeypatch, cell, words):
+    lines, agreed = characterise.cross_check(simulated_runs(tmp_path, monkeypatch, [cell]), cell, words,
+                                             schematic_devices(cell))
     assert agreed, "\n".join(lines)
 
 
-def test_cross_check_finds_a_doubled_capacitance(tmp_path):
-    doubled = [("let cgd_ff = -y12_imag / omega * 1e15", "let cgd_ff = -y12_imag / omega * 2e15")]
-    lines, agreed = characterise.cross_check(write_simulated_runs(tmp_path, doubled), PAIR_CELLS)
+def test_cross_check_finds_a_doubled_capacitance(tmp_path, monkeypatch):
+    doubled = {"char_pair_m1": [("let cgd_ff = -y12_imag / omega * 1e15", "let cgd_ff = -y12_imag / omega * 2e15")]}
+    runs = simulated_runs(tmp_path, monkeypatch, ["pair_m1"], doubled)
+    lines, agreed = characterise.cross_check(runs, "pair_m1", "pair_m1 side A", PAIR_CELLS)
     assert not agreed
     assert [line for line in lines if "DISAGREES" in line] == [
         line for line in lines if line.startswith(("pair_m1 side A cgd_ff", "pair_m1 side A cgs_ff"))]
 
 
-@pytest.mark.parametrize("found", [PAIR_CELLS - 1, PAIR_CELLS + 1])
-def test_cross_check_needs_every_device_of_side_a(tmp_path, found):
-    write_runs(tmp_path)
-    figures = model_figures()
-    figures["pair_cells"] = found
-    write_log(characterise.run_log(str(tmp_path), "model", "char_model", "tt"), figures)
-    with pytest.raises(CharacteriseError, match=f"summed {found} devices of side A"):
-        characterise.cross_check(str(tmp_path), PAIR_CELLS)
+def test_pmos_pair_at_a_low_supply(tmp_path, monkeypatch):
+    # at 1.14 V the drain sits 60 mV below ground, and the search still finds 0.2 mA
+    figures = device_run(tmp_path / "ss", monkeypatch, "pair_pmos", corner=SS_HOT_LOW)
+    model = device_run(tmp_path / "model", monkeypatch, "pair_pmos", model=True, corner=SS_HOT_LOW)
+    assert model["drain_v"] == pytest.approx(1.14 - 1.2, abs=1e-4)
+    assert 0 < figures["gate_v"] < 1.14
+    for name in characterise.CHECKED:
+        assert characterise.disagreement_pct(figures[name], model[name]) <= characterise.TOLERANCE_PCT, name
 
 
-def test_instances_of_the_schematic(tmp_path):
-    write_runs(tmp_path)
-    assert characterise.instances(str(tmp_path / "pair_m1.spice"), "XMA") == PAIR_CELLS == 40
-    with pytest.raises(CharacteriseError, match="missing"):
-        characterise.instances(str(tmp_path / "absent.spice"), "XMA")
-    (tmp_path / "empty.spice").write_text("* nothing\n", encoding="utf-8")
-    with pytest.raises(CharacteriseError, match="no instance XMA1"):
-        characterise.instances(str(tmp_path / "empty.spice"), "XMA")
+def test_model_deck_with_a_device_missing_is_caught(tmp_path, monkeypatch):
+    # the schematic holds 40 cells a side; the deck summing 39 must fail the cross-check
+    figures = device_run(tmp_path / "model", monkeypatch, "pair_m1", model=True, changes=[(" xma39 xma40\n", " xma39\n")])
+    assert figures["devices"] == PAIR_CELLS - 1
+    runs = tmp_path / "runs"
+    write_log(characterise.run_log(str(runs), "model", "char_model_pair_m1", "tt"), figures)
+    with pytest.raises(CharacteriseError, match=f"summed {PAIR_CELLS - 1} devices of pair_m1 side A"):
+        characterise.cross_check(str(runs), "pair_m1", "pair_m1 side A", PAIR_CELLS)
 
 
-def test_model_deck_with_a_device_missing_is_caught(tmp_path):
-    # the schematic of the simulated runs holds 40 cells a side; the deck summing 39 must fail
-    deck = bench("char_model", [(" 39 40\n", " 39\n")])
-    folder = tmp_path / "model"
-    folder.mkdir()
-    output = simulate(folder, deck, ["pair_m1", "m2_device"])
-    assert figure(output, "pair_cells") == PAIR_CELLS - 1
+def test_model_deck_with_a_device_not_there_fails(tmp_path, monkeypatch):
+    with pytest.raises(MeasureError, match="ngspice failed"):
+        device_run(tmp_path / "model", monkeypatch, "pair_m1", model=True, changes=[(" xma40\n", " xma40 xma41\n")])
