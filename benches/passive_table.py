@@ -2,32 +2,31 @@
 
 Reads the logs that `make values` copies out of signoff's sim folders,
 RUNS/VIEW/value_CELL/CORNER/command.log, and the records, and writes
-RUNS/table.rst. A coil's target column holds the model's L and its Q at
-27 C from the lower to the upper bound. The schematic is read at tt and the extracted netlist at
-the three corners. A missing log, a missing or garbled figure, or one
-printed twice with two values, is an error, and the exit status is 1.
+RUNS/table.rst. The cells are those given, in their order, or else every
+value_CELL run in the folder, and each cell's record names its kind. A
+coil's target column holds the model's L and its Q at 27 C from the lower
+to the upper bound. The schematic is read at tt and the extracted netlist
+at the three corners. A missing log or record, a kind without a value
+bench, a missing or garbled figure, or one printed twice with two values,
+is an error, and the exit status is 1.
 
-Usage: python3 benches/passive_table.py RUNS [--records records]
+Usage: python3 benches/passive_table.py RUNS [CELL ...] [--records records]
 """
 import argparse
 import os
 import sys
 
-import yaml
-
-from characterise import CORNERS, CharacteriseError, read_figures
+from characterise import CORNERS, CharacteriseError, cells_in, given, load, read_figures
 
 # the coils' hand figures come from the library's model
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from rfprimitives import inductor_model  # noqa: E402
 
-CAPS = ("cap_dc_in", "cap_dc_out", "cap_bypass", "cap_decap", "cap_feedback")
-RESISTORS = ("res_input", "res_feedback", "res_cascode_feed", "res_bias")
 # figure, its words in the table, decimals
 CAP_FIGURES = (("capacitance_pf", "C at 5.25 GHz (pF)", 4), ("q", "Q at 5.25 GHz", 0))
 RESISTOR_FIGURES = (("resistance_ohm", "R at DC (ohm)", 1),)
-COILS = ("coil_input", "coil_load", "coil_load_ct")
 COIL_FIGURES = (("inductance_nh", "L at 5.25 GHz (nH)", 3), ("q", "Q at 5.25 GHz", 1))
+VIEWS = ("schematic", "extracted")
 
 
 def run_log(runs, view, cell, corner):
@@ -46,17 +45,6 @@ def coil_targets(records, cell):
     return {"inductance_nh": f"{inductance:.3f}", "q": f"{low:.1f} to {high:.1f}"}
 
 
-def load(records, cell):
-    path = os.path.join(records, cell + ".yaml")
-    if not os.path.isfile(path):
-        raise CharacteriseError(f"{path}: missing")
-    with open(path, encoding="utf-8") as handle:
-        data = yaml.safe_load(handle)
-    if not isinstance(data, dict):
-        raise CharacteriseError(f"{path}: not a record")
-    return data
-
-
 def target(records, cell):
     path = os.path.join(records, cell + ".yaml")
     value = load(records, cell).get("target")
@@ -71,18 +59,29 @@ def planned_targets(records, cell):
     return {"capacitance_pf": f"{planned * 1e12:g}", "resistance_ohm": f"{planned:g}"}
 
 
-def rows(runs, records):
+# the figures and the targets of each kind that has a value bench
+KINDS = {
+    "cap_cmim_array": (CAP_FIGURES, planned_targets),
+    "rppd_array": (RESISTOR_FIGURES, planned_targets),
+    "spiral_inductor": (COIL_FIGURES, coil_targets),
+}
+
+
+def rows(runs, records, cells):
     """Each row of the table: cell, figure words, target, schematic tt and the extracted corners."""
     found = []
-    for cells, figures in ((CAPS, CAP_FIGURES), (RESISTORS, RESISTOR_FIGURES), (COILS, COIL_FIGURES)):
-        for cell in cells:
-            names = [name for name, _, _ in figures]
-            schematic = read_figures(run_log(runs, "schematic", cell, "tt"), names)
-            extracted = {corner: read_figures(run_log(runs, "extracted", cell, corner), names) for corner in CORNERS}
-            goals = coil_targets(records, cell) if cells is COILS else planned_targets(records, cell)
-            for name, words, decimals in figures:
-                values = [schematic[name]] + [extracted[corner][name] for corner in CORNERS]
-                found.append([cell, words, goals.get(name, ""), *[f"{value:.{decimals}f}" for value in values]])
+    for cell in cells:
+        kind = load(records, cell).get("kind")
+        if kind not in KINDS:
+            raise CharacteriseError(f"{cell}: kind {kind} has no value bench, only {', '.join(KINDS)}")
+        figures, targets = KINDS[kind]
+        names = [name for name, _, _ in figures]
+        schematic = read_figures(run_log(runs, "schematic", cell, "tt"), names)
+        extracted = {corner: read_figures(run_log(runs, "extracted", cell, corner), names) for corner in CORNERS}
+        goals = targets(records, cell)
+        for name, words, decimals in figures:
+            values = [schematic[name]] + [extracted[corner][name] for corner in CORNERS]
+            found.append([cell, words, goals.get(name, ""), *[f"{value:.{decimals}f}" for value in values]])
     return found
 
 
@@ -98,13 +97,15 @@ def table(found):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("runs", help="folder of the copied run logs")
+    parser.add_argument("cells", nargs="*", help="cells in the table's order; by default every value_CELL run")
     parser.add_argument("--records", default="records")
     arguments = parser.parse_args(argv)
     out = os.path.join(arguments.runs, "table.rst")
     if os.path.exists(out):
         os.remove(out)
     try:
-        text = table(rows(arguments.runs, arguments.records))
+        cells = given(arguments.cells) if arguments.cells else cells_in(arguments.runs, VIEWS, "value_")
+        text = table(rows(arguments.runs, arguments.records, cells))
     except CharacteriseError as error:
         print(f"passive values: {error}", file=sys.stderr)
         return 1

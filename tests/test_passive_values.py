@@ -152,6 +152,21 @@ def test_command_line_fails_without_signoff(monkeypatch, capsys):
     assert value.main(["cap"]) == 2
 
 
+@pytest.mark.parametrize("line, fails", [
+    ("Error: no such device or model name n.xdut.xma41.nsg13_lv_nmos", True),
+    ("  Error on line 12 or its substitute:", True),
+    ("ERROR: fatal error in ngspice, exit(1)", True),
+    ("Fatal error: cannot open deck", True),
+    ("op simulation(s) aborted", True),
+    ("    Simulation interrupted due to error!", True),
+    ("Note: Starting dynamic gmin stepping", False),
+    ("error_a = 1.2e-10", False),
+    ("let residual = error - last_error", False),
+])
+def test_ngspice_error_lines(line, fails):
+    assert bool(value.ERROR.search(f"Circuit: test\n{line}\nNo. of Data Rows : 1\n")) is fails
+
+
 def kit_header(folder, corner=("mos_tt", "res_typ", "cap_typ", 27)):
     """The header signoff would write for a corner."""
     assert os.path.isdir(MODELS), f"{MODELS}: kit models not found"
@@ -217,29 +232,42 @@ def test_extracted_values_against_hand_calculation(extracted, tmp_path, monkeypa
     assert abs(resistance - RES_INPUT_SWAPPED_OHM) > 0.2 * RES_INPUT_OHM
 
 
-def write_logs(runs, values=None):
+# the value benches' cells, in the order of the results table
+CAPS = ["cap_dc_in", "cap_dc_out", "cap_bypass", "cap_decap", "cap_feedback"]
+RESISTORS = ["res_input", "res_feedback", "res_cascode_feed", "res_bias"]
+COILS = ["coil_input", "coil_load", "coil_load_ct"]
+VALUED = CAPS + RESISTORS + COILS
+
+
+def write_logs(runs, values=None, cells=VALUED):
     values = values or {}
     for view, corners in (("schematic", ["tt"]), ("extracted", list(table.CORNERS))):
-        for cell in table.CAPS + table.RESISTORS + table.COILS:
+        for cell in cells:
             for corner in corners:
                 path = table.run_log(str(runs), view, cell, corner)
                 os.makedirs(os.path.dirname(path), exist_ok=True)
-                default = ({"capacitance_pf": 0.5, "q": 3000.0} if cell in table.CAPS else
-                           {"inductance_nh": 1.3, "q": 11.0} if cell in table.COILS else {"resistance_ohm": 190.0})
+                default = ({"capacitance_pf": 0.5, "q": 3000.0} if cell in CAPS else
+                           {"inductance_nh": 1.3, "q": 11.0} if cell in COILS else {"resistance_ohm": 190.0})
                 figures = values.get((view, cell, corner)) or default
                 with open(path, "w", encoding="utf-8") as handle:
                     handle.write("".join(f"{name} = {number}\n" for name, number in figures.items()))
 
 
+def table_main(runs, *cells):
+    return table.main([str(runs), *cells, "--records", os.path.join(ROOT, "records")])
+
+
 def test_table_of_values(tmp_path):
     write_logs(tmp_path, {("extracted", "cap_decap", "ss_hot_low"): {"capacitance_pf": 21.5, "q": 120.0}})
-    assert table.main([str(tmp_path), "--records", os.path.join(ROOT, "records")]) == 0
+    assert table_main(tmp_path, *VALUED) == 0
     text = (tmp_path / "table.rst").read_text(encoding="utf-8")
     assert "   * - cap_decap\n     - C at 5.25 GHz (pF)\n     - 24\n     - 0.5000\n     - 0.5000\n     - 21.5000\n" in text
     assert "   * - res_input\n     - R at DC (ohm)\n     - 189\n     - 190.0\n" in text
     # a coil's target is the model's L, and its Q at 27 C from the lower to the upper bound
     assert "   * - coil_input\n     - L at 5.25 GHz (nH)\n     - 1.300\n     - 1.300\n" in text
     assert re.search(r"   \* - coil_load\n     - Q at 5.25 GHz\n     - [\d.]+ to [\d.]+\n     - 11.0\n", text)
+    # the cells in the order given
+    assert re.findall(r"^   \* - (\w+)\n     - [CRL] at", text, re.M) == VALUED
 
 
 @pytest.mark.parametrize("broken", ["missing", "garbled", "repeated"])
@@ -252,7 +280,7 @@ def test_table_fails_on_a_bad_log(tmp_path, broken):
         text = "resistance_ohm = 1.6x3\n" if broken == "garbled" else "resistance_ohm = 1650\nresistance_ohm = 1651\n"
         with open(path, "w", encoding="utf-8") as handle:
             handle.write(text)
-    assert table.main([str(tmp_path), "--records", os.path.join(ROOT, "records")]) == 1
+    assert table_main(tmp_path, *VALUED) == 1
     assert not (tmp_path / "table.rst").exists()
 
 
@@ -261,7 +289,71 @@ def test_table_fails_on_a_missing_target(tmp_path):
     folder = tmp_path / "records"
     folder.mkdir()
     with pytest.raises(CharacteriseError, match="missing"):
-        table.rows(str(tmp_path), str(folder))
+        table.rows(str(tmp_path), str(folder), VALUED)
+
+
+def test_missing_log_names_its_cell(tmp_path, capsys):
+    # a cell given whose runs are not there at all
+    write_logs(tmp_path, cells=["cap_dc_in", "coil_input"])
+    assert table_main(tmp_path, "cap_dc_in", "res_bias", "coil_input") == 1
+    err = capsys.readouterr().err
+    assert "value_res_bias/tt/command.log: missing" in err
+    assert "cap_dc_in" not in err and "coil_input" not in err
+    assert not (tmp_path / "table.rst").exists()
+
+
+def test_garbled_figure_names_its_log(tmp_path, capsys):
+    write_logs(tmp_path, cells=["coil_input"])
+    path = table.run_log(str(tmp_path), "schematic", "coil_input", "tt")
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write("inductance_nh = 1.3\nq = eleven\n")
+    assert table_main(tmp_path, "coil_input") == 1
+    assert "value_coil_input/tt/command.log:2: q: not a number" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [["cap_dc_in", "res_bias", "coil_input"], ["coil_input", "res_bias", "cap_dc_in"]])
+def test_cells_in_either_order(tmp_path, order):
+    # unequal figures, so a row that took another cell's log shows
+    values = {}
+    for corner in table.CORNERS:
+        values["extracted", "cap_dc_in", corner] = {"capacitance_pf": 0.56, "q": 250.0}
+        values["extracted", "res_bias", corner] = {"resistance_ohm": 1650.0}
+        values["extracted", "coil_input", corner] = {"inductance_nh": 1.95, "q": 14.0}
+    write_logs(tmp_path, values, cells=order)
+    assert table_main(tmp_path, *order) == 0
+    text = (tmp_path / "table.rst").read_text(encoding="utf-8")
+    assert re.findall(r"^   \* - (\w+)\n     - [CRL] at", text, re.M) == order
+    assert "   * - cap_dc_in\n     - C at 5.25 GHz (pF)\n     - 0.56\n     - 0.5000\n     - 0.5600\n" in text
+    assert "   * - res_bias\n     - R at DC (ohm)\n     - 1470\n     - 190.0\n     - 1650.0\n" in text
+    assert "   * - coil_input\n     - Q at 5.25 GHz\n" in text
+    assert re.search(r"   \* - coil_input\n     - Q at 5.25 GHz\n     - [\d.]+ to [\d.]+\n     - 11.0\n     - 14.0\n", text)
+
+
+def test_cells_from_the_runs_folder(tmp_path):
+    write_logs(tmp_path, cells=["res_bias", "cap_dc_in"])
+    assert table.cells_in(str(tmp_path), table.VIEWS, "value_") == ["cap_dc_in", "res_bias"]
+    assert table_main(tmp_path) == 0
+    text = (tmp_path / "table.rst").read_text(encoding="utf-8")
+    assert re.findall(r"^   \* - (\w+)\n     - [CRL] at", text, re.M) == ["cap_dc_in", "res_bias"]
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    assert table_main(empty) == 1
+
+
+@pytest.mark.parametrize("cell, reason", [("pair_m1", "kind common_centroid_pair has no value bench"),
+                                          ("coil_pair_test", "kind coil_pair has no value bench"),
+                                          ("nocell", "nocell.yaml: missing")])
+def test_unknown_kind(tmp_path, capsys, cell, reason):
+    write_logs(tmp_path, cells=["cap_dc_in"])
+    assert table_main(tmp_path, "cap_dc_in", cell) == 1
+    assert reason in capsys.readouterr().err
+    assert not (tmp_path / "table.rst").exists()
+
+
+def test_cell_given_twice(tmp_path, capsys):
+    write_logs(tmp_path, cells=["cap_dc_in"])
+    assert table_main(tmp_path, "cap_dc_in", "cap_dc_in") == 1
+    assert "cap_dc_in given twice" in capsys.readouterr().err
 
 
 def test_extracted_q_holds_the_wiring(tmp_path, monkeypatch):
