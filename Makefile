@@ -77,25 +77,32 @@ check: all
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-# six runs a device, each view copied out before the next run empties signoff's folder
+# the records of one kind, by name
+records_of = $(basename $(notdir $(shell grep -l '^kind: *$(1) *$$' $(RECORDS) /dev/null)))
+
+# six runs a cell, each view copied out before the next run empties signoff's folder
+# every pair and output device unless CHARACTERISED names others
+# models, as signoff includes the coils' models in every run
 CHARACTERISE_VIEWS ?= schematic extracted
-CHARACTERISED := pair_m1 m2_device
-characterise: $(CHARACTERISED:%=build/netlist/%.spice) \
+CHARACTERISED := $(call records_of,common_centroid_pair) $(call records_of,output_device)
+characterise: models $(CHARACTERISED:%=build/netlist/%.spice) \
               $(if $(filter extracted,$(CHARACTERISE_VIEWS)),$(CHARACTERISED:%=build/gds/%.gds))
-	@rm -rf build/characterise; mkdir -p build/characterise; status=0; \
+	@rm -rf build/characterise build/signoff/primitives.sim.char_*; mkdir -p build/characterise; status=0; \
 	for view in $(CHARACTERISE_VIEWS); do \
 	  flag=; if [ $$view = schematic ]; then flag=--schematic; fi; \
-	  signoff sim signoff/primitives.toml char_pair char_output --samples 0 $$flag \
-	    && cp -r build/signoff/primitives.sim.char_pair+char_output/spec build/characterise/$$view || status=1; \
+	  signoff sim signoff/primitives.toml $(CHARACTERISED:%=char_%) --samples 0 $$flag \
+	    && cp -r build/signoff/primitives.sim.char_*/spec build/characterise/$$view || status=1; \
+	  rm -rf build/signoff/primitives.sim.char_*; \
 	done; \
-	signoff sim signoff/primitives.toml char_model --corner tt --samples 0 --schematic \
-	  && cp -r build/signoff/primitives.sim.char_model/spec build/characterise/model || status=1; \
-	$(PYTHON_EXE) benches/characterise.py build/characterise --views $(CHARACTERISE_VIEWS) || status=1; \
+	signoff sim signoff/primitives.toml $(CHARACTERISED:%=char_model_%) --corner tt --samples 0 --schematic \
+	  && cp -r build/signoff/primitives.sim.char_model_*/spec build/characterise/model || status=1; \
+	rm -rf build/signoff/primitives.sim.char_*; \
+	$(PYTHON_EXE) benches/characterise.py build/characterise $(CHARACTERISED) --views $(CHARACTERISE_VIEWS) || status=1; \
 	exit $$status
 
 # the value of each passive array beside its target, schematic at tt and extracted at the three corners
-VALUED := cap_dc_in cap_dc_out cap_bypass cap_decap cap_feedback res_input res_feedback res_cascode_feed res_bias \
-          coil_input coil_load coil_load_ct
+# every capacitor, resistor and coil array unless VALUED names others
+VALUED := $(call records_of,cap_cmim_array) $(call records_of,rppd_array) $(call records_of,spiral_inductor)
 values: $(VALUED:%=build/netlist/%.spice) $(VALUED:%=build/gds/%.gds) models extracted
 	@rm -rf build/values build/signoff/primitives.sim.value_*; mkdir -p build/values; status=0; \
 	for view in schematic extracted; do \
@@ -104,7 +111,7 @@ values: $(VALUED:%=build/netlist/%.spice) $(VALUED:%=build/gds/%.gds) models ext
 	    && cp -r build/signoff/primitives.sim.value_*/spec build/values/$$view || status=1; \
 	  rm -rf build/signoff/primitives.sim.value_*; \
 	done; \
-	$(PYTHON_EXE) benches/passive_table.py build/values || status=1; \
+	$(PYTHON_EXE) benches/passive_table.py build/values $(VALUED) || status=1; \
 	exit $$status
 
 clean:
