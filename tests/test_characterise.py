@@ -175,7 +175,8 @@ def test_cross_check_one_figure_apart(tmp_path):
     assert agreed and not [line for line in lines if "DISAGREES" in line]
     lines, agreed = characterise.cross_check(str(tmp_path), "m2_device", "m2_device", 1)
     assert not agreed
-    assert [line for line in lines if "DISAGREES" in line] == [line for line in lines if line.startswith("m2_device cdrain_ff")]
+    assert [line for line in lines if "DISAGREES" in line] == [
+        line for line in lines if line.startswith("m2_device cdrain_ff")]
 
 
 def test_cross_check_without_model_run(tmp_path):
@@ -241,7 +242,8 @@ def test_two_cells_in_either_order(tmp_path, order):
     assert main(tmp_path, *order) == 0
     rows = device_rows((tmp_path / "table.rst").read_text(encoding="utf-8"))
     words = {"pair_m1": "pair_m1 side A", "m2_device": "m2_device"}
-    assert [row[0] for row in rows[::len(characterise.FIGURES) * len(characterise.CORNERS)]] == [words[cell] for cell in order]
+    first_rows = rows[::len(characterise.FIGURES) * len(characterise.CORNERS)]
+    assert [row[0] for row in first_rows] == [words[cell] for cell in order]
     for device_name, corner, figure, value in rows:
         expected = DEVICE_FIGURES["gm_ms"] * (2 if device_name == "m2_device" else 1)
         if figure == "gm (mS)":
@@ -281,11 +283,12 @@ def test_cross_check_needs_every_device_of_side_a(tmp_path, found):
         characterise.cross_check(str(tmp_path), "pair_m1", "pair_m1 side A", PAIR_CELLS)
 
 
-@pytest.mark.parametrize("found", [0, 2])
-def test_cross_check_needs_the_output_device(tmp_path, found):
+@pytest.mark.parametrize("found, reason", [(0, "devices: not a positive number"),
+                                           (2, "summed 2 devices of m2_device, the schematic has 1")])
+def test_cross_check_needs_the_output_device(tmp_path, found, reason):
     write_runs(tmp_path)
-    write_log(characterise.run_log(str(tmp_path), "model", "char_model_m2_device", "tt"), model_figures(devices=found or 1e-3))
-    with pytest.raises(CharacteriseError, match="devices of m2_device, the schematic has 1"):
+    write_log(characterise.run_log(str(tmp_path), "model", "char_model_m2_device", "tt"), model_figures(devices=found))
+    with pytest.raises(CharacteriseError, match=reason):
         characterise.cross_check(str(tmp_path), "m2_device", "m2_device", 1)
 
 
@@ -382,7 +385,10 @@ SS_HOT_LOW = ("mos_ss", 1.14, 85)
 
 
 def device_run(folder, monkeypatch, cell, model=False, changes=(), corner=TT):
-    """characterise_device.run on the cell's schematic in its own folder, each (old, new) of changes made once in the deck."""
+    """characterise_device.run on the cell's schematic in its own folder.
+
+    Each (old, new) of changes is made once in the deck.
+    """
     assert os.path.isdir(MODELS), f"{MODELS}: kit models not found"
     assert shutil.which("ngspice"), "ngspice not found"
     folder.mkdir(parents=True)
@@ -519,7 +525,8 @@ def test_unreachable_current_fails(tmp_path, monkeypatch, cell, current):
 
 def test_failed_simulation_fails(tmp_path, monkeypatch):
     with pytest.raises(MeasureError, match="ngspice failed"):
-        device_run(tmp_path / "broken", monkeypatch, "m2_device", changes=[("XDUT G D S VDD VSS m2_device", "XDUT G D S VDD VSS nocell")])
+        device_run(tmp_path / "broken", monkeypatch, "m2_device",
+                   changes=[("XDUT G D S VDD VSS m2_device", "XDUT G D S VDD VSS nocell")])
 
 
 def simulated_runs(tmp_path, monkeypatch, cells, changes=None):
@@ -580,3 +587,14 @@ def test_model_deck_with_a_device_missing_is_caught(tmp_path, monkeypatch):
 def test_model_deck_with_a_device_not_there_fails(tmp_path, monkeypatch):
     with pytest.raises(MeasureError, match="ngspice failed"):
         device_run(tmp_path / "model", monkeypatch, "pair_m1", model=True, changes=[(" xma40\n", " xma40 xma41\n")])
+
+
+@pytest.mark.parametrize("text, reason", [("-nan", "gm_ms: printed 0 times"), ("5.48e+01x", "gm_ms: printed 0 times"),
+                                          ("5.48e+01\ngm_ms = 5.50e+01", "gm_ms: printed 2 times")])
+def test_garbled_figure_of_a_run_fails(tmp_path, monkeypatch, text, reason):
+    output = "".join(f"{name} = 1.0\n" for name in device.FIGURES if name != "gm_ms") + f"gm_ms = {text}\n"
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setattr(device, "simulate", lambda *arguments: output)
+    with pytest.raises(MeasureError, match=reason):
+        device.run("pair_m1")
