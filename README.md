@@ -47,7 +47,7 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A last line
 
 The generator sweep, `make sweep`, builds each record of `tests/cases/sweep/`, copies of the landed records with one to three fields moved to the reader's bounds and the strap check's limits, and runs the ring check and `signoff run signoff/sweep.toml --only drc,lvs,pex,lef` on them. Its last line is `SIGNOFF PARTIAL` when every case is clean, as the cases have no benches. The records are written by `tests/cases/sweep/generate.py`.
 
-`make values` gives the value of every passive array and coil at the three corners beside its target. `make characterise` runs the characterisation benches of the pairs and output devices at the three corners, on the schematic and on the extracted netlists, and writes `build/characterise/table.rst`. Neither is part of `make check`.
+`make values` gives the value of every passive array and coil at the three corners beside its target, and `make values VALUED="cap_dc_in res_bias"` of the cells named. `make characterise` runs the characterisation benches of every pair and output device, or of those that `CHARACTERISED` names, at the three corners, on the schematic and on the extracted netlists, and writes `build/characterise/table.rst`. Neither is part of `make check`.
 
 `.ci/run` installs the packages and runs both commands.
 
