@@ -2,6 +2,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK PDK_ROOT
+# views, extractions and the sweep build in parallel, one job a core
+JOBS ?= $(shell nproc)
+MAKEFLAGS += -j$(JOBS)
 
 RECORDS := $(wildcard records/*.yaml)
 CELLS := $(basename $(notdir $(RECORDS)))

@@ -546,6 +546,49 @@ The capacitors' Q is not cross-checked. Magic's extraction with resistance puts 
 
 ``tests/test_passive_values.py`` compares cap_dc_in and res_input at tt with a hand calculation from the SG13G2 Process Specification. For cap_dc_in it is four units of 1.5 fF/um2 over 9.6 by 9.6 um and 40 aF/um over the perimeter, 559.10 fF, and for res_input two in parallel of 260 ohm/sq over 2.65 um by 2.006 um plus 35 ohm um at each end, 189.23 ohm. The schematic must agree within 0.5 percent, and the netlist that ``signoff extract`` writes within 5 percent for the capacitor and 2 percent for the resistor. The same unit with its width and length swapped gives 111.10 ohm, which the test also tells apart.
 
+Generator sweep
+---------------
+
+Each generator is held clean over the reader's whole range by a fixed sweep, ``tests/cases/sweep/``, of copies of the landed records with one to three fields moved. For every kind it holds each bounded size at its least and greatest value, currents from 1 uA to the most that the strap check and the geometry allow, odd and even finger, unit, row and turn counts, and the five records of review case V1. A capacitor or resistor array's target follows its moved sizes. ``tests/cases/sweep/generate.py`` writes the records, and ``tests/test_sweep.py`` holds them to it and holds the coverage of each bound.
+
+``make sweep``, part of ``make check``, builds the 100 cases under ``build/sweep/``, runs the ring check on each and then ``signoff run signoff/sweep.toml --only drc,lvs,pex,lef``. The cell list ``signoff/sweep.cells.toml`` is written by ``make config`` as the primitives' is. On commit 4dfed14 (``make -j8 sweep``, 5 min 19 s on 8 cores) every case passes the ring check, drc passes 100 of 100 cells, pex 100 of 100 and lef 300 of 300 items, and lvs 199 of 200 items, with the one open case below.
+
+Where a record that the reader takes cannot be drawn, the build stops with the reason and writes nothing. The cases below stand in ``tests/cases/sweep/refused/``, and ``tests/test_sweep.py`` holds each refusal's words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 36 34
+
+   * - case
+     - moved
+     - refused because
+   * - isolated_nmos_width_least, isolated_nmos_width_one
+     - fingers of 0.3 and 1.37 um
+     - the source and drain pads need 1.38 um
+   * - mirror_1to20_width_least, mirror_1to20_width_short
+     - fingers of 0.3 and 1.47 um
+     - the via pads need 1.48 um
+   * - m2_device_width_least, m2_device_width_short
+     - fingers of 0.3 and 0.42 um
+     - the stripe pads hold M1.d's 0.09 um2 from 0.43 um
+   * - pair_m1_width_least
+     - fingers of 0.3 um
+     - no room for the drain vias beside the source strap
+   * - pair_m1_current_greatest
+     - 14.4 mA a side in fingers of 4 um
+     - the 7.2 um source strap is wider than the fingers
+   * - pair_m1_units_odd_overloaded
+     - three cells of two fingers a side at 5 mA
+     - each drain stripe would carry 1.667 mA
+   * - cap_dc_in_current_greatest
+     - 100 mA
+     - the 30 um Metal5 bus carries 60 mA
+   * - res_input_width_overloaded, res_input_current_greatest
+     - 0.5 um units at 1 mA, 2 um units at 4.8 mA
+     - the rppd PCell's contacts carry 0.3 mA each
+
+One case is open. The kit's KLayout LVS deck, which signoff runs for each coil, reads coil_input_turns_greatest, 36 turns of 2 um that the PCell draws 45.53 um across, as 46.44 um. The error grows by 0.026 um a turn and passes lvs's 1 percent from 24 turns. The row stands in ``signoff/pending`` as a fault of the tool, and ``tests/test_spiral.py`` measures the drawn diameter in its place.
+
 Ring check
 ----------
 

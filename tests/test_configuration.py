@@ -142,7 +142,9 @@ def test_new_record_is_judged_without_other_edits(tmp_path):
     assert "cell: pair_pmos\n" in text and "  fingers: 4\n" in text
     text = text.replace("cell: pair_pmos\n", "cell: pair_pmos_wide\n").replace("  fingers: 4\n", "  fingers: 6\n")
     (project / "records" / "pair_pmos_wide.yaml").write_text(text)
-    environment = dict(os.environ, PYTHON_EXE=sys.executable)
+    # the scratch make runs on its own, not as a job of a make that runs the tests
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    environment["PYTHON_EXE"] = sys.executable
 
     def make(*targets):
         return subprocess.run(["make", "--no-print-directory", *targets], cwd=project, env=environment,

@@ -101,6 +101,17 @@ def test_inner_diameter_drawn_as_recorded(drawn):
     assert measured >= records.minimum_inner_diameter(data["width"], data["spacing"], data["turns"])
 
 
+def test_many_turns_drawn_at_the_recorded_diameter(tmp_path):
+    # stands in for lvs of the sweep case, where the kit's deck reads d 46.44 um from this coil
+    path = os.path.join(ROOT, "tests", "cases", "sweep", "coil_input_turns_greatest.yaml")
+    data = records.read(path)
+    build.build(path, str(tmp_path), ["gds"])
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "coil_input_turns_greatest.gds"))
+    assert data["turns"] == 36
+    assert inner_diameter(layout, layout.top_cell()) == pytest.approx(data["inner_diameter"], abs=DRAWN_TOLERANCE)
+
+
 # the PCell raises a smaller d to inductor_minD; asked for 1 um it draws that minimum
 MINIMUM_CASES = [("inductor2", 2.0, 2.1, 1), ("inductor2", 2.0, 2.1, 2), ("inductor2", 10.0, 2.1, 2),
                  ("inductor2", 8.3, 2.7, 2), ("inductor2", 5.0, 3.0, 3), ("inductor2", 29.99, 2.1, 1),
