@@ -8,7 +8,7 @@ MAKEFLAGS += -j$(JOBS)
 
 RECORDS := $(wildcard records/*.yaml)
 CELLS := $(basename $(notdir $(RECORDS)))
-SOURCES := $(wildcard rfprimitives/*.py)
+SOURCES := $(wildcard rfprimitives/*.py rfprimitives/*/*.py)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
@@ -23,8 +23,6 @@ SWEEP_CELLS := $(basename $(notdir $(SWEEP_RECORDS)))
 SWEEP_COILS := $(basename $(notdir $(shell grep -l '^kind: *\(spiral_inductor\|coil_pair\)' $(SWEEP_RECORDS) /dev/null)))
 SWEEP_VIEWS := $(SWEEP_CELLS:%=build/sweep/gds/%.gds) $(SWEEP_CELLS:%=build/sweep/netlist/%.spice) \
                $(SWEEP_CELLS:%=build/sweep/lef/%.lef) $(SWEEP_COILS:%=build/sweep/extracted/%.spice)
-# the generated cell lists of the sign-off configurations
-CONFIGURATION := python -m rfprimitives.configuration
 
 .PHONY: all gds netlist lef models extracted couplings config config-check sweep cell test ring-check signoff check \
         characterise values clean
@@ -50,8 +48,8 @@ build/lef/%.lef: records/%.yaml $(SOURCES)
 $(foreach view,gds/%.gds netlist/%.spice lef/%.lef extracted/%.spice,$(PAIRS:%=build/$(view))): $(RECORDS)
 
 # the inductor2 and inductor3 pi models that signoff reads through spice.include
-build/models/inductors.lib: rfprimitives/inductor_model.py rfprimitives/technology.py
-	$(PYTHON_EXE) -m rfprimitives.inductor_model --lib $@
+build/models/inductors.lib: rfprimitives/models/inductor_model.py rfprimitives/layout/technology.py
+	$(PYTHON_EXE) -m rfprimitives.models.inductor_model --lib $@
 
 extracted: $(EXTRACTED)
 
@@ -78,7 +76,7 @@ build/sweep/lef/%.lef: tests/cases/sweep/%.yaml $(SOURCES)
 	$(PYTHON_EXE) -m rfprimitives.build $< --out build/sweep --views lef
 
 build/sweep/extracted/%.spice: build/sweep/gds/%.gds tests/cases/sweep/%.yaml $(SOURCES)
-	$(PYTHON_EXE) -m rfprimitives.coil_extraction $< --record tests/cases/sweep/$*.yaml --out $@ \
+	$(PYTHON_EXE) -m rfprimitives.extraction.coil_extraction $< --record tests/cases/sweep/$*.yaml --out $@ \
 	  --run build/sweep/coil_extraction/$*
 
 # a coil pair of the sweep draws coils of the project's records
@@ -88,7 +86,7 @@ $(SWEEP_COILS:%=build/sweep/gds/%.gds): $(RECORDS)
 sweep: $(SWEEP_VIEWS) models
 	@status=0; \
 	for gds in $(SWEEP_CELLS:%=build/sweep/gds/%.gds); do \
-	  $(PYTHON_EXE) -m rfprimitives.ring_check $$gds >/dev/null || { $(PYTHON_EXE) -m rfprimitives.ring_check $$gds; status=1; }; \
+	  $(PYTHON_EXE) -m rfprimitives.checks.ring_check $$gds >/dev/null || { $(PYTHON_EXE) -m rfprimitives.checks.ring_check $$gds; status=1; }; \
 	done; \
 	signoff run signoff/sweep.toml --only drc,lvs,pex,lef || status=1; \
 	exit $$status
@@ -106,19 +104,19 @@ cell:
 	  --out build/cell/$$name/cells.toml >/dev/null && \
 	printf 'include = ["signoff/primitives.limits.toml", "build/cell/%s/cells.toml"]\nname = "cell_%s"\n\n[spice]\ninclude = ["build/models/inductors.lib"]\n' \
 	  $$name $$name > build/cell/$$name/signoff.toml && \
-	$(PYTHON_EXE) -m rfprimitives.ring_check build/gds/$$name.gds && \
+	$(PYTHON_EXE) -m rfprimitives.checks.ring_check build/gds/$$name.gds && \
 	signoff run build/cell/$$name/signoff.toml --only drc,lvs,pex,lef
 
 build/extracted/%.spice: build/gds/%.gds records/%.yaml $(SOURCES)
-	$(PYTHON_EXE) -m rfprimitives.coil_extraction $< --record records/$*.yaml --out $@ --run build/coil_extraction/$*
+	$(PYTHON_EXE) -m rfprimitives.extraction.coil_extraction $< --record records/$*.yaml --out $@ --run build/coil_extraction/$*
 
 # coupling lines between the coils of each cell, on the names inside the bench's XDUT instance
 COUPLING_PREFIX ?= XDUT
 couplings: $(CELLS:%=build/couplings/%.spice)
 
-build/couplings/%.spice: build/gds/%.gds rfprimitives/partial_inductance.py rfprimitives/couplings.py \
-                         rfprimitives/inductor_model.py
-	$(PYTHON_EXE) -m rfprimitives.couplings $< --cell $* --prefix $(COUPLING_PREFIX) --out $@
+build/couplings/%.spice: build/gds/%.gds rfprimitives/models/partial_inductance.py rfprimitives/models/couplings.py \
+                         rfprimitives/models/inductor_model.py
+	$(PYTHON_EXE) -m rfprimitives.models.couplings $< --cell $* --prefix $(COUPLING_PREFIX) --out $@
 
 test:
 	$(PYTHON_EXE) -m pytest tests -q -p no:cacheprovider
@@ -126,7 +124,7 @@ test:
 # guard rings round every device and shield rings round every coil
 ring-check: $(GDS)
 	@status=0; for gds in $(GDS); do \
-	  $(PYTHON_EXE) -m rfprimitives.ring_check $$gds || status=1; \
+	  $(PYTHON_EXE) -m rfprimitives.checks.ring_check $$gds || status=1; \
 	done; exit $$status
 
 # both runs go on to the end, so that each prints its open items

@@ -30,6 +30,7 @@ from passive_value import MeasureError, figure, signoff_paths, simulate
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from rfprimitives import netlist, records  # noqa: E402
+from rfprimitives.cells import kinds  # noqa: E402
 
 RECORDS = os.path.join(ROOT, "records")
 
@@ -293,7 +294,7 @@ def read_record(cell, folder=RECORDS):
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
     try:
-        return records.read(path)
+        return kinds.read(path)
     except records.RecordError as error:
         raise MeasureError(str(error)) from None
 

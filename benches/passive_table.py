@@ -20,7 +20,7 @@ from characterise import CORNERS, CharacteriseError, cells_in, given, load, read
 
 # the coils' hand figures come from the library's model
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from rfprimitives import inductor_model  # noqa: E402
+from rfprimitives.models import inductor_model  # noqa: E402
 
 # figure, its words in the table, decimals
 CAP_FIGURES = (("capacitance_pf", "C at 5.25 GHz (pF)", 4), ("q", "Q at 5.25 GHz", 0))

@@ -4,7 +4,7 @@ Own extraction of coil cells
 Design
 ------
 
-Magic cannot extract an inductor, since the spiral is one piece of metal between its terminals, and signoff's own extraction of a cell that holds a coil stops with a request for the project's netlist. ``rfprimitives.coil_extraction`` writes that netlist, and the cell's ``extracted`` key in the sign-off configuration names it. The script works in four steps.
+Magic cannot extract an inductor, since the spiral is one piece of metal between its terminals, and signoff's own extraction of a cell that holds a coil stops with a request for the project's netlist. ``rfprimitives.extraction.coil_extraction`` writes that netlist, and the cell's ``extracted`` key in the sign-off configuration names it. The script works in four steps.
 
 #. It reads the cell's GDS, drops the net labels of the cells below the top cell as signoff does, and flattens it.
 #. It removes everything inside each IND marker on every layer. A shape that crosses the marker's edge keeps its part outside, so each coil leaves its stubs behind, with the port labels that the cell draws on them.
@@ -18,7 +18,7 @@ Usage
 
 .. code-block:: none
 
-   python -m rfprimitives.coil_extraction build/gds/CELL.gds --record records/CELL.yaml \
+   python -m rfprimitives.extraction.coil_extraction build/gds/CELL.gds --record records/CELL.yaml \
        --out build/extracted/CELL.spice [--run FOLDER] [--magic magic]
 
 ``make extracted`` writes ``build/extracted/CELL.spice`` for every record of kind ``spiral_inductor`` or ``coil_pair``, and ``make signoff`` builds them first. Magic runs in ``build/coil_extraction/CELL/``, which the script empties first and which keeps the copy without the coils, the Tcl script, Magic's log, its ``.ext`` file and its netlist. The script writes the netlist through a temporary file, so a failed run leaves any older netlist as it was.
@@ -73,7 +73,7 @@ Netlist
    * - ``RL1_T_substrate``, ``CL1_T_substrate``
      - substrate resistance and capacitance from ``L1_T_substrate`` to the substrate
 
-The oxide and substrate network comes from ``shunt_network`` of ``rfprimitives.inductor_model``, which gives the values of the model's subcircuit with ``shunt=1`` (manual Inductor model). It is split over the terminals as a pi section, half at LA and half at LB, and for the centre-tapped coil as two pi sections, a quarter at LA and at LB and half at LC. A coil that the model refuses, such as one under the PCell's least inner diameter, stops the script.
+The oxide and substrate network comes from ``shunt_network`` of ``rfprimitives.models.inductor_model``, which gives the values of the model's subcircuit with ``shunt=1`` (manual Inductor model). It is split over the terminals as a pi section, half at LA and half at LB, and for the centre-tapped coil as two pi sections, a quarter at LA and at LB and half at LC. A coil that the model refuses, such as one under the PCell's least inner diameter, stops the script.
 
 Failures
 --------
@@ -122,7 +122,7 @@ Tests
 
 ``tests/test_coil_extraction.py`` draws a made-up coil cell. The coil is a TopMetal2 bar between two TopMetal2 stubs, or three for the centre-tapped form, that leave the IND marker at its lower edge. The PCell's part sits in a cell of its own with the terminal names on the marker's edge and the PCell's text of its sizes, and the top cell carries the stubs out to their labels and a Metal1 shield ring cut once and labelled VSS. The tests check that the coil goes back between the right nets for both PCells, for a copy placed mirrored whose stubs carry swapped labels, and for the kit's own inductor2 of two turns and inductor3 of four turns with their stubs drawn on. They check that the copy holds nothing inside the marker, and that the shunt branches stand at the top level with the model's values, ending on ``substrate`` with the ring's capacitance kept when the substrate is untied and on VSS under a ptap. Every case of the table above stops the script, the Magic cases through a stand-in executable that fails, stops early, writes no netlist, writes a netlist of another technology or one that lost a device, or an ``.ext`` file without its technology or substrate, and the same stand-in with a readable netlist passes.
 
-A second calculation holds the split between the model and the cell's top level. An ngspice run at 5.25 GHz, with the kit's ``.spiceinit`` and the model library that ``rfprimitives.inductor_model`` writes, takes Y11 and Y21 of the own netlist of the made-up cell, and of the same netlist with the top-level branches left out and ``shunt=1`` on the coil. The two agree within one part in a million for both PCells. The same netlist without the branches and with ``shunt=0`` moves Y11 by more than a hundred times that, so the comparison sees a lost branch.
+A second calculation holds the split between the model and the cell's top level. An ngspice run at 5.25 GHz, with the kit's ``.spiceinit`` and the model library that ``rfprimitives.models.inductor_model`` writes, takes Y11 and Y21 of the own netlist of the made-up cell, and of the same netlist with the top-level branches left out and ``shunt=1`` on the coil. The two agree within one part in a million for both PCells. The same netlist without the branches and with ``shunt=0`` moves Y11 by more than a hundred times that, so the comparison sees a lost branch.
 
 Results
 -------

@@ -4,7 +4,7 @@ Coil coupling
 Design
 ------
 
-Two coils of the driver couple through their fields, and a coupling of 0.02 between the input and the load coils moves the input reflection by several dB (second review, case S2). A coupling of the wrong sign moves it the other way while every other test still passes (Design review of the architecture, case N2). ``rfprimitives.partial_inductance`` therefore computes the signed mutual inductance of the coils as they are drawn and placed, and ``rfprimitives.couplings`` writes it as ngspice coupling lines for the benches to include.
+Two coils of the driver couple through their fields, and a coupling of 0.02 between the input and the load coils moves the input reflection by several dB (second review, case S2). A coupling of the wrong sign moves it the other way while every other test still passes (Design review of the architecture, case N2). ``rfprimitives.models.partial_inductance`` therefore computes the signed mutual inductance of the coils as they are drawn and placed, and ``rfprimitives.models.couplings`` writes it as ngspice coupling lines for the benches to include.
 
 Each coil is read from the layout as the centre lines of its metal, ordered along the current from LA to LB. The inductance of a path is the sum of the partial self inductances of its segments and the partial mutual inductances of every pair of segments (Ruehli, Inductance Calculations in a Complex Integrated Circuit Environment). The mutual inductance of two coils is the sum over all pairs of their segments. Both sums are taken at DC, with the current spread evenly over each conductor.
 
@@ -51,7 +51,7 @@ A path is taken in the direction of its current, from LA to LB. A positive mutua
 Coupling lines
 --------------
 
-``python -m rfprimitives.couplings FILE.gds --out FILE [--cell NAME] [--prefix XDUT] [--inductance model|segments]`` reads the coils of a placed layout and writes one line for each pair of series elements in different coils.
+``python -m rfprimitives.models.couplings FILE.gds --out FILE [--cell NAME] [--prefix XDUT] [--inductance model|segments]`` reads the coils of a placed layout and writes one line for each pair of series elements in different coils.
 
 ::
 
@@ -59,7 +59,7 @@ Coupling lines
 
 ngspice 45 names an element inside subcircuit instances by its type letter, a dot, the instance path and the element, joined by dots and in any case, such as ``L.XDUT.XL1.LS`` for LS inside XL1 inside XDUT. This was found by a deck of two 1 nH elements in two instances of one subcircuit, run with each form of name. ``L.XL1.LS`` and ``L.XDUT.XL1.LS`` coupled the elements, and V2 / (j w I1) was 0.1 nH for a factor of 0.1. ``XL1.LS`` and ``LXL1.LS``, and ``L.XL1.LS`` for an element inside XDUT, ended in the fatal error "coupling to non-existent inductor". ngspice then still printed a figure from an empty netlist and exited with status 1, so a bench must take any ngspice error as a failed run.
 
-The coupling factor is k = M / sqrt(L1 L2). With ``--inductance model``, the default, L1 and L2 are the series elements as the model holds them, from ``rfprimitives.inductor_model`` with the w, s, d and nr_r of the PCell's parameter label in each marker's box. The PCell puts that label on the marker's left edge at a height of its own, which lies just outside the slanted edge for some sizes, as for coil_load_ct. The simulated mutual inductance is then the segment sum's, although the model's inductance is the current sheet's. ``--inductance segments`` divides by the segment sums instead. A factor of 1 or more in size stops the command. The two halves of one inductor3 are coupled inside the model and get no line.
+The coupling factor is k = M / sqrt(L1 L2). With ``--inductance model``, the default, L1 and L2 are the series elements as the model holds them, from ``rfprimitives.models.inductor_model`` with the w, s, d and nr_r of the PCell's parameter label in each marker's box. The PCell puts that label on the marker's left edge at a height of its own, which lies just outside the slanted edge for some sizes, as for coil_load_ct. The simulated mutual inductance is then the segment sum's, although the model's inductance is the current sheet's. ``--inductance segments`` divides by the segment sums instead. A factor of 1 or more in size stops the command. The two halves of one inductor3 are coupled inside the model and get no line.
 
 A coil's instance name is the value of gds property 1 on the instances that place it, joined by dots from the top. An instance without the property is XL1, as the schematic writes a lone coil, and two coils of one name stop the command. The prefix is the instance path of the layout's cell in the bench. ``make couplings`` writes ``build/couplings/CELL.spice`` for every cell with the prefix XDUT, which every bench uses for its cell. A cell with fewer than two coils gets a file of comments alone.
 
@@ -149,7 +149,7 @@ Inductance of one coil
 
 The segment sum of a drawn coil lies below the current-sheet value, by 4.8 to 6.3 percent for the coils below. Without the TopMetal1 leads from the terminals into the turns, which the current sheet does not hold, it lies 7 to 9 percent below. The sum itself is not the cause. It agrees with Maxwell's and Grover's closed forms and with the circular loop above, it moves by 0.03 percent from four to eight filaments across the width, and the two-turn coil of 150 um taken as two concentric circular rings of its turns' areas, each ring's self inductance from the loop formula above and Maxwell's mutual inductance between them, gives 1.231 nH against 1.232 nH from its segments without the leads. The current-sheet expression is a fit whose error Mohan et al. give as typically 2 to 3 percent over their design space. These coils are hollow, with fill ratios (d_out - d_in) / (d_out + d_in) of 0.095 to 0.23, at the edge of it.
 
-The tolerance between the two is therefore 8 percent, for coils with the TopMetal1 leads of the PCell. It holds the 6.3 percent of the narrowest coil with room for the sum's own error of under 0.5 percent, and it still fails a factor in the wrong place of either calculation. The figures come from ``python -m rfprimitives.partial_inductance`` at commit 1c1a8a6.
+The tolerance between the two is therefore 8 percent, for coils with the TopMetal1 leads of the PCell. It holds the 6.3 percent of the narrowest coil with room for the sum's own error of under 0.5 percent, and it still fails a factor in the wrong place of either calculation. The figures come from ``python -m rfprimitives.models.partial_inductance`` at commit 1c1a8a6.
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +198,7 @@ The inductor3 of four turns, coil_load_ct's size, splits into halves of 1.0857 a
 Coupling of the driver's coils
 ------------------------------
 
-The driver's input coil is two inductor2 halves near 1.3 nH and its load coil two halves near 1.98 nH, each of two turns of 10 um at 2.1 um spacing, with inner diameters of 146.66 and 209.48 um. Their IND markers are 250.9 and 313.7 um across, so the markers touch at a centre distance of 282.3 um. The table gives one input half beside one load half, centre beside centre with both sets of leads on the same side, from ``python -m rfprimitives.partial_inductance inductor2,10,2.1,146.66,2 inductor2,10,2.1,209.48,2 --distance 300 400`` at commit 1c1a8a6. The coupling factor divides by the segment sums, 1.2284 and 1.8698 nH. Divided by the model's 1.300 and 1.980 nH, as the coupling file does, it is about 5.5 percent smaller.
+The driver's input coil is two inductor2 halves near 1.3 nH and its load coil two halves near 1.98 nH, each of two turns of 10 um at 2.1 um spacing, with inner diameters of 146.66 and 209.48 um. Their IND markers are 250.9 and 313.7 um across, so the markers touch at a centre distance of 282.3 um. The table gives one input half beside one load half, centre beside centre with both sets of leads on the same side, from ``python -m rfprimitives.models.partial_inductance inductor2,10,2.1,146.66,2 inductor2,10,2.1,209.48,2 --distance 300 400`` at commit 1c1a8a6. The coupling factor divides by the segment sums, 1.2284 and 1.8698 nH. Divided by the model's 1.300 and 1.980 nH, as the coupling file does, it is about 5.5 percent smaller.
 
 .. list-table::
    :header-rows: 1
@@ -217,7 +217,7 @@ The driver's input coil is two inductor2 halves near 1.3 nH and its load coil tw
      - -8.26, -0.0055
      - +8.26, +0.0055
 
-At 300 um the coupling is three quarters of the 0.02 of case S2, so the driver's floor plan sets whether it matters. The two 1.3 nH input halves beside each other give -21.22 pH with their markers touching at 250.9 um, -18.52 pH at 260 um and -11.04 pH at 300 um wound alike, which agrees with the -21 pH of review case N2 at the closest spacing. These are from ``python -m rfprimitives.partial_inductance inductor2,10,2.1,146.66,2 inductor2,10,2.1,146.66,2 --distance 250.9 260 300`` at commit 1c1a8a6.
+At 300 um the coupling is three quarters of the 0.02 of case S2, so the driver's floor plan sets whether it matters. The two 1.3 nH input halves beside each other give -21.22 pH with their markers touching at 250.9 um, -18.52 pH at 260 um and -11.04 pH at 300 um wound alike, which agrees with the -21 pH of review case N2 at the closest spacing. These are from ``python -m rfprimitives.models.partial_inductance inductor2,10,2.1,146.66,2 inductor2,10,2.1,146.66,2 --distance 250.9 260 300`` at commit 1c1a8a6.
 
 Test cell of two coils
 ----------------------

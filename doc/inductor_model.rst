@@ -1,7 +1,7 @@
 Inductor model
 ==============
 
-The kit has no model for its inductor2 and inductor3 spirals, and Magic cannot extract one, so the project writes its own pi model. ``rfprimitives/inductor_model.py`` computes every value in Python and writes the SPICE library ``build/models/inductors.lib`` (``make models``, also built by ``make``), which signoff reads through ``spice.include``. The library repeats each expression of the Python model in SPICE, so that a bench and the Python figures agree.
+The kit has no model for its inductor2 and inductor3 spirals, and Magic cannot extract one, so the project writes its own pi model. ``rfprimitives/models/inductor_model.py`` computes every value in Python and writes the SPICE library ``build/models/inductors.lib`` (``make models``, also built by ``make``), which signoff reads through ``spice.include``. The library repeats each expression of the Python model in SPICE, so that a bench and the Python figures agree.
 
 Design
 ------
@@ -52,7 +52,7 @@ L = mu0 n^2 d_avg c1 / 2 (ln(c2 / rho) + c3 rho + c4 rho^2),
 
 with d_avg and rho the mean and the fill ratio of the inner and outer diameters above. It holds neither the leads nor the crossings. inductor3 splits it into two halves. Each half holds one side of every turn, so it is taken as a spiral of n/2 turns at twice the pitch whose centre lines lie midway between the coil's turns, from d + p to d_out - p. Its current-sheet value is L_half, and the mutual inductance is M = (L - 2 L_half) / 2, so that LA to LB sees L. A sum of partial inductances of centre-line filaments, without the crossings and leads, run once outside the project on five inductor3 sizes of two to six turns, gave k within 0.03 of this split (0.59 against 0.57 for two turns, 0.74 against 0.77 for four).
 
-The inductance is compared with the sum of the partial inductances of the drawn segments, which ``rfprimitives.partial_inductance`` takes from the PCell as drawn (Coil coupling, Inductance of one coil). The segment sum lies 4.8 to 6.3 percent below the current sheet for the six coils of that section, and 5.5, 5.6 and 4.8 percent below the model for coil_input, coil_load and coil_load_ct in a run at commit 7521429. ``test_model_against_segment_sum`` in ``tests/test_partial_inductance.py`` holds the model's inductance of each coil record within 8 percent of its segment sum, the bound that section sets out. For the four turns of coil_load_ct the segment sums give halves of 1.085 and 1.086 nH with k = 0.736, against 1.119 nH and 0.769 from the split above. No test holds the split to the segment sums.
+The inductance is compared with the sum of the partial inductances of the drawn segments, which ``rfprimitives.models.partial_inductance`` takes from the PCell as drawn (Coil coupling, Inductance of one coil). The segment sum lies 4.8 to 6.3 percent below the current sheet for the six coils of that section, and 5.5, 5.6 and 4.8 percent below the model for coil_input, coil_load and coil_load_ct in a run at commit 7521429. ``test_model_against_segment_sum`` in ``tests/test_partial_inductance.py`` holds the model's inductance of each coil record within 8 percent of its segment sum, the bound that section sets out. For the four turns of coil_load_ct the segment sums give halves of 1.085 and 1.086 nH with k = 0.736, against 1.119 nH and 0.769 from the split above. No test holds the split to the segment sums.
 
 Series resistance
 -----------------
@@ -190,7 +190,7 @@ Lengths are in um, as in the records.
 Results
 -------
 
-The figures below are for the geometries of the records ``coil_input``, ``coil_load`` and ``coil_load_ct``, all with s = 2.1 um, from ``python -m rfprimitives.inductor_model --coil ...`` at 531a2b9. Q is w L / R at 5.25 GHz, port Q holds the substrate loss as well, and each pair gives the lower and the upper bound. C_ox is 40.08, 53.52 and 54.75 fF, and the self-resonance with LB and the substrate grounded is 43.7, 30.7 and 26.5 GHz, at every temperature and either bound.
+The figures below are for the geometries of the records ``coil_input``, ``coil_load`` and ``coil_load_ct``, all with s = 2.1 um, from ``python -m rfprimitives.models.inductor_model --coil ...`` at 531a2b9. Q is w L / R at 5.25 GHz, port Q holds the substrate loss as well, and each pair gives the lower and the upper bound. C_ox is 40.08, 53.52 and 54.75 fF, and the self-resonance with LB and the substrate grounded is 43.7, 30.7 and 26.5 GHz, at every temperature and either bound.
 
 .. list-table::
    :header-rows: 1

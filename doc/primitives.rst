@@ -347,12 +347,12 @@ The drain buses are taken from their middle, so each half carries half a side's 
 Tests
 ~~~~~
 
-``tests/test_pair.py`` draws the pair at one and five units a side, with units of two and of four fingers, and both records. On each it finds the side of every gate from the drawn contacts alone, A where the gate's poly meets a contact below the row and B above, and holds the two centroids within 1 nm and a dummy at each end. It holds the generator's account of both sides equal, layer by layer, in route length, cuts and crossings, and a wire added to one side must break that equality. Both records are built and extracted with ``signoff extract`` in a scratch project, and the wiring capacitance of GA against GB and of DA against DB, summed by ``rfprimitives.net_capacitance`` from the extracted capacitors, may differ by at most 2 percent. An odd finger count per unit is refused by the record reader.
+``tests/test_pair.py`` draws the pair at one and five units a side, with units of two and of four fingers, and both records. On each it finds the side of every gate from the drawn contacts alone, A where the gate's poly meets a contact below the row and B above, and holds the two centroids within 1 nm and a dummy at each end. It holds the generator's account of both sides equal, layer by layer, in route length, cuts and crossings, and a wire added to one side must break that equality. Both records are built and extracted with ``signoff extract`` in a scratch project, and the wiring capacitance of GA against GB and of DA against DB, summed by ``rfprimitives.extraction.net_capacitance`` from the extracted capacitors, may differ by at most 2 percent. An odd finger count per unit is refused by the record reader.
 
 Results
 ~~~~~~~
 
-The area and wiring figures below come from ``signoff run signoff/primitives.toml``, run by ``.ci/run`` in a clean clone beside the shared folder on commit b5677eb, on 2026-12-22. The capacitance of each gate and drain comes from ``signoff extract signoff/primitives.toml pair_m1 pair_pmos`` and ``python -m rfprimitives.net_capacitance`` on the same commit. In the same run the stretch row ``pair_offset`` was met at 2.58 mV against 6 mV, and the manual Characterisation gives the bench and its figures.
+The area and wiring figures below come from ``signoff run signoff/primitives.toml``, run by ``.ci/run`` in a clean clone beside the shared folder on commit b5677eb, on 2026-12-22. The capacitance of each gate and drain comes from ``signoff extract signoff/primitives.toml pair_m1 pair_pmos`` and ``python -m rfprimitives.extraction.net_capacitance`` on the same commit. In the same run the stretch row ``pair_offset`` was met at 2.58 mV against 6 mV, and the manual Characterisation gives the bench and its figures.
 
 .. list-table::
    :header-rows: 1
@@ -592,7 +592,7 @@ One case is open. The kit's KLayout LVS deck, which signoff runs for each coil, 
 Ring check
 ----------
 
-``python -m rfprimitives.ring_check FILE.gds`` reads the flattened cell and proves each guard ring closed on its own, because extraction cannot see a broken ring. A ring is closed when its diffusion or well, merged with corner contacts counted as breaks, forms one polygon whose hole holds the gate without touching it. Metal1 over a tie ring is wiring and is not judged, so a cut in it alone is no open ring.
+``python -m rfprimitives.checks.ring_check FILE.gds`` reads the flattened cell and proves each guard ring closed on its own, because extraction cannot see a broken ring. A ring is closed when its diffusion or well, merged with corner contacts counted as breaks, forms one polygon whose hole holds the gate without touching it. Metal1 over a tie ring is wiring and is not judged, so a cut in it alone is no open ring.
 
 .. list-table::
    :header-rows: 1
@@ -1115,7 +1115,7 @@ Design
 
 The cell holds one spiral drawn by the kit's inductor2 PCell, or by inductor3 for a coil with a centre tap, in one Metal1 shield ring. The record gives the PCell, its turns, width, spacing and inner diameter, which are the PCell's nr_r, w, s and d, and the largest DC or RMS RF current in any turn or terminal. The schematic holds one line, ``XL1 LA LB VSS inductor2 w=.. s=.. d=.. nr_r=..`` or ``XL1 LA LC LB VSS inductor3 ...``, in the kit's order of terminals, with the substrate node on the cell's VSS as the kit's LVS wants it. The kit has no model for either PCell, and the project's model gives one subcircuit named after each.
 
-The generator calls the PCell with nr_r as a whole number. Given as text, as ``rfprimitives.kit.pcell`` gives every value, the PCell fails inside and KLayout leaves the cell empty without an error, so the generator stops on an empty PCell. It also stops where the PCell's IND marker differs from the size the record's w, s, d and nr_r give, since a d that the PCell had raised would show there.
+The generator calls the PCell with nr_r as a whole number. Given as text, as ``rfprimitives.layout.kit.pcell`` gives every value, the PCell fails inside and KLayout leaves the cell empty without an error, so the generator stops on an empty PCell. It also stops where the PCell's IND marker differs from the size the record's w, s, d and nr_r give, since a d that the PCell had raised would show there.
 
 .. list-table::
    :header-rows: 1
@@ -1176,7 +1176,7 @@ The stubs, the PCell's TopMetal2 turns and its TopMetal1 leads and underpasses a
 Records
 ~~~~~~~
 
-The inductance is the octagonal current-sheet expression of Mohan et al. (Simple Accurate Expressions for Planar Spiral Inductances), with c1 1.07, c2 2.29, c3 0 and c4 0.19, and the inner and outer diameters that the PCell draws. The outer diameter is d + 2 (nr_r - 1)(s + w + 0.01 um) + 2 w, as each turn outward adds one 10 nm grid step in the PCell's arithmetic. The figures below come from that expression, which ``rfprimitives.inductor_model`` holds, as Passive array values shows beside the extracted ones. The load coils are held to the 1.6 to 3.0 nH drain budget of design review R8, the centre-tapped coil by half its value from LA to LB, 1.98 nH at each drain in the differential mode. Two turns of inductor3 would need a 468 um marker for 3.96 nH, past the reader's 400 um bound, so coil_load_ct has four.
+The inductance is the octagonal current-sheet expression of Mohan et al. (Simple Accurate Expressions for Planar Spiral Inductances), with c1 1.07, c2 2.29, c3 0 and c4 0.19, and the inner and outer diameters that the PCell draws. The outer diameter is d + 2 (nr_r - 1)(s + w + 0.01 um) + 2 w, as each turn outward adds one 10 nm grid step in the PCell's arithmetic. The figures below come from that expression, which ``rfprimitives.models.inductor_model`` holds, as Passive array values shows beside the extracted ones. The load coils are held to the 1.6 to 3.0 nH drain budget of design review R8, the centre-tapped coil by half its value from LA to LB, 1.98 nH at each drain in the differential mode. Two turns of inductor3 would need a 468 um marker for 3.96 nH, past the reader's 400 um bound, so coil_load_ct has four.
 
 .. list-table::
    :header-rows: 1
@@ -1226,7 +1226,7 @@ The inductance is the octagonal current-sheet expression of Mohan et al. (Simple
 Tests
 ~~~~~
 
-``tests/test_spiral.py`` builds the three records and holds each drawing to its record. The IND marker is as wide and as high as ``rfprimitives.records.marker_size`` gives. On the horizontal line through the marker's centre the TopMetal2 crosses as many times on each side as the record has turns, each crossing as wide as the coil and each gap the spacing and 10 nm. The inner diameter measured there equals the record's within 2 nm and is no less than the PCell's minimum. ``rfprimitives.records.minimum_inner_diameter``, the kit's ``inductor_minD``, is held to the PCell's drawing at nine sizes of both PCells, from one to six turns, 2 to 29.99 um wide and 2.1 to 3 um apart: asked for 1 um, the PCell draws that minimum within 2 nm, and 10 nm above it, it draws what was asked.
+``tests/test_spiral.py`` builds the three records and holds each drawing to its record. The IND marker is as wide and as high as ``rfprimitives.cells.spiral.marker_size`` gives. On the horizontal line through the marker's centre the TopMetal2 crosses as many times on each side as the record has turns, each crossing as wide as the coil and each gap the spacing and 10 nm. The inner diameter measured there equals the record's within 2 nm and is no less than the PCell's minimum. ``rfprimitives.cells.spiral.minimum_inner_diameter``, the kit's ``inductor_minD``, is held to the PCell's drawing at nine sizes of both PCells, from one to six turns, 2 to 29.99 um wide and 2.1 to 3 um apart: asked for 1 um, the PCell draws that minimum within 2 nm, and 10 nm above it, it draws what was asked.
 
 The test requires one Metal1 piece outside the marker, with no hole, round the marker, and one gap where the closed ring would lie, 5 um wide on the upper side, clear of TopMetal1 and TopMetal2. It requires one ptap tie, the cell's only Activ, with every contact inside it, under the ring, no Via1 to TopVia1 anywhere, and one VSS label on Metal1 over the tie. Each of LA, LB and LC is labelled once, on the metal of its PCell terminal, below the marker, on a stub that reaches the marker's edge and meets its own terminal's pin and no other. The LEF pins lie on TopMetal1, TopMetal2 and Metal1, and TopMetal2 stands in the obstructions. The ring check passes on each built cell and finds a closed Metal1 loop in a copy of each with the gap filled.
 

@@ -4,7 +4,7 @@ Records
 Design
 ------
 
-Each cell is built from one YAML sizing record in ``records/``, a mapping whose ``kind`` selects the schema and whose ``kit`` must name ihp-sg13g2. The reader ``rfprimitives.records.read`` loads the file with a safe loader that refuses a key given twice and a list or mapping given as a key. It then checks ``kind`` and ``kit``, every field of the schema in order, the cell name against the file name, and for a mirror the split of its output units and the fingers of each drawn device. The first fault stops the reader with a ``RecordError`` that names the file, the key and the reason. A record that passes holds only sizes and counts within the bounds below, so the build never starts on a size the kit's PCells do not cover.
+Each cell is built from one YAML sizing record in ``records/``, a mapping whose ``kind`` selects the schema and whose ``kit`` must name ihp-sg13g2. The reader ``rfprimitives.cells.kinds.read`` loads the file with a safe loader that refuses a key given twice and a list or mapping given as a key. It then checks ``kind`` and ``kit``, every field of the kind's schema in order, the cell name against the file name, and for a mirror the split of its output units and the fingers of each drawn device. The first fault stops the reader with a ``RecordError`` that names the file, the key and the reason. Each kind's fields and its checks across fields stand in its own cell module, ``rfprimitives/cells/KIND.py``, beside the drawing, and ``rfprimitives/records.py`` holds only what every record shares, the reading, the numbers and units and the field checks. A record that passes holds only sizes and counts within the bounds below, so the build never starts on a size the kit's PCells do not cover.
 
 Lengths are in um on the library's 10 nm grid, currents in amperes, capacitance targets in farads and resistance targets in ohms. Every size has an upper bound. Where the kit states a range, the bound is the kit's. Where it states none, the bound lies well past anything a driver of this kind needs and serves to catch a figure written in the wrong unit or with stray digits.
 
@@ -398,9 +398,9 @@ The PCell itself draws whatever it is given, so the reader holds each record to 
    * - inductor3 with an even number of turns
      - three turns break TM2.b, and the kit's Magic setup also takes only an even count
    * - inner diameter at least ``inductor_minD`` of the width, spacing and turns
-     - the PCell raises a smaller d to that minimum without a word and labels the value asked for, so the layout and the schematic would differ. ``rfprimitives.records.minimum_inner_diameter`` is the kit's ``inductor_minD`` of the sg13g2_pycell_lib utility functions on the PCell's 5 nm grid, and the spiral tests hold it to the PCell's drawing at nine sizes of both PCells
+     - the PCell raises a smaller d to that minimum without a word and labels the value asked for, so the layout and the schematic would differ. ``rfprimitives.cells.spiral.minimum_inner_diameter`` is the kit's ``inductor_minD`` of the sg13g2_pycell_lib utility functions on the PCell's 5 nm grid, and the spiral tests hold it to the PCell's drawing at nine sizes of both PCells
    * - IND marker at most 400 um wide
-     - the driver's area row, 160000 um2, is a square of 400 um. The marker is the outer turn's diameter and 30 um on each side, as ``rfprimitives.records.marker_size`` computes it from the PCell's arithmetic
+     - the driver's area row, 160000 um2, is a square of 400 um. The marker is the outer turn's diameter and 30 um on each side, as ``rfprimitives.cells.spiral.marker_size`` computes it from the PCell's arithmetic
 
 Spiral records refused on these checks read::
 

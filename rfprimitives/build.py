@@ -6,12 +6,10 @@ import argparse
 import os
 import sys
 
-from rfprimitives import (cap_array, coil_pair, devices, files, isolated_nmos, kit, lef, mirror, netlist,
-                          output_device, pair, records, rppd_array, spiral, straps)
+from rfprimitives import lef, netlist, records
+from rfprimitives.cells import kinds
+from rfprimitives.layout import devices, files, kit, straps
 
-GENERATORS = {"cascode_mirror": mirror, "isolated_nmos": isolated_nmos, "common_centroid_pair": pair,
-              "output_device": output_device, "rppd_array": rppd_array, "cap_cmim_array": cap_array,
-              "spiral_inductor": spiral, "coil_pair": coil_pair}
 VIEWS = ("gds", "netlist", "lef")
 SUFFIX = {"gds": ".gds", "netlist": ".spice", "lef": ".lef"}
 # the errors that the command reports without a traceback
@@ -20,14 +18,14 @@ ERRORS = (records.RecordError, straps.StrapError, devices.LayoutError, kit.KitEr
 
 def layout(record):
     kind = record["kind"]
-    if kind not in GENERATORS:
+    if kind not in kinds.KINDS:
         raise records.RecordError(record["cell"], "kind", f"no layout generator for {kind}")
-    return GENERATORS[kind].build(record)
+    return kinds.KINDS[kind].build(record)
 
 
 def build(path, out, views=VIEWS):
     """Make every view first, then write them, so that a failure leaves nothing behind."""
-    record = records.read(path)
+    record = kinds.read(path)
     cell = record["cell"]
     made = {}
     if "gds" in views or "lef" in views:

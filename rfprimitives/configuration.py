@@ -14,7 +14,9 @@ import glob
 import os
 import sys
 
-from rfprimitives import files, netlist, records
+from rfprimitives import netlist, records
+from rfprimitives.cells import kinds
+from rfprimitives.layout import files
 
 # kinds whose cells are extracted with wire resistance
 RESISTIVE = ("cap_cmim_array", "rppd_array")
@@ -42,7 +44,7 @@ def text(folder, build, benches=False, command=None):
     found = []
     for path in record_paths(folder):
         try:
-            found.append(records.read(path))
+            found.append(kinds.read(path))
         except records.RecordError as error:
             raise ConfigurationError(str(error)) from None
     if command is None:

@@ -1,7 +1,7 @@
 """LEF abstract of a drawn cell: its size, a pin on each port's metal, and obstructions."""
 import klayout.db as db
 
-from rfprimitives.technology import LAYERS, METALS
+from rfprimitives.layout.technology import LAYERS, METALS
 
 LEF_LAYERS = {"Metal1": "Metal1", "Metal2": "Metal2", "Metal3": "Metal3", "Metal4": "Metal4", "Metal5": "Metal5",
               "TopMetal1": "TopMetal1", "TopMetal2": "TopMetal2"}

@@ -10,11 +10,10 @@ Usage: python -m rfprimitives.netlist RECORD.yaml OUT.spice
 import argparse
 import sys
 
-from rfprimitives import files, records
+from rfprimitives import records
+from rfprimitives.cells import coil_pair, kinds, mirror, spiral
+from rfprimitives.layout import files
 
-PORTS = {"cascode_mirror": ("IBIAS", "OUT", "VDD", "VSS"), "isolated_nmos": ("D", "G", "VDD", "VSS"),
-         "output_device": ("G", "D", "S", "VDD", "VSS"), "cap_cmim_array": ("TOP", "BOTTOM", "VSS"),
-         "rppd_array": ("A", "B", "VSS")}
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
 
 
@@ -35,21 +34,14 @@ def _transistor(name, drain, gate, source, unit, fingers, units, body="VSS", mod
 
 def ports(record):
     """The cell's ports in the subcircuit's order."""
-    if record["kind"] == "common_centroid_pair":
-        source = ["S"] if record["source"] == "port" else []
-        return ("GA", "GB", "DA", "DB", *source, "VDD", "VSS")
-    if record["kind"] == "spiral_inductor":
-        return (*coil_terminals(record), "VSS")
-    if record["kind"] == "coil_pair":
-        return (*pair_terminals(record), "VSS")
-    if record["kind"] not in PORTS:
+    if record.get("kind") not in kinds.KINDS:
         raise NetlistError(f"{record['cell']}: no netlist for kind {record['kind']}")
-    return PORTS[record["kind"]]
+    return kinds.ports(record)
 
 
 def text(record):
     """The cell's subcircuit as SPICE text."""
-    records.validate(record)
+    kinds.validate(record)
     kind = record["kind"]
     if kind not in WRITERS:
         raise NetlistError(f"{record['cell']}: no netlist for kind {kind}")
@@ -63,7 +55,7 @@ def _mirror(record):
     unit = record["unit"]
     fingers, cascode = unit["fingers"], unit["cascode_fingers"]
     reference = record["reference_units"]
-    half = records.output_units(record) // 2
+    half = mirror.output_units(record) // 2
     resistor = record["bias_resistor"]
     dummies = record["dummies"]
     lines = [
@@ -185,17 +177,6 @@ def _rppd_array(record):
     return lines
 
 
-def coil_terminals(record):
-    """A coil record's terminals in the cell's port order."""
-    return ("LA", "LB", "LC") if record["pcell"] == "inductor3" else ("LA", "LB")
-
-
-def pair_terminals(record):
-    """A coil pair's coil ports in the cell's port order, each coil's terminals with its number."""
-    return tuple(f"{terminal}{number}" for number, coil in enumerate(records.pair_coils(record), start=1)
-                 for terminal in coil_terminals(coil))
-
-
 def _coil_lines(record, name="XL1", suffix=""):
     pcell = record["pcell"]
     # the kit's LVS takes the substrate as the last node, here the cell's VSS
@@ -215,7 +196,7 @@ def _spiral(record):
 
 
 def _coil_pair(record):
-    first, second = records.pair_coils(record)
+    first, second = coil_pair.pair_coils(record)
     lines = [f"* {record['cell']}: {first['cell']} and {second['cell']} side by side, {record['distance']:g} um "
              f"between centres, the second {'mirrored' if record['mirrored'] else 'wound alike'}"]
     # the coupling between them stands in the benches' coupling lines, not here
@@ -241,7 +222,7 @@ def main(argv=None):
     parser.add_argument("out")
     args = parser.parse_args(argv)
     try:
-        write(records.read(args.record), args.out)
+        write(kinds.read(args.record), args.out)
     except (records.RecordError, NetlistError, OSError) as error:
         print(f"netlist: FAIL ({error})")
         return 1

@@ -3,7 +3,8 @@ import os
 import shutil
 import subprocess
 
-from rfprimitives import build, netlist, records
+from rfprimitives import build, netlist
+from rfprimitives.cells.kinds import read
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -18,7 +19,7 @@ def extract(project, cells, parasitics="c"):
     for name in cells:
         path = os.path.join(ROOT, "records", name + ".yaml")
         build.build(path, str(project / "build"), ["gds", "netlist"])
-        ports = " ".join(netlist.ports(records.read(path)))
+        ports = " ".join(netlist.ports(read(path)))
         entries.append(f'[[cell]]\nname = "{name}"\nports = "{ports}"\nparasitics = "{parasitics}"\n')
     names = ", ".join(f'"{name}"' for name in cells)
     (project / "signoff" / "scratch.toml").write_text(

@@ -7,9 +7,12 @@ import sys
 import klayout.db as db
 import pytest
 
-from rfprimitives import build, cap_array, netlist, passives, records, ring_check, straps
-from rfprimitives.devices import LayoutError
-from rfprimitives.technology import LAYERS
+from rfprimitives import build, netlist, records
+from rfprimitives.cells import cap_array, kinds
+from rfprimitives.checks import ring_check
+from rfprimitives.layout import passives, straps
+from rfprimitives.layout.devices import LayoutError
+from rfprimitives.layout.technology import LAYERS
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CAPS = ["cap_dc_in", "cap_dc_out", "cap_bypass", "cap_decap", "cap_feedback"]
@@ -24,7 +27,7 @@ CUTS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Me
 
 
 def record(name):
-    return records.read(os.path.join(ROOT, "records", name + ".yaml"))
+    return kinds.read(os.path.join(ROOT, "records", name + ".yaml"))
 
 
 def variant(name, checked=True, **changes):
@@ -38,7 +41,7 @@ def variant(name, checked=True, **changes):
         data["unit"] = {"width": side, "length": side}
         data["target"] = data["rows"] * data["columns"] * passives.cmim_unit_f(side, side)
     data.update(changes)
-    return records.validate(data) if checked else data
+    return kinds.validate(data) if checked else data
 
 
 def drawn_record(name):
@@ -500,8 +503,8 @@ def least_space_of(project, name):
     """The least MIM space of a record or ring variant drawn by the generator of a project folder, in a process of
     its own."""
     path = os.path.join(ROOT, "records", name.split()[0] + ".yaml")
-    script = ("import sys; from rfprimitives import cap_array, records; "
-              f"data = records.read({path!r}); data['dummy_ring'] = data['dummy_ring'] or {name.endswith(' ringed')}; "
+    script = ("import sys; from rfprimitives.cells import cap_array, kinds; "
+              f"data = kinds.read({path!r}); data['dummy_ring'] = data['dummy_ring'] or {name.endswith(' ringed')}; "
               "layout, top = cap_array.build(data); "
               "print(min(cap_array.nearest_spaces(cap_array.mim_boxes(layout, top))))")
     result = subprocess.run([sys.executable, "-c", script], cwd=project, capture_output=True, text=True, timeout=300,

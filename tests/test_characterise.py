@@ -9,6 +9,7 @@ import sys
 import pytest
 
 from rfprimitives import netlist, records
+from rfprimitives.cells.kinds import read as read_record
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
@@ -46,7 +47,7 @@ DEVICE_FIGURES = {
 CELLS = [("pair_m1", "pair_m1 side A", r"XMA\d+"), ("m2_device", "m2_device", r"XM")]
 
 # side A of pair_m1 as the schematic writes it
-PAIR_CELLS = len(netlist.pair_cells(records.read(os.path.join(RECORDS, "pair_m1.yaml"))))
+PAIR_CELLS = len(netlist.pair_cells(read_record(os.path.join(RECORDS, "pair_m1.yaml"))))
 
 # the schematic tt figures of char_pair.sp and char_output.sp on commit 7521429, each printed to 11 digits
 PAIR_M1_TT = {"gate_v": 5.2985415193e-01, "gm_ms": 5.4828817650e+01, "gds_ms": 2.0649456637e+00,
@@ -83,7 +84,7 @@ def write_runs(runs, views=("schematic",), model_scale=1.0, figures=None):
         devices = PAIR_CELLS if cell == "pair_m1" else 1
         write_log(characterise.run_log(str(runs), "model", characterise.model_bench(cell), "tt"),
                   model_figures(model_scale, devices))
-        netlist.write(records.read(os.path.join(RECORDS, cell + ".yaml")), str(runs / (cell + ".spice")))
+        netlist.write(read_record(os.path.join(RECORDS, cell + ".yaml")), str(runs / (cell + ".spice")))
 
 
 def main(runs, *cells, views=("schematic",)):
@@ -330,7 +331,7 @@ def simulate(tmp_path, deck, cells, seed=None):
     header += [".temp 27", ".param vdd=1.2"]
     for cell in cells:
         path = tmp_path / (cell + ".spice")
-        netlist.write(records.read(os.path.join(RECORDS, cell + ".yaml")), str(path))
+        netlist.write(read_record(os.path.join(RECORDS, cell + ".yaml")), str(path))
         header.append(f".include {path}")
     body = deck.split("\n", 1)[1]
     path = tmp_path / "deck.sp"
@@ -397,7 +398,7 @@ def device_run(folder, monkeypatch, cell, model=False, changes=(), corner=TT):
     header = folder / "header.spice"
     header.write_text(f"* test corner\n.lib {MODELS}/cornerMOSlv.lib {section}\n.temp {temp}\n.param vdd={vdd}\n",
                       encoding="utf-8")
-    path = netlist.write(records.read(os.path.join(RECORDS, cell + ".yaml")), str(folder / (cell + ".spice")))
+    path = netlist.write(read_record(os.path.join(RECORDS, cell + ".yaml")), str(folder / (cell + ".spice")))
     # the kit's .spiceinit finds its compiled models through these
     monkeypatch.setenv("PDK_ROOT", os.path.dirname(KIT))
     monkeypatch.setenv("PDK", "ihp-sg13g2")
@@ -543,7 +544,7 @@ def simulated_runs(tmp_path, monkeypatch, cells, changes=None):
 
 def schematic_devices(cell):
     pattern = dict((name, pattern) for name, _, pattern in CELLS + [("pair_pmos", "", r"XMA\d+")])[cell]
-    return len([line for line in netlist.text(records.read(os.path.join(RECORDS, cell + ".yaml"))).splitlines()
+    return len([line for line in netlist.text(read_record(os.path.join(RECORDS, cell + ".yaml"))).splitlines()
                 if re.match(rf"{pattern}\s", line)])
 
 

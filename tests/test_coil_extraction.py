@@ -8,8 +8,10 @@ import klayout.db as db
 import pytest
 import yaml
 
-from rfprimitives import coil_extraction, inductor_model, spiral
-from rfprimitives.coil_extraction import ExtractionError
+from rfprimitives.cells import spiral
+from rfprimitives.extraction import coil_extraction
+from rfprimitives.extraction.coil_extraction import ExtractionError
+from rfprimitives.models import inductor_model
 
 # a made-up coil cell, in um: the coil is a TopMetal2 bar between two stubs that leave
 # the IND marker at its lower edge, inside a Metal1 shield ring cut once and labelled VSS

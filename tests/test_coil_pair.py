@@ -9,10 +9,13 @@ import klayout.db as db
 import pytest
 import yaml
 
-from rfprimitives import build, coil_extraction, coil_pair, couplings, inductor_model, lef, netlist, records, ring_check
-from rfprimitives import partial_inductance as partial
-from rfprimitives.coil_extraction import ExtractionError
-from rfprimitives.devices import LayoutError
+from rfprimitives import build, lef, netlist, records
+from rfprimitives.cells import coil_pair, kinds, spiral
+from rfprimitives.checks import ring_check
+from rfprimitives.extraction import coil_extraction
+from rfprimitives.extraction.coil_extraction import ExtractionError
+from rfprimitives.layout.devices import LayoutError
+from rfprimitives.models import couplings, inductor_model, partial_inductance as partial
 from rfprimitives.records import RecordError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -26,13 +29,13 @@ LEAST_DISTANCE = 290.53
 
 
 def record():
-    return records.read(RECORD)
+    return kinds.read(RECORD)
 
 
 def variant(**changes):
     data = copy.deepcopy(record())
     data.update(changes)
-    return records.validate(data)
+    return kinds.validate(data)
 
 
 def write_variant(tmp_path, **changes):
@@ -46,7 +49,7 @@ def write_variant(tmp_path, **changes):
 
 def expect_error(path, key, reason):
     with pytest.raises(RecordError) as caught:
-        records.read(path)
+        kinds.read(path)
     assert (caught.value.key, caught.value.path) == (key, path)
     assert reason in caught.value.reason
 
@@ -60,7 +63,7 @@ def built(tmp_path, data=None, name="pair.gds"):
 
 def placed_pair(data):
     """The pair as partial_inductance places two drawn coils, apart from the cell's generator."""
-    first, second = records.pair_coils(data)
+    first, second = coil_pair.pair_coils(data)
     coils = [partial.drawn_coil(coil["pcell"], coil["width"], coil["spacing"], coil["inner_diameter"],
                                 coil["turns"], name=f"XL{number}") for number, coil in enumerate((first, second), 1)]
     return coils[0], partial.side_by_side(coils[0], coils[1], data["distance"], data["mirrored"])
@@ -72,28 +75,28 @@ def test_project_record():
     data = record()
     assert (data["first"], data["second"], data["distance"], data["mirrored"]) == ("coil_input", "coil_load",
                                                                                    300.0, False)
-    first, second = records.pair_coils(data)
+    first, second = coil_pair.pair_coils(data)
     assert (first["cell"], second["cell"]) == ("coil_input", "coil_load")
 
 
 @pytest.mark.parametrize("first, second", [("coil_input", "coil_load"), ("coil_load", "coil_input")])
 def test_least_distance_in_both_orders(tmp_path, first, second):
-    assert records.read(write_variant(tmp_path, first=first, second=second, distance=LEAST_DISTANCE))
+    assert kinds.read(write_variant(tmp_path, first=first, second=second, distance=LEAST_DISTANCE))
     expect_error(write_variant(tmp_path, first=first, second=second, distance=LEAST_DISTANCE - 0.01), "distance",
                  "below 290.530 um, where the shield rings")
 
 
 def test_least_distance_follows_the_markers():
-    first, second = records.pair_coils(record())
-    markers = [records.marker_size(coil["width"], coil["spacing"], coil["inner_diameter"], coil["turns"])
+    first, second = coil_pair.pair_coils(record())
+    markers = [spiral.marker_size(coil["width"], coil["spacing"], coil["inner_diameter"], coil["turns"])
                for coil in (first, second)]
     assert markers == pytest.approx([250.9, 313.72], abs=1e-9)
-    assert records.pair_distance_min(first, second) == pytest.approx(LEAST_DISTANCE, abs=1e-9)
+    assert coil_pair.pair_distance_min(first, second) == pytest.approx(LEAST_DISTANCE, abs=1e-9)
 
 
 def test_greatest_distance(tmp_path):
-    assert records.read(write_variant(tmp_path, distance=records.PAIR_DISTANCE_MAX))
-    expect_error(write_variant(tmp_path, distance=records.PAIR_DISTANCE_MAX + 0.01), "distance", "above 1000 um")
+    assert kinds.read(write_variant(tmp_path, distance=coil_pair.PAIR_DISTANCE_MAX))
+    expect_error(write_variant(tmp_path, distance=coil_pair.PAIR_DISTANCE_MAX + 0.01), "distance", "above 1000 um")
 
 
 @pytest.mark.parametrize("changes, key, reason", [
@@ -125,7 +128,7 @@ def test_garbled_coil_record(tmp_path, monkeypatch):
     folder.mkdir()
     shutil.copy(os.path.join(ROOT, "records", "coil_input.yaml"), folder)
     (folder / "coil_load.yaml").write_text("cell: coil_load\nkind: spiral_inductor\nturns: [2\n")
-    monkeypatch.setattr(records, "DIRECTORY", str(folder))
+    monkeypatch.setattr(coil_pair, "DIRECTORY", str(folder))
     expect_error(write_variant(tmp_path), "second", "record coil_load is refused (record: unreadable YAML")
     (folder / "coil_load.yaml").write_text((folder / "coil_input.yaml").read_text().replace("cell: coil_input",
                                                                                             "cell: coil_load")

@@ -6,9 +6,9 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from rfprimitives import couplings, inductor_model
-from rfprimitives import partial_inductance as partial
-from rfprimitives.couplings import CouplingError
+from rfprimitives.models import couplings, inductor_model, partial_inductance as partial
+from rfprimitives.models.couplings import CouplingError
+
 from test_partial_inductance import DRIVER, coil_layout
 
 CENTRE_TAPPED = ("inductor3", 7.5, 2.1, 122.7, 4)

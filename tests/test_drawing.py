@@ -1,9 +1,8 @@
 import klayout.db as db
 import pytest
 
-from rfprimitives.drawing import Drawing
-from rfprimitives.technology import LAYERS, RULES, VIA_PITCH
-
+from rfprimitives.layout.drawing import Drawing
+from rfprimitives.layout.technology import LAYERS, RULES, VIA_PITCH
 
 def drawn_cuts(name, width, height):
     layout = db.Layout()

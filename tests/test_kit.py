@@ -4,7 +4,7 @@ import sys
 import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LOAD = "from rfprimitives import kit; kit.library(); print('loaded')"
+LOAD = "from rfprimitives.layout import kit; kit.library(); print('loaded')"
 
 
 def test_builds_load_the_kit_at_once():

@@ -4,14 +4,17 @@ import os
 import klayout.db as db
 import pytest
 
-from rfprimitives import build, isolated_nmos, mirror, records, ring_check, straps
-from rfprimitives.technology import LAYERS
+from rfprimitives import build, records
+from rfprimitives.cells import isolated_nmos, kinds, mirror
+from rfprimitives.checks import ring_check
+from rfprimitives.layout import straps
+from rfprimitives.layout.technology import LAYERS
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def record(name):
-    return records.read(os.path.join(ROOT, "records", name + ".yaml"))
+    return kinds.read(os.path.join(ROOT, "records", name + ".yaml"))
 
 
 def gate_count(layout, top):
@@ -37,7 +40,7 @@ def test_mirror_finger_counts_follow_the_ratio(name):
     data = record(name)
     layout, top = mirror.build(data)
     unit = data["unit"]
-    output = records.output_units(data)
+    output = mirror.output_units(data)
     reference = data["reference_units"]
     expected = (output + reference) * (unit["fingers"] + unit["cascode_fingers"])
     expected += 2 * data["dummies"] * (unit["fingers"] + unit["cascode_fingers"])

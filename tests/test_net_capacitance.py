@@ -1,7 +1,7 @@
 import pytest
 
-from rfprimitives import net_capacitance
-from rfprimitives.net_capacitance import CapacitanceError
+from rfprimitives.extraction import net_capacitance
+from rfprimitives.extraction.net_capacitance import CapacitanceError
 
 # hand calculation: GA 1 + 2 + 0.5 = 3.5 fF, GB 2 + 1.5 = 3.5 fF
 HAND = """* hand netlist

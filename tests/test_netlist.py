@@ -6,7 +6,8 @@ import subprocess
 
 import pytest
 
-from rfprimitives import netlist, pair, records
+from rfprimitives import netlist, records
+from rfprimitives.cells import kinds, pair
 from rfprimitives.records import RecordError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -15,7 +16,7 @@ MIRRORS = ["mirror_1to5", "mirror_1to20"]
 
 
 def record(cell):
-    return records.read(os.path.join(ROOT, "records", cell + ".yaml"))
+    return kinds.read(os.path.join(ROOT, "records", cell + ".yaml"))
 
 
 def instances(content):
@@ -121,7 +122,7 @@ def test_output_width_is_ratio_times_reference(cell):
 
 
 def test_isolated_nmos():
-    data = records.read(os.path.join(ROOT, "records", "isolated_nmos.yaml"))
+    data = kinds.read(os.path.join(ROOT, "records", "isolated_nmos.yaml"))
     content = netlist.text(data)
     assert ".subckt isolated_nmos D G VDD VSS" in content.splitlines()
     found = instances(content)
@@ -197,7 +198,7 @@ def test_bad_record_fails_and_writes_nothing(tmp_path, name, capsys):
     path = os.path.join(CASES, name + ".yaml")
     out = tmp_path / "out.spice"
     with pytest.raises(RecordError):
-        records.read(path)
+        kinds.read(path)
     assert netlist.main([path, str(out)]) == 1
     assert "netlist: FAIL" in capsys.readouterr().out
     assert os.listdir(tmp_path) == []

@@ -4,15 +4,18 @@ import os
 import klayout.db as db
 import pytest
 
-from rfprimitives import build, output_device, records, ring_check, straps
-from rfprimitives.technology import LAYERS, RULES, VIA_PITCH
+from rfprimitives import build, records
+from rfprimitives.cells import kinds, output_device
+from rfprimitives.checks import ring_check
+from rfprimitives.layout import straps
+from rfprimitives.layout.technology import LAYERS, RULES, VIA_PITCH
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RECORD = os.path.join(ROOT, "records", "m2_device.yaml")
 
 
 def record():
-    return records.read(RECORD)
+    return kinds.read(RECORD)
 
 
 @pytest.fixture(scope="module")

@@ -5,17 +5,21 @@ import klayout.db as db
 import pytest
 
 import scratch_project
-from rfprimitives import build, net_capacitance, pair, records, ring_check, straps
-from rfprimitives.devices import LayoutError
+from rfprimitives import build, records
+from rfprimitives.cells import kinds, pair
+from rfprimitives.checks import ring_check
+from rfprimitives.extraction import net_capacitance
+from rfprimitives.layout import straps
+from rfprimitives.layout.devices import LayoutError
+from rfprimitives.layout.technology import LAYERS
 from rfprimitives.records import RecordError
-from rfprimitives.technology import LAYERS
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PAIRS = ["pair_m1", "pair_pmos"]
 
 
 def record(name):
-    return records.read(os.path.join(ROOT, "records", name + ".yaml"))
+    return kinds.read(os.path.join(ROOT, "records", name + ".yaml"))
 
 
 def variant(base, **changes):
@@ -30,7 +34,7 @@ def variant(base, **changes):
     base_record = record(base)
     data["side_current"] = base_record["side_current"] * (data["units"] * data["unit"]["fingers"]) / (
         base_record["units"] * base_record["unit"]["fingers"])
-    return records.validate(data)
+    return kinds.validate(data)
 
 
 # one and five units a side, with units of two and of four fingers
@@ -185,7 +189,7 @@ def test_odd_unit_fingers_refused(tmp_path):
     text = open(os.path.join(ROOT, "records", "pair_m1.yaml")).read()
     path.write_text(text.replace("fingers: 4", "fingers: 3"))
     with pytest.raises(RecordError, match="unit.fingers: 3 is odd"):
-        records.read(str(path))
+        kinds.read(str(path))
     assert build.main([str(path), "--out", str(tmp_path / "out")]) == 1
     assert not (tmp_path / "out").exists()
 
@@ -195,7 +199,7 @@ def test_source_tied_to_the_wrong_rail_refused(device, source):
     data = copy.deepcopy(record("pair_pmos"))
     data.update(device=device, source=source)
     with pytest.raises(RecordError, match="source"):
-        records.validate(data)
+        kinds.validate(data)
 
 
 def test_narrow_finger_without_room_for_the_source_strap_stops():

@@ -7,9 +7,11 @@ import numpy as np
 import pytest
 from scipy import integrate, special
 
-from rfprimitives import build, files, inductor_model, records, spiral
-from rfprimitives import partial_inductance as partial
-from rfprimitives.partial_inductance import CoilError, Segment
+from rfprimitives import build, records
+from rfprimitives.cells import kinds, spiral
+from rfprimitives.layout import files
+from rfprimitives.models import inductor_model, partial_inductance as partial
+from rfprimitives.models.partial_inductance import CoilError, Segment
 
 DRIVER = ("inductor2", 10.0, 2.1, 150.0, 2)
 RECORDS = ("coil_input", "coil_load", "coil_load_ct")
@@ -207,7 +209,7 @@ def test_coil_against_current_sheet(pcell, width, spacing, diameter, turns):
 @pytest.mark.parametrize("name", RECORDS)
 def test_model_against_segment_sum(name):
     # the model's current sheet against the drawn segments, both with the PCell's diameters
-    record = records.read(os.path.join(ROOT, "records", name + ".yaml"))
+    record = kinds.read(os.path.join(ROOT, "records", name + ".yaml"))
     geometry = (record["pcell"], record["width"], record["spacing"], record["inner_diameter"], record["turns"])
     coil = partial.drawn_coil(*geometry)
     assert coil.diameters == pytest.approx(inductor_model.diameters(*geometry), abs=0.002)
@@ -218,7 +220,7 @@ def test_model_against_segment_sum(name):
 @pytest.mark.parametrize("name", RECORDS)
 def test_record_cells_read_as_drawn(tmp_path, name):
     path = os.path.join(ROOT, "records", name + ".yaml")
-    record = records.read(path)
+    record = kinds.read(path)
     build.build(path, str(tmp_path), ["gds"])
     (coil,) = partial.read_gds(str(tmp_path / "gds" / (name + ".gds")))
     geometry = (record["pcell"], record["width"], record["spacing"], record["inner_diameter"], record["turns"])
@@ -234,7 +236,7 @@ def test_record_cells_read_as_drawn(tmp_path, name):
 def test_label_above_the_marker_is_read(tmp_path):
     # 36 turns of 2 um round 45.54 um, where the PCell writes its sizes 28 um above the marker
     path = os.path.join(ROOT, "tests", "cases", "sweep", "coil_input_turns_greatest.yaml")
-    record = records.read(path)
+    record = kinds.read(path)
     build.build(path, str(tmp_path), ["gds"])
     layout, cell = files.read_layout(str(tmp_path / "gds" / "coil_input_turns_greatest.gds"))
     marker = db.Region(cell.begin_shapes_rec(layout.find_layer(*partial.IND))).merged()

@@ -8,7 +8,9 @@ import sys
 import pytest
 
 import scratch_project
-from rfprimitives import netlist, passives, records
+from rfprimitives import netlist, records
+from rfprimitives.cells import kinds
+from rfprimitives.layout import passives
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
@@ -57,9 +59,9 @@ RES_INPUT_MODEL_OHM = 188.723
 
 
 def test_hand_figures_follow_the_library():
-    assert passives.cap_array_f(records.read(os.path.join(ROOT, "records", "cap_dc_in.yaml"))) * 1e12 == \
+    assert passives.cap_array_f(kinds.read(os.path.join(ROOT, "records", "cap_dc_in.yaml"))) * 1e12 == \
         pytest.approx(CAP_DC_IN_PF, rel=1e-6, abs=0)
-    assert passives.rppd_array_ohm(records.read(os.path.join(ROOT, "records", "res_input.yaml"))) == \
+    assert passives.rppd_array_ohm(kinds.read(os.path.join(ROOT, "records", "res_input.yaml"))) == \
         pytest.approx(RES_INPUT_MODEL_OHM, rel=1e-5, abs=0)
 
 
@@ -136,7 +138,7 @@ def test_current_missing_b_fails(a, b):
 def test_unit_to_vss_is_caught(tmp_path, monkeypatch):
     # a unit wired from A to VSS beside the array reads right at A, but not at B
     path = tmp_path / "leaky.spice"
-    text = netlist.text(records.read(os.path.join(ROOT, "records", "res_input.yaml")))
+    text = netlist.text(kinds.read(os.path.join(ROOT, "records", "res_input.yaml")))
     text = text.replace("XR2_1 A B VSS", "XR2_1 A VSS VSS")
     path.write_text(text, encoding="utf-8")
     with pytest.raises(MeasureError, match="reaches B"):
@@ -194,7 +196,7 @@ def test_schematic_values_at_tt(tmp_path, monkeypatch):
     for kind, cell, expected, figure in (("cap", "cap_dc_in", CAP_DC_IN_PF, "capacitance_pf"),
                                          ("rppd", "res_input", RES_INPUT_OHM, "resistance_ohm")):
         path = tmp_path / f"{cell}.spice"
-        netlist.write(records.read(os.path.join(ROOT, "records", cell + ".yaml")), str(path))
+        netlist.write(kinds.read(os.path.join(ROOT, "records", cell + ".yaml")), str(path))
         folder = tmp_path / cell
         folder.mkdir()
         assert measure(folder, monkeypatch, kind, cell, path)[figure] == pytest.approx(expected, rel=0.005, abs=0)

@@ -7,8 +7,14 @@ import re
 import pytest
 import yaml
 
-from rfprimitives import build, kit, records
+from rfprimitives import build, records
+from rfprimitives.cells import fields, kinds, mirror, spiral
+from rfprimitives.layout import kit
 from rfprimitives.records import RecordError
+
+def schema(kind):
+    """Every field of a kind, the common ones first, as the reader checks them."""
+    return dict(records.COMMON, **kinds.KINDS[kind].FIELDS)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -20,7 +26,7 @@ def case(name):
 
 def expect_error(path, key, reason):
     with pytest.raises(RecordError) as caught:
-        records.read(path)
+        kinds.read(path)
     error = caught.value
     assert error.path == path
     assert error.key == key
@@ -61,11 +67,11 @@ PROJECT_RECORDS = sorted(glob.glob(os.path.join(ROOT, "records", "*.yaml")))
 def test_project_records_read():
     assert PROJECT_RECORDS, "no records in records/"
     names = [os.path.splitext(os.path.basename(path))[0] for path in PROJECT_RECORDS]
-    read = {name: records.read(path) for name, path in zip(names, PROJECT_RECORDS)}
+    read = {name: kinds.read(path) for name, path in zip(names, PROJECT_RECORDS)}
     assert read["mirror_1to20"]["ratio"] == 20
-    assert records.output_units(read["mirror_1to20"]) == 20
+    assert mirror.output_units(read["mirror_1to20"]) == 20
     assert read["mirror_1to5"]["ratio"] == 5
-    assert records.output_units(read["mirror_1to5"]) == 10
+    assert mirror.output_units(read["mirror_1to5"]) == 10
     for record in read.values():
         assert record["kit"] == "ihp-sg13g2"
     for name in ("mirror_1to20", "mirror_1to5"):
@@ -87,7 +93,7 @@ def test_project_records_read():
     assert read["coil_load_ct"]["turns"] % 2 == 0
     # every number field reaches the generators as a number
     for name, record in read.items():
-        fields = list(number_fields(records.SCHEMAS[record["kind"]], record))
+        fields = list(number_fields(schema(record["kind"]), record))
         assert fields, name
         for field, unit, value in fields:
             assert not isinstance(value, bool), (name, field)
@@ -106,7 +112,7 @@ def number_fields(schema, record, prefix=""):
 @pytest.mark.parametrize("base", ["mirror_limits", "isolated_limits", "pair_limits", "output_limits", "cap_limits",
                                   "rppd_limits", "coil_limits"])
 def test_limit_bases_read(base):
-    assert records.read(case(base))["cell"] == base
+    assert kinds.read(case(base))["cell"] == base
 
 
 @pytest.mark.parametrize(
@@ -378,7 +384,7 @@ def lookup(record, dotted):
 
 @pytest.mark.parametrize("base, changes", INSIDE)
 def test_just_inside_limit(tmp_path, base, changes):
-    record = records.read(write_variant(tmp_path, base, changes))
+    record = kinds.read(write_variant(tmp_path, base, changes))
     for dotted, value in changes.items():
         assert lookup(record, dotted) == value
 
@@ -391,10 +397,10 @@ def test_just_past_limit(tmp_path, base, changes, key, reason):
 def test_validate_without_file():
     with open(case("mirror_limits"), encoding="utf-8") as handle:
         data = yaml.safe_load(handle)
-    assert records.validate(data) is data
+    assert kinds.validate(data) is data
     data["unit"]["length"] = 0.12
     with pytest.raises(RecordError) as caught:
-        records.validate(data)
+        kinds.validate(data)
     assert str(caught.value).startswith("<record>: unit.length: ")
 
 
@@ -403,19 +409,19 @@ def test_bounds_follow_the_kit():
     with open(path, encoding="utf-8") as handle:
         params = json.load(handle)["techParams"]
     scale = {"u": 1.0, "m": 1000.0}
-    for name, bound in (("nmos_maxW", records.FINGER_WIDTH_MAX), ("nmos_maxL", records.GATE_LENGTH_MAX),
-                        ("rppd_maxW", records.RESISTOR_MAX), ("rppd_maxL", records.RESISTOR_MAX)):
+    for name, bound in (("nmos_maxW", fields.FINGER_WIDTH_MAX), ("nmos_maxL", fields.GATE_LENGTH_MAX),
+                        ("rppd_maxW", fields.RESISTOR_MAX), ("rppd_maxL", fields.RESISTOR_MAX)):
         assert float(params[name][:-1]) * scale[params[name][-1]] == bound, name
-    assert int(params["nmos_maxNG"]) == records.FINGERS_MAX
+    assert int(params["nmos_maxNG"]) == fields.FINGERS_MAX
 
 
 @pytest.mark.parametrize("pcell", ["inductor2", "inductor3"])
 def test_coil_bounds_follow_the_pcell(pcell):
     declaration = kit.library().layout().pcell_declaration(pcell)
     defaults = {param.name: param.default for param in declaration.get_parameters()}
-    assert float(defaults["Wmin"][:-1]) == records.COIL_WIDTH_MIN
-    assert float(defaults["Smin"][:-1]) == records.COIL_SPACING_MIN
-    assert defaults["minNr_t"] == records.COIL_TURNS_MIN[pcell]
+    assert float(defaults["Wmin"][:-1]) == spiral.COIL_WIDTH_MIN
+    assert float(defaults["Smin"][:-1]) == spiral.COIL_SPACING_MIN
+    assert defaults["minNr_t"] == spiral.COIL_TURNS_MIN[pcell]
 
 
 # each drawn device of a mirror at 50 and 51 fingers a unit, 100 and 102 fingers in one PCell
@@ -429,7 +435,7 @@ DEVICES = [
 @pytest.mark.parametrize("row, key", [("common-source", "unit.fingers"), ("common-gate", "unit.cascode_fingers")])
 @pytest.mark.parametrize("device, changes", DEVICES)
 def test_fingers_in_one_pcell(tmp_path, row, key, device, changes):
-    assert records.read(write_variant(tmp_path, "mirror_limits", dict(changes, **{key: 50})))
+    assert kinds.read(write_variant(tmp_path, "mirror_limits", dict(changes, **{key: 50})))
     path = write_variant(tmp_path, "mirror_limits", dict(changes, **{key: 51}))
     expect_error(path, key, f"the {row} {device} would be one nmos PCell of 102 fingers")
 
@@ -460,11 +466,11 @@ SPELLED_CASES = [("mirror_spelled", "mirror_limits"), ("isolated_exponents", "is
 def test_spelled_case_reads_as_its_base(name, base):
     with open(case(name), encoding="utf-8") as handle:
         given = yaml.safe_load(handle)
-    assert any(isinstance(value, str) for _, _, value in number_fields(records.SCHEMAS[given["kind"]], given))
-    spelled, plain = records.read(case(name)), records.read(case(base))
+    assert any(isinstance(value, str) for _, _, value in number_fields(schema(given["kind"]), given))
+    spelled, plain = kinds.read(case(name)), kinds.read(case(base))
     assert dict(spelled, cell=base) == plain
-    for (_, _, value), (_, _, expected) in zip(number_fields(records.SCHEMAS[plain["kind"]], spelled),
-                                               number_fields(records.SCHEMAS[plain["kind"]], plain)):
+    for (_, _, value), (_, _, expected) in zip(number_fields(schema(plain["kind"]), spelled),
+                                               number_fields(schema(plain["kind"]), plain)):
         assert type(value) is type(expected) or {type(value), type(expected)} == {int, float}
 
 
@@ -472,7 +478,7 @@ def test_spelled_case_reads_as_its_base(name, base):
 @pytest.mark.parametrize("name, base", [pair for pair in SPELLED_CASES if pair[1] != "isolated_limits"])
 def test_spelled_case_draws_as_its_base(name, base):
     # each layout held, as a cell dies with its layout
-    (spelled, spelled_top), (plain, plain_top) = (build.layout(records.read(case(each))) for each in (name, base))
+    (spelled, spelled_top), (plain, plain_top) = (build.layout(kinds.read(case(each))) for each in (name, base))
     assert spelled_top.bbox() == plain_top.bbox()
     assert spelled_top.bbox().area() > 0
 
@@ -491,7 +497,7 @@ def test_validate_writes_numbers_back():
     with open(case("mirror_spelled"), encoding="utf-8") as handle:
         data = yaml.safe_load(handle)
     assert data["unit"]["length"] == "130n"
-    assert records.validate(data) is data
+    assert kinds.validate(data) is data
     assert (data["reference_current"], data["reference_units"]) == (0.25e-3, 1)
     assert (data["unit"]["finger_width"], data["unit"]["length"]) == (4.0, 0.13)
     assert (data["bias_resistor"]["width"], data["bias_resistor"]["length"]) == (0.5, 1.5)
@@ -502,7 +508,7 @@ def test_refused_record_left_as_given():
         data = yaml.safe_load(handle)
     data["ratio"] = 1
     with pytest.raises(RecordError) as caught:
-        records.validate(data)
+        kinds.validate(data)
     assert caught.value.key == "ratio"
     assert (data["reference_current"], data["reference_units"]) == ("0.25mA", "1")
     assert (data["unit"]["finger_width"], data["unit"]["length"]) == ("4um", "130n")
@@ -629,7 +635,7 @@ def test_table_of_spellings(tmp_path, name, field, spellings, value):
     for text in spellings:
         node[last] = text
         path.write_text(yaml.safe_dump(data), encoding="utf-8")
-        read = lookup(records.read(str(path)), field)
+        read = lookup(kinds.read(str(path)), field)
         assert (read, type(read)) == (value, type(value)), text
 
 
@@ -638,7 +644,7 @@ def test_spelled_number_reads(tmp_path, base, field, text, value):
     path = write_variant(tmp_path, base, {field: text})
     with open(path, encoding="utf-8") as handle:
         assert lookup(yaml.safe_load(handle), field) == text
-    read = lookup(records.read(path), field)
+    read = lookup(kinds.read(path), field)
     assert read == value
     assert type(read) is type(value)
 
@@ -874,14 +880,14 @@ def test_garbled_copies(tmp_path):
         with open(path, "w", encoding="utf-8") as handle:
             handle.write(garble(original, chooser))
         try:
-            record = records.read(path)
+            record = kinds.read(path)
         except RecordError as error:
             assert error.path == path and str(error).startswith(path + ": ")
             refused += 1
             continue
         for dotted, (low, high) in GARBLE_BOUNDS.items():
             assert low <= lookup(record, dotted) <= high, dotted
-        half = records.output_units(record) // 2
+        half = mirror.output_units(record) // 2
         for number in (half, record["reference_units"], record["dummies"]):
             assert number * max(record["unit"]["fingers"], record["unit"]["cascode_fingers"]) <= 100
         readable.append(record)

@@ -7,7 +7,8 @@ import klayout.db as db
 import pytest
 
 from rfprimitives import build, records
-from rfprimitives.ring_check import RingCheckError, check, main
+from rfprimitives.cells import kinds
+from rfprimitives.checks.ring_check import RingCheckError, check, main
 
 ACTIV, GATPOLY, METAL1, PSD, IND, NWELL, NBULAY = (1, 0), (5, 0), (8, 0), (14, 0), (27, 0), (31, 0), (32, 0)
 CONT, METAL2, VIA1 = (6, 0), (10, 0), (19, 0)
@@ -722,7 +723,7 @@ def test_inductor_without_gates_passes(tmp_path, capsys):
 
 def test_command_line(tmp_path):
     path = gds(tmp_path, nmos, name="NMOS_ISO")
-    result = subprocess.run([sys.executable, "-m", "rfprimitives.ring_check", path, "--cell", "NMOS_ISO"],
+    result = subprocess.run([sys.executable, "-m", "rfprimitives.checks.ring_check", path, "--cell", "NMOS_ISO"],
                             cwd=ROOT, capture_output=True, text=True)
     assert (result.returncode, result.stdout) == (
         0, "ring check: NMOS_ISO PASS: 1 NMOS gate in 4 rings, 3 tie rings closed and contacted\n")
@@ -805,7 +806,7 @@ def test_nothing_to_check_fail_line(tmp_path, capsys):
 
 def expected_pass_line(name):
     """The pass line of a built cell, with its counts taken from its record."""
-    data = records.read(os.path.join(ROOT, "records", name + ".yaml"))
+    data = kinds.read(os.path.join(ROOT, "records", name + ".yaml"))
     kind, unit = data["kind"], data.get("unit", {})
     nmos_rings = "3 tie rings closed and contacted"
     if kind == "isolated_nmos":

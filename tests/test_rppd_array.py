@@ -4,16 +4,19 @@ import os
 import klayout.db as db
 import pytest
 
-from rfprimitives import build, kit, netlist, passives, records, ring_check, rppd_array, straps
-from rfprimitives.devices import LayoutError
-from rfprimitives.technology import LAYERS
+from rfprimitives import build, netlist, records
+from rfprimitives.cells import kinds, rppd_array
+from rfprimitives.checks import ring_check
+from rfprimitives.layout import kit, passives, straps
+from rfprimitives.layout.devices import LayoutError
+from rfprimitives.layout.technology import LAYERS
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = ["res_input", "res_feedback", "res_cascode_feed", "res_bias"]
 
 
 def record(name):
-    return records.read(os.path.join(ROOT, "records", name + ".yaml"))
+    return kinds.read(os.path.join(ROOT, "records", name + ".yaml"))
 
 
 def variant(base, **changes):
@@ -22,7 +25,7 @@ def variant(base, **changes):
     data.update(changes)
     data["cell"] = f"{base}_{'_'.join(f'{key}{value}' for key, value in changes.items())}"
     data["target"] = passives.rppd_array_ohm(data)
-    return records.validate(data)
+    return kinds.validate(data)
 
 
 # the four records, and chains of two and three in two branches

@@ -4,9 +4,12 @@ import os
 import klayout.db as db
 import pytest
 
-from rfprimitives import build, kit, lef, netlist, records, ring_check, spiral, straps
-from rfprimitives.devices import LayoutError
-from rfprimitives.technology import CURRENT_LIMITS, CUT_LIMITS_MA, LAYERS
+from rfprimitives import build, lef, netlist, records
+from rfprimitives.cells import kinds, spiral
+from rfprimitives.checks import ring_check
+from rfprimitives.layout import kit, straps
+from rfprimitives.layout.devices import LayoutError
+from rfprimitives.layout.technology import CURRENT_LIMITS, CUT_LIMITS_MA, LAYERS
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COILS = ["coil_input", "coil_load", "coil_load_ct"]
@@ -15,13 +18,13 @@ DRAWN_TOLERANCE = 0.002
 
 
 def record(name):
-    return records.read(os.path.join(ROOT, "records", name + ".yaml"))
+    return kinds.read(os.path.join(ROOT, "records", name + ".yaml"))
 
 
 def variant(name, **changes):
     data = copy.deepcopy(record(name))
     data.update(changes)
-    return records.validate(data)
+    return kinds.validate(data)
 
 
 def region(layout, cell, name):
@@ -81,7 +84,7 @@ def test_marker_and_turns_follow_the_record(drawn):
     marker = region(layout, top, "IND")
     assert marker.merged().count() == 1
     box = um(marker.bbox(), layout)
-    expected = records.marker_size(data["width"], data["spacing"], data["inner_diameter"], data["turns"])
+    expected = spiral.marker_size(data["width"], data["spacing"], data["inner_diameter"], data["turns"])
     assert box.width() == pytest.approx(expected, abs=DRAWN_TOLERANCE)
     assert box.height() == pytest.approx(expected, abs=DRAWN_TOLERANCE)
     left, right = crossings(layout, top)
@@ -98,13 +101,13 @@ def test_inner_diameter_drawn_as_recorded(drawn):
     data, layout, top = drawn
     measured = inner_diameter(layout, top)
     assert measured == pytest.approx(data["inner_diameter"], abs=DRAWN_TOLERANCE)
-    assert measured >= records.minimum_inner_diameter(data["width"], data["spacing"], data["turns"])
+    assert measured >= spiral.minimum_inner_diameter(data["width"], data["spacing"], data["turns"])
 
 
 def test_many_turns_drawn_at_the_recorded_diameter(tmp_path):
     # stands in for lvs of the sweep case, where the kit's deck reads d 46.44 um from this coil
     path = os.path.join(ROOT, "tests", "cases", "sweep", "coil_input_turns_greatest.yaml")
-    data = records.read(path)
+    data = kinds.read(path)
     build.build(path, str(tmp_path), ["gds"])
     layout = db.Layout()
     layout.read(str(tmp_path / "gds" / "coil_input_turns_greatest.gds"))
@@ -122,11 +125,11 @@ MINIMUM_CASES = [("inductor2", 2.0, 2.1, 1), ("inductor2", 2.0, 2.1, 2), ("induc
 def test_minimum_inner_diameter_matches_the_pcell(pcell, width, spacing, turns):
     layout = db.Layout()
     layout.dbu = 0.001
-    minimum = records.minimum_inner_diameter(width, spacing, turns)
+    minimum = spiral.minimum_inner_diameter(width, spacing, turns)
     raised = spiral.coil(layout, pcell, width, spacing, 1.0, turns)
     assert inner_diameter(layout, raised) == pytest.approx(minimum, abs=DRAWN_TOLERANCE)
     marker = um(region(layout, raised, "IND").bbox(), layout)
-    assert marker.width() == pytest.approx(records.marker_size(width, spacing, 1.0, turns), abs=DRAWN_TOLERANCE)
+    assert marker.width() == pytest.approx(spiral.marker_size(width, spacing, 1.0, turns), abs=DRAWN_TOLERANCE)
     # 10 nm above the minimum is drawn as asked
     asked = round(minimum + 0.01, 2)
     kept = spiral.coil(layout, pcell, width, spacing, asked, turns)
@@ -312,6 +315,6 @@ def test_topvia2_check():
 
 def test_marker_other_than_the_record_stops_the_build(monkeypatch):
     # a PCell that raised d silently would draw a larger marker than the record's
-    monkeypatch.setattr(records, "marker_size", lambda *sizes: 100.0)
+    monkeypatch.setattr(spiral, "marker_size", lambda *sizes: 100.0)
     with pytest.raises(LayoutError, match="marker"):
         spiral.drawing(record("coil_input"))

@@ -1,8 +1,8 @@
 import pytest
 
-from rfprimitives import straps
-from rfprimitives.straps import StrapError
-from rfprimitives.technology import CURRENT_LIMITS, CUT_LIMITS_MA, PCELL_STRIPE_WIDTH
+from rfprimitives.layout import straps
+from rfprimitives.layout.straps import StrapError
+from rfprimitives.layout.technology import CURRENT_LIMITS, CUT_LIMITS_MA, PCELL_STRIPE_WIDTH
 
 TIGHT = 1e-9
 

@@ -9,6 +9,7 @@ import pytest
 import yaml
 
 from rfprimitives import build, records
+from rfprimitives.cells import kinds
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SWEEP = os.path.join(ROOT, "tests", "cases", "sweep")
@@ -35,7 +36,7 @@ BOUNDS = {
 
 
 def load(folder):
-    return {os.path.basename(path)[:-5]: records.read(path) for path in sorted(glob.glob(os.path.join(folder, "*.yaml")))}
+    return {os.path.basename(path)[:-5]: kinds.read(path) for path in sorted(glob.glob(os.path.join(folder, "*.yaml")))}
 
 
 def field(record, key):
@@ -79,13 +80,13 @@ def test_coil_extremes_at_the_readers_edge():
     cases = load(SWEEP)
     turns = cases["coil_input_turns_greatest"]
     with pytest.raises(records.RecordError):
-        records.validate(dict(turns, turns=turns["turns"] + 1))
+        kinds.validate(dict(turns, turns=turns["turns"] + 1))
     spacing = cases["coil_input_spacing_greatest"]
     with pytest.raises(records.RecordError):
-        records.validate(dict(spacing, spacing=round(spacing["spacing"] + 0.01, 2)))
+        kinds.validate(dict(spacing, spacing=round(spacing["spacing"] + 0.01, 2)))
     pair = cases["coil_pair_test_distance_least"]
     with pytest.raises(records.RecordError):
-        records.validate(dict(pair, distance=round(pair["distance"] - 0.01, 2)))
+        kinds.validate(dict(pair, distance=round(pair["distance"] - 0.01, 2)))
 
 
 def test_review_cases_swept():
@@ -113,7 +114,7 @@ def test_sweep_current_with_its_generator(tmp_path):
 @pytest.mark.parametrize("path", sorted(glob.glob(os.path.join(REFUSED, "*.yaml"))),
                          ids=lambda path: os.path.basename(path)[:-5])
 def test_refused_by_the_build_with_its_reason(path, tmp_path):
-    records.read(path)
+    kinds.read(path)
     with pytest.raises(build.ERRORS) as caught:
         build.build(path, str(tmp_path), ["gds"])
     assert refusal(path) in str(caught.value)

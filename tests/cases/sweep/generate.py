@@ -19,8 +19,9 @@ import yaml
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(HERE)))
 sys.path.insert(0, ROOT)
-from rfprimitives import passives, records  # noqa: E402
-
+from rfprimitives import records  # noqa: E402
+from rfprimitives.cells import coil_pair, kinds, spiral  # noqa: E402
+from rfprimitives.layout import passives  # noqa: E402
 
 def base(name):
     with open(os.path.join(ROOT, "records", name + ".yaml"), encoding="utf-8") as handle:
@@ -29,7 +30,7 @@ def base(name):
 
 def least_diameter(record):
     """The coil's least inner diameter on the 10 nm grid."""
-    least = records.minimum_inner_diameter(record["width"], record["spacing"], record["turns"])
+    least = spiral.minimum_inner_diameter(record["width"], record["spacing"], record["turns"])
     return up(least)
 
 
@@ -41,7 +42,7 @@ def up(value):
 def greatest_diameter(record):
     """The largest inner diameter whose IND marker stays within its bound."""
     least = least_diameter(record)
-    spare = records.COIL_MARKER_MAX - records.marker_size(record["width"], record["spacing"], least,
+    spare = spiral.COIL_MARKER_MAX - spiral.marker_size(record["width"], record["spacing"], least,
                                                            record["turns"])
     return round(least + (spare // 0.01) * 0.01, 2)
 
@@ -50,7 +51,7 @@ def fits(record):
     """True where the reader takes the coil at its least inner diameter."""
     trial = dict(record, inner_diameter=least_diameter(record))
     try:
-        records.validate(trial)
+        kinds.validate(trial)
     except records.RecordError:
         return False
     return True
@@ -59,7 +60,7 @@ def fits(record):
 def greatest_turns(record):
     """The most turns that the reader takes at the record's width and spacing."""
     step = 2 if record["pcell"] == "inductor3" else 1
-    turns = records.COIL_TURNS_MAX - records.COIL_TURNS_MAX % step
+    turns = spiral.COIL_TURNS_MAX - spiral.COIL_TURNS_MAX % step
     while turns > 0 and not fits(dict(record, turns=turns)):
         turns -= step
     return turns
@@ -67,7 +68,7 @@ def greatest_turns(record):
 
 def greatest_spacing(record):
     """The widest spacing on the 10 nm grid that the reader takes at the record's width and turns."""
-    low, high = 210, round(records.COIL_MARKER_MAX * 100)
+    low, high = 210, round(spiral.COIL_MARKER_MAX * 100)
     while high - low > 1:
         middle = (low + high) // 2
         if fits(dict(record, spacing=middle / 100)):
@@ -294,8 +295,8 @@ def make(name, source, moves):
     if moves.get("inner_diameter") in ("least", "greatest"):
         coil_bounds(record, moves["inner_diameter"])
     if moves.get("distance") == "least":
-        first, second = records.pair_coils(record)
-        least = records.pair_distance_min(first, second)
+        first, second = coil_pair.pair_coils(record)
+        least = coil_pair.pair_distance_min(first, second)
         record["distance"] = up(least)
     follow_target(record)
     return record

@@ -9,11 +9,13 @@ body is the isolated p-well, tied to VSS by a Metal2 bus below the source bus.
 """
 import math
 
-from rfprimitives import isolated_well, straps
-from rfprimitives.devices import (GATE_BAR, GATE_BAR_OFFSET, PAD_WIDTH, STRAP_INSET, STUB_WIDTH,
-                                  DeviceDrawing, LayoutError, device, new_cell)
-from rfprimitives.drawing import snap
-from rfprimitives.technology import PCELL_STRIPE_WIDTH, RULES, VIA_PITCH
+from rfprimitives.cells.fields import EVEN_DEVICE
+from rfprimitives.layout import isolated_well, straps
+from rfprimitives.layout.devices import (DeviceDrawing, GATE_BAR, GATE_BAR_OFFSET, LayoutError, PAD_WIDTH,
+                                         STRAP_INSET, STUB_WIDTH, device, new_cell)
+from rfprimitives.layout.drawing import snap
+from rfprimitives.layout.technology import PCELL_STRIPE_WIDTH, RULES, VIA_PITCH
+from rfprimitives.records import current_a
 
 # in um
 COMB_WIDTH = STUB_WIDTH
@@ -24,6 +26,23 @@ RISER_GAP = 0.30
 TIE_GAP = 0.40
 TIE_WIDTH = 0.50
 PIN = 0.50
+
+
+KIND = "output_device"
+PORTS = ("G", "D", "S", "VDD", "VSS")
+FIELDS = {
+    "device": EVEN_DEVICE,
+    # the driver's M2 takes 5 mA
+    "drain_current": current_a(0.1),
+}
+
+
+def check(path, record):
+    """No check across fields."""
+
+
+def ports(record):
+    return PORTS
 
 
 def build(record):

@@ -3,8 +3,7 @@ import math
 
 import klayout.db as db
 
-from rfprimitives.technology import LAYERS, RULES, VIA_PITCH, VIAS
-
+from rfprimitives.layout.technology import LAYERS, RULES, VIAS, VIA_PITCH
 
 class Drawing:
     def __init__(self, layout, cell):

@@ -14,10 +14,12 @@ from collections import defaultdict
 
 import klayout.db as db
 
-from rfprimitives import isolated_well, pmos_well, straps
-from rfprimitives.devices import (BUS_CLEARANCE, GATE_BAR, GATE_BAR_OFFSET, PAD_WIDTH, STRAP_INSET, STUB_WIDTH,
-                                  DeviceDrawing, LayoutError, device, new_cell)
-from rfprimitives.technology import GRID, PCELL_STRIPE_WIDTH, RULES, VIA_PITCH
+from rfprimitives.cells.fields import EVEN_DEVICE, FINGERS_MAX
+from rfprimitives.layout import isolated_well, pmos_well, straps
+from rfprimitives.layout.devices import (BUS_CLEARANCE, DeviceDrawing, GATE_BAR, GATE_BAR_OFFSET, LayoutError,
+                                         PAD_WIDTH, STRAP_INSET, STUB_WIDTH, device, new_cell)
+from rfprimitives.layout.technology import GRID, PCELL_STRIPE_WIDTH, RULES, VIA_PITCH
+from rfprimitives.records import RecordError, choice, count, current_a
 
 # placement, in um
 CELL_GAP = 0.30
@@ -29,6 +31,41 @@ LABEL = 0.26
 SIDES = ("A", "B")
 ROUTE_LAYERS = ("GatPoly", "Metal1", "Metal2", "Metal3")
 CUT_LAYERS = ("Cont", "Via1", "Via2")
+
+
+KIND = "common_centroid_pair"
+# the kit transistors a pair may use, and the rail each may tie its source to
+PAIR_DEVICES = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VDD"}
+FIELDS = {
+    "device": choice(*PAIR_DEVICES),
+    "unit": EVEN_DEVICE,
+    # units of each side; the driver's M1 pair has 20
+    "units": count(1, 50),
+    # dummy units at each end of the row
+    "dummies": count(0, 4),
+    # DC current of each side; the driver's M1 takes 5 mA
+    "side_current": current_a(0.1),
+    # the common source: a port S, or tied to the rail of the device's body
+    "source": choice("port", "VSS", "VDD"),
+}
+
+
+def check(path, record):
+    """The dummies fit one PCell, and a tied source goes to the rail of the device's body."""
+    fingers = record["dummies"] * record["unit"]["fingers"]
+    if fingers > FINGERS_MAX:
+        raise RecordError(path, "unit.fingers", f"the dummy at each end would be one PCell of {fingers} fingers, "
+                          f"above the kit's {FINGERS_MAX}")
+    rail = PAIR_DEVICES[record["device"]]
+    if record["source"] not in ("port", rail):
+        raise RecordError(path, "source", f"a {record['device']} source is a port or tied to {rail}, "
+                          f"not {record['source']}")
+
+
+def ports(record):
+    """The cell's ports in the subcircuit's order; S only where the source is a port."""
+    source = ["S"] if record["source"] == "port" else []
+    return ("GA", "GB", "DA", "DB", *source, "VDD", "VSS")
 
 
 def build(record):

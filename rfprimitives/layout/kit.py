@@ -8,7 +8,7 @@ import tempfile
 
 import klayout.db as db
 
-from rfprimitives.technology import KIT
+from rfprimitives.layout.technology import KIT
 
 _library = None
 
@@ -74,3 +74,8 @@ def pcell(layout, name, **params):
 def um(value):
     """A length in um as the PCell's string, on the 1 nm grid."""
     return f"{round(value * 1000) / 1000:g}u"
+
+
+def coil(layout, pcell_name, width, spacing, diameter, turns):
+    """A static copy of the kit's inductor2 or inductor3; nr_r goes in as a whole number, as the PCell takes it."""
+    return pcell(layout, pcell_name, w=um(width), s=um(spacing), d=um(diameter), nr_r=int(turns))

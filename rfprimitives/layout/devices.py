@@ -3,9 +3,9 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from rfprimitives import kit, straps
-from rfprimitives.drawing import Drawing
-from rfprimitives.technology import LAYERS, RULES, VIA_PITCH
+from rfprimitives.layout import kit, straps
+from rfprimitives.layout.drawing import Drawing
+from rfprimitives.layout.technology import LAYERS, RULES, VIA_PITCH
 
 # in um
 STUB_WIDTH = 0.26

@@ -12,9 +12,11 @@ to the ring on Metal1.
 """
 import math
 
-from rfprimitives import guard_ring, kit, straps
-from rfprimitives.devices import DeviceDrawing, LayoutError, new_cell
-from rfprimitives.technology import LAYERS, RULES
+from rfprimitives.cells.fields import RESISTOR
+from rfprimitives.layout import guard_ring, kit, passives, straps
+from rfprimitives.layout.devices import DeviceDrawing, LayoutError, new_cell
+from rfprimitives.layout.technology import LAYERS, RPPD_MA_PER_UM, RULES
+from rfprimitives.records import RecordError, count, current_a, quantity
 
 # the PCell's implant and block layers, which the library draws nowhere else
 PCELL_LAYERS = dict(LAYERS, SalBlock=(28, 0), EXTBlock=(111, 0))
@@ -32,6 +34,39 @@ STRAP_SPACE = 0.40
 STRAP_MIN = 0.50
 LINK_MIN = 0.30
 PIN = 0.50
+
+
+KIND = "rppd_array"
+PORTS = ("A", "B", "VSS")
+RESISTANCE_TOLERANCE = 0.01
+FIELDS = {
+    # the resistance the driver plans, in ohms
+    "target": quantity("ohm", 1e6),
+    "unit": RESISTOR,
+    "series": count(1, 50),
+    "parallel": count(1, 50),
+    # dummy units at each end of the row, tied to VSS
+    "dummies": count(0, 4),
+    # the largest DC or RMS RF current through the array
+    "current": current_a(0.1),
+}
+
+
+def check(path, record):
+    """The array's nominal resistance lies near the target, and each branch carries its current."""
+    total = passives.rppd_array_ohm(record)
+    if abs(total / record["target"] - 1) > RESISTANCE_TOLERANCE:
+        raise RecordError(path, "unit", f"{record['series']} in series and {record['parallel']} in parallel give "
+                          f"{total:.1f} ohm, more than {RESISTANCE_TOLERANCE * 100:g} percent from "
+                          f"{record['target']:g} ohm")
+    branch_ma = record["current"] * 1e3 / record["parallel"]
+    if branch_ma > RPPD_MA_PER_UM * record["unit"]["width"] + 1e-12:
+        raise RecordError(path, "current", f"{branch_ma:.3f} mA in a {record['unit']['width']:g} um rppd is over "
+                          f"{RPPD_MA_PER_UM} mA/um (SG13G2 Process Specification, section 2.8)")
+
+
+def ports(record):
+    return PORTS
 
 
 def build(record):

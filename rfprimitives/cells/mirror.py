@@ -9,11 +9,13 @@ strap. IBIAS enters at VCAS and reaches TOP through the bias rppd.
 """
 import klayout.db as db
 
-from rfprimitives import isolated_well, kit, records, straps
-from rfprimitives.devices import (BUS_CLEARANCE, GATE_BAR, GATE_BAR_OFFSET, STRAP_INSET, STUB_WIDTH,
-                                  DeviceDrawing, LayoutError, device, layer, new_cell)
-from rfprimitives.drawing import cut_grid
-from rfprimitives.technology import CUT_LIMITS_MA, PCELL_STRIPE_WIDTH, RULES, VIA_PITCH
+from rfprimitives.cells.fields import DEVICE, FINGERS_MAX, RESISTOR
+from rfprimitives.layout import isolated_well, kit, straps
+from rfprimitives.layout.devices import (BUS_CLEARANCE, DeviceDrawing, GATE_BAR, GATE_BAR_OFFSET, LayoutError,
+                                         STRAP_INSET, STUB_WIDTH, device, layer, new_cell)
+from rfprimitives.layout.drawing import cut_grid
+from rfprimitives.layout.technology import CUT_LIMITS_MA, PCELL_STRIPE_WIDTH, RULES, VIA_PITCH
+from rfprimitives.records import RecordError, count, current_a
 
 # placement, in um
 DUMMY_GAP = 0.30
@@ -21,6 +23,59 @@ REFERENCE_GAP = 2.00
 ROW_GAP = 0.80
 RISER_WIDTH = 0.50
 BRIDGE = 1.30
+
+
+KIND = "cascode_mirror"
+PORTS = ("IBIAS", "OUT", "VDD", "VSS")
+MIRROR_UNIT = dict(DEVICE, cascode_fingers=count(1, FINGERS_MAX))
+# the kit states no range for the current, ratio, reference units or dummies,
+# so their bounds lie well past what any driver of this kind needs
+FIELDS = {
+    # the records take 0.25 mA, and a figure in mA read as A is refused
+    "reference_current": current_a(0.01),
+    # the source paper's largest mirror is 1:100
+    "ratio": count(1, 100),
+    # the records use one or two
+    "reference_units": count(1, 8),
+    # the records use one at each row end
+    "dummies": count(0, 4),
+    "unit": MIRROR_UNIT,
+    "bias_resistor": RESISTOR,
+}
+
+
+def check(path, record):
+    """The output units split evenly about the reference, and each drawn device is one PCell."""
+    if output_units(record) % 2:
+        raise RecordError(path, "ratio", "the output units must split evenly on both sides of the reference")
+    _check_pcells(path, record)
+
+
+def _check_pcells(path, record):
+    """Each drawn device of a mirror is one nmos PCell, within nmos_maxNG fingers."""
+    unit = record["unit"]
+    units = {
+        "output half": output_units(record) // 2,
+        "reference": record["reference_units"],
+        "dummies": record["dummies"],
+    }
+    for row, key in (("common-source", "fingers"), ("common-gate", "cascode_fingers")):
+        for device, number in units.items():
+            fingers = number * unit[key]
+            if fingers > FINGERS_MAX:
+                raise RecordError(
+                    path, "unit." + key,
+                    f"the {row} {device} would be one nmos PCell of {fingers} fingers, "
+                    f"above the kit's {FINGERS_MAX}")
+
+
+def output_units(record):
+    """Output units of a mirror, from its ratio and reference units."""
+    return record["ratio"] * record["reference_units"]
+
+
+def ports(record):
+    return PORTS
 
 
 def build(record):
@@ -36,7 +91,7 @@ class MirrorDrawing(DeviceDrawing):
         wf, length = unit["finger_width"], unit["length"]
         f, cf = unit["fingers"], unit["cascode_fingers"]
         reference = record["reference_units"]
-        half = records.output_units(record) // 2
+        half = output_units(record) // 2
         dummies = record["dummies"]
         unit_ma = record["reference_current"] * 1e3 / reference
         reference_ma = record["reference_current"] * 1e3

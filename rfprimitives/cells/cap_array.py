@@ -21,9 +21,10 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from rfprimitives import guard_ring, kit, straps
-from rfprimitives.devices import DeviceDrawing, LayoutError, new_cell
-from rfprimitives.technology import GRID, LAYERS, METALS, RULES
+from rfprimitives.layout import guard_ring, kit, passives, straps
+from rfprimitives.layout.devices import DeviceDrawing, LayoutError, new_cell
+from rfprimitives.layout.technology import GRID, LAYERS, METALS, RULES
+from rfprimitives.records import RecordError, count, current_a, flag, length_um, quantity
 
 # SG13G2 Layout Rules, sections 5.17, 5.21, 5.22, 6.11 and 7.3 (um)
 MIM_SPACE = 0.60                 # MIM.b
@@ -56,6 +57,60 @@ PIN_LENGTH = 1.0
 # least this share of its area over or under the other
 LOOP_LABEL_DISTANCE_MAX = 2.0
 LOOP_COVER_MIN = 0.9
+
+
+KIND = "cap_cmim_array"
+PORTS = ("TOP", "BOTTOM", "VSS")
+# the library draws no slits, so the 0.6 um Metal5 rim round a unit keeps the
+# bottom plate within Slt.c's 30 um, and below 2.40 um the kit's cmim PCell
+# draws a 1.26 um top plate, under TM1.a; a unit's area then lies well within
+# MIM.f and MIM.g
+MIM_UNIT = {
+    "width": length_um(2.40, 28.8, "where the kit's cmim PCell draws its top plate under TM1.a",
+                       "where the bottom plate would need slits (Slt.c)"),
+    "length": length_um(2.40, 28.8, "where the kit's cmim PCell draws its top plate under TM1.a",
+                        "where the bottom plate would need slits (Slt.c)"),
+}
+# the nearest whole number of units lies within this of the target
+CAPACITANCE_TOLERANCE = 0.02
+# MIM.gR of the SG13G2 Layout Rules, the most MIM a chip may hold, in um2; the kit's deck counts it
+# over every cell of a run, so an array alone beyond it can never be placed
+MIM_AREA_MAX = 174800.0
+FIELDS = {
+    # the capacitance the driver plans, in farads
+    "target": quantity("F", 1e-9),
+    "unit": MIM_UNIT,
+    "rows": count(1, 20),
+    "columns": count(1, 20),
+    # a ring of dummy units round the array, plates on VSS
+    "dummy_ring": flag,
+    # the largest DC or RMS RF current through the plates
+    "current": current_a(0.1),
+}
+
+
+def check(path, record):
+    """The nearest whole number of units to the target, within the tolerance."""
+    unit = record["unit"]
+    each = passives.cmim_unit_f(unit["width"], unit["length"])
+    units = record["rows"] * record["columns"]
+    nearest = max(1, round(record["target"] / each))
+    if units != nearest:
+        raise RecordError(path, "rows", f"{units} units of {each * 1e15:.2f} fF; the nearest whole number to "
+                          f"{record['target'] * 1e12:g} pF is {nearest}")
+    total = units * each
+    if abs(total / record["target"] - 1) > CAPACITANCE_TOLERANCE:
+        raise RecordError(path, "unit", f"{units} units give {total * 1e12:.4g} pF, more than "
+                          f"{CAPACITANCE_TOLERANCE * 100:g} percent from {record['target'] * 1e12:g} pF")
+    drawn = (record["rows"] + 2) * (record["columns"] + 2) if record["dummy_ring"] else units
+    area = drawn * unit["width"] * unit["length"]
+    if area > MIM_AREA_MAX + 1e-6:
+        raise RecordError(path, "rows", f"{drawn} units draw {area:.0f} um2 of MIM, above the {MIM_AREA_MAX:g} um2 "
+                          "that a chip may hold (MIM.gR)")
+
+
+def ports(record):
+    return PORTS
 
 
 def build(record):

@@ -7,7 +7,7 @@ as a kit-named instance between the nets of its stubs, with its shunt
 branches off in the subcircuit and its oxide and substrate network written
 as plain capacitors and resistors at the top level.
 
-Usage: python -m rfprimitives.coil_extraction build/gds/CELL.gds --record records/CELL.yaml
+Usage: python -m rfprimitives.extraction.coil_extraction build/gds/CELL.gds --record records/CELL.yaml
        --out build/extracted/CELL.spice [--run FOLDER] [--magic magic]
 """
 import argparse
@@ -20,7 +20,10 @@ import sys
 
 import klayout.db as db
 
-from rfprimitives import files, inductor_model, kit, netlist, partial_inductance, records
+from rfprimitives import records
+from rfprimitives.cells import coil_pair, kinds
+from rfprimitives.layout import files, kit
+from rfprimitives.models import inductor_model, partial_inductance
 
 IND = (27, 0)
 # the PCell's terminal names and its cell name with its sizes, both drawn inside the marker
@@ -83,7 +86,7 @@ def coils(record):
     # a pair's coils are XL1 and XL2, each terminal's port with the coil's number
     if kind == "coil_pair":
         return [_coil(coil, f"L{number}", str(number))
-                for number, coil in enumerate(records.pair_coils(record), start=1)]
+                for number, coil in enumerate(coil_pair.pair_coils(record), start=1)]
     raise ExtractionError(f"{record.get('cell')}: kind {kind} holds no coil that this script knows")
 
 
@@ -445,7 +448,7 @@ def _value_text(farads):
 def netlist_text(record, elements, ext, terminal_list, coil_list, shunt=inductor_model.shunt_network):
     """The cell's own extracted subcircuit, in the schematic's port order."""
     cell = record["cell"]
-    ports = list(netlist.ports(record))
+    ports = list(kinds.ports(record))
     if SUBSTRATE_PORT not in ports:
         raise ExtractionError(f"{cell}: no {SUBSTRATE_PORT} port for the coils' substrate node")
     tech, substrate, names, device_count = ext
@@ -569,10 +572,10 @@ def main(argv=None):
     parser.add_argument("--magic", default="magic")
     args = parser.parse_args(argv)
     try:
-        record = records.read(args.record)
+        record = kinds.read(args.record)
         run_folder = args.run or os.path.join("build", "coil_extraction", record["cell"])
         extract(args.gds, record, args.out, run_folder, args.magic)
-    except (ExtractionError, records.RecordError, netlist.NetlistError, kit.KitError, OSError) as error:
+    except (ExtractionError, records.RecordError, kit.KitError, OSError) as error:
         print(f"coil extraction: FAIL ({error})")
         return 1
     print(f"coil extraction: wrote {args.out}")

@@ -3,7 +3,7 @@
 Every capacitor line adds its value to both of its nets. Device models are
 not counted, only the capacitors that the extraction wrote.
 
-Usage: python -m rfprimitives.net_capacitance NETLIST.spice A:B [A:B ...] [--limit PERCENT]
+Usage: python -m rfprimitives.extraction.net_capacitance NETLIST.spice A:B [A:B ...] [--limit PERCENT]
 """
 import argparse
 import re

@@ -28,7 +28,7 @@ gates and the rings found round each, the coils in their shield rings, the
 MIM and rppd bodies and the ptap rings that hold them, and the closed tie
 rings, all of which hold their contacts.
 
-Usage: python -m rfprimitives.ring_check FILE.gds [--cell NAME]
+Usage: python -m rfprimitives.checks.ring_check FILE.gds [--cell NAME]
 """
 
 import argparse
@@ -36,7 +36,7 @@ import sys
 
 import klayout.db as db
 
-from rfprimitives import files
+from rfprimitives.layout import files
 
 # sg13g2 gds layer, datatype
 ACTIV = (1, 0)

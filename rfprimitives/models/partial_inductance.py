@@ -29,7 +29,7 @@ import klayout.db as db
 import numpy as np
 from scipy import integrate
 
-from rfprimitives import files
+from rfprimitives.layout import files, kit
 
 MU0 = 4e-7 * math.pi
 
@@ -789,10 +789,9 @@ def _drawn_diameters(layout, cell, coil_centre_y):
 
 @functools.lru_cache(maxsize=64)
 def _drawn(pcell, width, spacing, diameter, turns):
-    from rfprimitives import spiral
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = spiral.coil(layout, pcell, width, spacing, diameter, turns)
+    cell = kit.coil(layout, pcell, width, spacing, diameter, turns)
     coils = read_coils(layout, cell)
     if len(coils) != 1:
         raise CoilError(f"{pcell} drew {len(coils)} coils")

@@ -4,10 +4,29 @@ The smallest cell that signs off the isolated well on its own: the gate strap
 below the device carries G, sources drop to a VSS bus below it, drains rise
 to a D strap above it.
 """
-from rfprimitives import isolated_well, straps
-from rfprimitives.devices import (BUS_CLEARANCE, GATE_BAR, GATE_BAR_OFFSET, STRAP_INSET, STUB_WIDTH,
-                                  DeviceDrawing, LayoutError, device, new_cell)
-from rfprimitives.technology import RULES
+from rfprimitives.cells.fields import DEVICE
+from rfprimitives.layout import isolated_well, straps
+from rfprimitives.layout.devices import (BUS_CLEARANCE, DeviceDrawing, GATE_BAR, GATE_BAR_OFFSET, LayoutError,
+                                         STRAP_INSET, STUB_WIDTH, device, new_cell)
+from rfprimitives.layout.technology import RULES
+from rfprimitives.records import current_a
+
+KIND = "isolated_nmos"
+PORTS = ("D", "G", "VDD", "VSS")
+# the kit states no range for the current, so its bound lies well past what the driver needs
+FIELDS = {
+    "device": DEVICE,
+    # the record takes 1 mA, and a figure in mA read as A is refused
+    "drain_current": current_a(0.1),
+}
+
+
+def check(path, record):
+    """No check across fields."""
+
+
+def ports(record):
+    return PORTS
 
 
 def build(record):

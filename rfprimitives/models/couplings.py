@@ -17,15 +17,15 @@ A coil's instance name comes from gds property 1 on the instances that place
 it, joined by dots; an instance without one is XL1, as the schematic writes a
 lone coil. The prefix is the instance path of the layout's cell in the bench.
 
-Usage: python -m rfprimitives.couplings FILE.gds --out FILE [--cell NAME] [--prefix XDUT]
+Usage: python -m rfprimitives.models.couplings FILE.gds --out FILE [--cell NAME] [--prefix XDUT]
                                         [--inductance model|segments]
 """
 import argparse
 import math
 import sys
 
-from rfprimitives import files
-from rfprimitives.partial_inductance import CoilError, inductance_h, mutual_h, read_gds
+from rfprimitives.layout import files
+from rfprimitives.models.partial_inductance import CoilError, inductance_h, mutual_h, read_gds
 
 SOURCES = ("model", "segments")
 
@@ -43,7 +43,7 @@ def element_inductances(coil, source="model"):
     if not coil.parameters:
         raise CouplingError(f"coil {coil.name}: no PCell parameter label, so the model's inductance is unknown")
     try:
-        from rfprimitives import inductor_model
+        from rfprimitives.models import inductor_model
     except ImportError as error:
         raise CouplingError(f"the model's inductances are not there ({error})") from None
     values = coil.parameters
@@ -84,7 +84,7 @@ def couplings(coils, source="model"):
 
 
 def text(coils, prefix="", source="model", origin=""):
-    lines = [f"* coupling lines{' of ' + origin if origin else ''}, written by rfprimitives.couplings",
+    lines = [f"* coupling lines{' of ' + origin if origin else ''}, written by rfprimitives.models.couplings",
              "* k = M / sqrt(L1 L2), M signed from LA to LB of each coil, L from the " +
              ("model" if source == "model" else "segment sums")]
     for coil in coils:

@@ -8,8 +8,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from rfprimitives import guard_ring
-from rfprimitives.technology import RULES
+from rfprimitives.layout import guard_ring
+from rfprimitives.layout.technology import RULES
 
 # widths and gaps of the rings, in um
 PTAP_WIDTH = 0.40

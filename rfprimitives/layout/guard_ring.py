@@ -1,8 +1,7 @@
 """Closed ptap and ntap guard rings with contacts at the kit's pitch."""
 from dataclasses import dataclass
 
-from rfprimitives.technology import CONTACT_PITCH, RULES
-
+from rfprimitives.layout.technology import CONTACT_PITCH, RULES
 
 @dataclass
 class Ring:

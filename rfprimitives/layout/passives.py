@@ -1,7 +1,6 @@
 """Nominal values of the kit's passive units, from the process specification."""
-from rfprimitives.technology import (CMIM_AREA_F_PER_UM2, CMIM_PERIMETER_F_PER_UM, RPPD_END, RPPD_SHEET,
-                                     RPPD_WIDTH_DELTA)
-
+from rfprimitives.layout.technology import (CMIM_AREA_F_PER_UM2, CMIM_PERIMETER_F_PER_UM, RPPD_END, RPPD_SHEET,
+                                            RPPD_WIDTH_DELTA)
 
 def cmim_unit_f(width, length):
     """Capacitance of one cap_cmim of width and length in um: area and perimeter terms."""

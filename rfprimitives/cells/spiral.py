@@ -12,10 +12,13 @@ where VSS is labelled. Nothing else in the cell closes round the coil
 """
 import klayout.db as db
 
-from rfprimitives import kit, records, straps
-from rfprimitives.devices import DeviceDrawing, LayoutError, new_cell
-from rfprimitives.drawing import snap
-from rfprimitives.technology import CONTACT_PITCH, LAYERS, RULES
+from rfprimitives.layout import kit, straps
+from rfprimitives.layout.devices import DeviceDrawing, LayoutError, new_cell
+from rfprimitives.layout.drawing import snap
+from rfprimitives.layout.kit import coil
+from rfprimitives.layout.technology import CONTACT_PITCH, LAYERS, RULES
+from rfprimitives.models import inductor_model
+from rfprimitives.records import RecordError, choice, count, current_a, length_um
 
 # in um
 RING_CLEARANCE = 2.0
@@ -31,6 +34,91 @@ LEAD_OVERHANG = 1.0
 PORT_METALS = ("TopMetal1", "TopMetal2")
 
 
+KIND = "spiral_inductor"
+# Wmin and Smin of the SG13_dev inductor2 and inductor3 PCells
+COIL_WIDTH_MIN = inductor_model.WIDTH_MIN
+COIL_SPACING_MIN = inductor_model.SPACING_MIN
+# below Slt.c of TopMetal1 and TopMetal2, as the PCell draws no slits; the kit's
+# deck flags a turn of exactly 30 um at its bends, and passes one of 29.99 um
+COIL_WIDTH_MAX = 29.99
+# the driver's area row, 160000 um2, is a square of 400 um, and no coil's IND
+# marker may be larger; the field bounds below only keep each size under it
+COIL_MARKER_MAX = 400.0
+# the marker reaches 30 um past the outer turn on each side
+COIL_MARKER_MARGIN = 60.0
+# each turn adds at least twice the least width and spacing to the marker
+COIL_TURNS_MAX = int(COIL_MARKER_MAX // (2 * (COIL_WIDTH_MIN + COIL_SPACING_MIN)))
+# least turns of each PCell (minNr_t)
+COIL_TURNS_MIN = {"inductor2": 1, "inductor3": 2}
+# the 10 nm step that the PCell adds to each turn pitch
+PCELL_DIAMETER_GRID = inductor_model.TURN_GRID
+
+
+def minimum_inner_diameter(width, spacing, turns):
+    """Least inner diameter of the inductor PCells, in um: the kit's inductor_minD, as the model holds it.
+
+    The inductor PCells call it from genLayout, and a smaller d is raised to it silently.
+    """
+    return inductor_model.minimum_diameter(width, spacing, turns)
+
+
+def marker_size(width, spacing, diameter, turns):
+    """Side of the IND marker's bounding square that the PCell draws, in um.
+
+    Each turn outward grows the diameter by twice the width, the spacing and
+    one 10 nm grid step, as the PCell's genLayout draws it.
+    """
+    diameter = max(diameter, minimum_inner_diameter(width, spacing, turns))
+    grown = diameter + 2 * turns * (width + spacing + PCELL_DIAMETER_GRID)
+    return grown - 2 * spacing + COIL_MARKER_MARGIN
+
+
+FIELDS = {
+    "pcell": choice(*COIL_TURNS_MIN),
+    "turns": count(1, COIL_TURNS_MAX),
+    "width": length_um(COIL_WIDTH_MIN, COIL_WIDTH_MAX, ceiling="below the 30 um where TopMetal2 needs slits (Slt.c)"),
+    "spacing": length_um(COIL_SPACING_MIN, COIL_MARKER_MAX, ceiling="the largest IND marker"),
+    # the least minimum of any width, spacing and turns; each record's own is checked after
+    "inner_diameter": length_um(minimum_inner_diameter(COIL_WIDTH_MIN, COIL_SPACING_MIN, 1),
+                                COIL_MARKER_MAX - COIL_MARKER_MARGIN,
+                                "the PCell's least inner diameter",
+                                "the largest IND marker less its margin"),
+    # the largest DC or RMS RF current in any turn or terminal; the driver's coils take 15 mA
+    "current": current_a(0.1),
+}
+
+
+def check(path, record):
+    """The PCell draws the record as given: enough turns, an even count for
+    inductor3, an inner diameter it would not raise, and a marker within bound."""
+    pcell, turns = record["pcell"], record["turns"]
+    width, spacing, diameter = record["width"], record["spacing"], record["inner_diameter"]
+    least = COIL_TURNS_MIN[pcell]
+    if turns < least:
+        raise RecordError(path, "turns", f"{turns} is below {least}, the least turns of {pcell}")
+    if pcell == "inductor3" and turns % 2:
+        raise RecordError(path, "turns", f"{turns} is odd; inductor3 needs an even number of turns "
+                          "(three turns break TM2.b)")
+    minimum = minimum_inner_diameter(width, spacing, turns)
+    if diameter < minimum - 1e-9:
+        raise RecordError(path, "inner_diameter", f"{diameter} um is below {minimum:.3f} um, the least inner "
+                          f"diameter of {pcell} at this width, spacing and turns, which the PCell would draw "
+                          "in its place")
+    marker = marker_size(width, spacing, diameter, turns)
+    if marker > COIL_MARKER_MAX + 1e-9:
+        raise RecordError(path, "inner_diameter", f"the IND marker would be {marker:.2f} um wide, above "
+                          f"{COIL_MARKER_MAX:g} um, a side of the driver's 160000 um2 area row")
+
+
+def coil_terminals(record):
+    """A coil record's terminals in the cell's port order."""
+    return ("LA", "LB", "LC") if record["pcell"] == "inductor3" else ("LA", "LB")
+
+
+def ports(record):
+    return (*coil_terminals(record), "VSS")
+
+
 def build(record):
     return new_cell(record, SpiralDrawing)
 
@@ -42,11 +130,6 @@ def drawing(record):
     result = SpiralDrawing(record, layout, layout.create_cell(record["cell"]))
     result.draw()
     return result
-
-
-def coil(layout, pcell, width, spacing, diameter, turns):
-    """A static copy of the kit's inductor2 or inductor3; nr_r goes in as a whole number, as the PCell takes it."""
-    return kit.pcell(layout, pcell, w=kit.um(width), s=kit.um(spacing), d=kit.um(diameter), nr_r=int(turns))
 
 
 def region(layout, cell, name):
@@ -98,7 +181,7 @@ class SpiralDrawing(DeviceDrawing):
         if marker.is_empty():
             raise LayoutError(f"{record['cell']}: the PCell drew no IND marker")
         self.marker = marker.bbox().to_dtype(dbu)
-        expected = records.marker_size(width, record["spacing"], record["inner_diameter"], turns)
+        expected = marker_size(width, record["spacing"], record["inner_diameter"], turns)
         if abs(self.marker.width() - expected) > 0.01:
             raise LayoutError(f"{record['cell']}: the PCell's marker is {self.marker.width():.3f} um wide, "
                               f"not the {expected:.3f} um of the record's sizes")

@@ -1,8 +1,8 @@
 """The PMOS well: an NWell plate inside a closed ntap ring on VDD, and an outer ptap ring on VSS."""
 from dataclasses import dataclass
 
-from rfprimitives import guard_ring
-from rfprimitives.technology import RULES
+from rfprimitives.layout import guard_ring
+from rfprimitives.layout.technology import RULES
 
 # widths and gaps of the rings, in um
 NTAP_WIDTH = 0.42

@@ -5,8 +5,8 @@ Rev. 1.2, section 2.15, kept in technology.CURRENT_LIMITS.
 """
 import math
 
-from rfprimitives.technology import CURRENT_LIMITS, CURRENT_SOURCE, CUT_LIMITS_MA, PCELL_STRIPE_WIDTH, SHEET_RESISTANCE
-
+from rfprimitives.layout.technology import (CURRENT_LIMITS, CURRENT_SOURCE, CUT_LIMITS_MA, PCELL_STRIPE_WIDTH,
+                                            SHEET_RESISTANCE)
 
 class StrapError(Exception):
     pass

@@ -13,6 +13,22 @@ A library of SG13G2 layout primitives for 5 GHz driver stages, and a differentia
 | rppd array | input real part, feedback and bias feeds |
 | spiral inductor | input and load inductors |
 
+## Package
+
+The package grows by rooms of one role each, and no module imports from a room above its own.
+
+| room | contents |
+|---|---|
+| `rfprimitives/layout/` | technology tables with their citations, kit access, device rows, drawing helpers, guard rings, wells, straps, nominal passive values |
+| `rfprimitives/records.py` | what every record shares, its reading, numbers and units, and the field checks |
+| `rfprimitives/models/` | the inductor pi model, partial inductances and coupling lines |
+| `rfprimitives/cells/` | one module a primitive, with its record's fields and checks beside its drawing, and `kinds`, which reads a record of any kind |
+| `rfprimitives/extraction/` | the own extraction of cells with coils, wiring capacitance of nets |
+| `rfprimitives/checks/` | the ring check |
+| `rfprimitives/` | `build`, `netlist`, `lef` and `configuration`, which use every room |
+
+`tests/test_package.py` holds the order and finds no import circle.
+
 ## Requirements
 
 | tool | use |
