@@ -27,7 +27,7 @@ The package grows by rooms of one role each, and no module imports from a room a
 | `rfprimitives/checks/` | the ring check |
 | `rfprimitives/` | `build`, `netlist`, `lef` and `configuration`, which use every room |
 
-`tests/test_package.py` holds the order and finds no import circle.
+`tests/test_package.py` holds the order and finds no import circle. The move into rooms changed no drawing. Every layout of the 19 records and the 100 sweep cases built at bf9f54d equals the one built at 6347177 in a KLayout XOR of every layer and in its texts.
 
 ## Requirements
 
