@@ -7,10 +7,12 @@ expression of Mohan et al. (Simple Accurate Expressions for Planar Spiral
 Inductances, octagonal coefficients). The series resistance comes from the
 TopMetal2 and TopMetal1 sheet resistances and the TopVia2 arrays, with the
 metals' temperature coefficients and one of two skin-effect expressions, which
-give the lower and the upper bound of Q. The oxide capacitance is a parallel
-plate over the whole height from the metal down to the silicon, and the
-substrate is the spreading resistance of a disc on a half-space with its
-capacitance from the same geometry.
+give the lower and the upper bound of Q. The oxide capacitance is that of a
+line over a ground plane at the whole height from the metal down to the
+silicon, plate and fringe, by the expression of Yuan and Trick with the share
+above the metal from Hammerstad's microstrip expression, applied to the band
+of turns as one line. The substrate is the spreading resistance of a disc on a
+half-space with its capacitance from the same geometry.
 
 Python lengths are in um. The SPICE library takes the netlist's metres and
 repeats every expression, so that a bench sees what this module computes.
@@ -56,6 +58,22 @@ TAN_EIGHTH = math.sqrt(2) - 1
 ABOVE_TOPMETAL1 = ("TILTM2", "TTM1")
 # effective heights are written to the library to 1 pm
 HEIGHT_DIGITS = 6
+
+# Yuan and Trick, A Simple Formula for the Estimation of the Capacitance of Two-Dimensional
+# Interconnects in VLSI Circuits (IEEE Electron Device Letters, 1982): a line of width w and
+# thickness t with its underside at h over a ground plane in one dielectric,
+# C / eps = w/h + 0.77 + 1.06 (w/h)^0.25 + 1.06 (t/h)^0.5
+LINE_EDGE = 0.77
+LINE_EDGE_FACTOR = 1.06
+LINE_SIDE_FACTOR = 1.06
+# Hammerstad, Equations for Microstrip Circuit Design (European Microwave Conference, 1975): of a
+# thin strip's capacitance in air, 1/2 + F/2 lies under it and 1/2 - F/2 above it, with
+# F = (1 + 12 h/w)^(-1/2), plus 0.04 (1 - w/h)^2 where w < h
+STRIP_FILL = 12.0
+NARROW_STRIP = 0.04
+# above TopMetal2 the model takes air, leaving out the passivation of section 2.16; TopMetal1 lies
+# under 7.8 um of oxide and is taken in oxide all round
+COVER_PERMITTIVITY = {"TopMetal2": 1.0, "TopMetal1": OXIDE_PERMITTIVITY}
 
 
 class ModelError(ValueError):
@@ -283,18 +301,50 @@ def _effective_height_um(rows, below):
     return total
 
 
-def oxide_capacitance_f(pcell, w, s, d, nr, rows=STACK_UNDER_TOPMETAL2):
+def line_capacitance_f_per_um(width, thickness, height, cover=OXIDE_PERMITTIVITY):
+    """Capacitance per um of a line over a ground plane, plate and fringe, in oxide up to its top.
+
+    height is the underside's height at the oxide's permittivity. The expression of Yuan and Trick
+    holds for one dielectric all round; the share of the thin strip's capacitance that lies above
+    the line (Hammerstad) is taken at the cover's permittivity instead.
+    """
+    ratio = width / height
+    thin = ratio + LINE_EDGE + LINE_EDGE_FACTOR * ratio ** 0.25
+    whole = thin + LINE_SIDE_FACTOR * math.sqrt(thickness / height)
+    fill = 1 / math.sqrt(1 + STRIP_FILL / ratio) + (NARROW_STRIP * (1 - ratio) ** 2 if ratio < 1 else 0.0)
+    above = (1 - fill) / 2 * thin
+    return VACUUM_PERMITTIVITY * 1e-6 * (OXIDE_PERMITTIVITY * (whole - above) + cover * above)
+
+
+def oxide_capacitance_f(pcell, w, s, d, nr, rows=STACK_UNDER_TOPMETAL2, fringe=True):
     """Capacitance of the coil metal to the silicon through the oxide.
 
     TopMetal2 (the tap stub included) sees the whole stack under it and the
     TopMetal1 that no TopMetal2 covers sees the stack under TopMetal1. No metal
-    is drawn under the coil, so the metal levels count as oxide. Fringing is
-    not included.
+    is drawn under the coil, so the metal levels count as oxide. The turns lie
+    2.1 um apart over 11.23 um, so each shields its neighbour's facing edge and
+    the band of turns, n w + (n - 1) (pitch - w) wide, is taken as one line
+    whose length is TopMetal2's drawn length over n. The tap stub and the
+    uncovered TopMetal1 are single lines. fringe=False gives the parallel plate
+    of the drawn areas alone.
     """
     shape = geometry(pcell, w, s, d, nr)
-    topmetal2 = (shape["TopMetal2"] + shape["tap"]) * shape["width"]
-    return VACUUM_PERMITTIVITY * 1e-6 * (topmetal2 / _effective_height_um(rows, "TopMetal2")
-                                         + shape["topmetal1_exposed_area"] / _effective_height_um(rows, "TopMetal1"))
+    top = _effective_height_um(rows, "TopMetal2")
+    under = _effective_height_um(rows, "TopMetal1")
+    width = shape["width"]
+    if not fringe:
+        topmetal2 = (shape["TopMetal2"] + shape["tap"]) * width
+        return VACUUM_PERMITTIVITY * 1e-6 * (topmetal2 / top + shape["topmetal1_exposed_area"] / under)
+    turns = shape["turns"]
+    band = turns * width + (turns - 1) * (shape["pitch"] - width)
+    thickness = TOP_METAL_THICKNESS["TopMetal2"]
+    height = OXIDE_PERMITTIVITY * top
+    cover = COVER_PERMITTIVITY["TopMetal2"]
+    return (shape["TopMetal2"] / turns * line_capacitance_f_per_um(band, thickness, height, cover)
+            + shape["tap"] * line_capacitance_f_per_um(width, thickness, height, cover)
+            + shape["topmetal1_exposed_area"] / width
+            * line_capacitance_f_per_um(width, TOP_METAL_THICKNESS["TopMetal1"], OXIDE_PERMITTIVITY * under,
+                                        COVER_PERMITTIVITY["TopMetal1"]))
 
 
 def substrate_resistance_ohm(pcell, w, s, d, nr):
@@ -429,11 +479,23 @@ def spice_library():
         f"* oxide under TopMetal2, um: {stack}; {stack_height_um():.2f} in all,",
         f"* {top:g} um at a relative permittivity of 1; under TopMetal1 {stack_height_um(below='TopMetal1'):.2f} um,"
         f" {under:g} um at 1",
+        "* oxide capacitance of a line over a ground plane, plate and fringe (Yuan and Trick), the share above",
+        "* the metal (Hammerstad) in air over TopMetal2 and in oxide over TopMetal1, the band of turns as one line",
         "",
     ]
     for pcell in PCELLS:
         lines += _spice_subcircuit(pcell, top, under, root)
     return "\n".join(lines) + "\n"
+
+
+def _spice_line(ratio, height, metal):
+    """line_capacitance_f_per_um as a SPICE expression of the named width-to-height ratio and height."""
+    thin = f"({ratio}+{LINE_EDGE!r}+{LINE_EDGE_FACTOR!r}*pow({ratio},0.25))"
+    whole = f"({thin}+{LINE_SIDE_FACTOR!r}*sqrt({TOP_METAL_THICKNESS[metal]!r}/{height}))"
+    fill = f"(1/sqrt(1+{STRIP_FILL!r}/{ratio})+({ratio} < 1 ? {NARROW_STRIP!r}*(1-{ratio})*(1-{ratio}) : 0))"
+    above = f"((1-{fill})/2*{thin})"
+    return (f"{VACUUM_PERMITTIVITY!r}*1e-6*({OXIDE_PERMITTIVITY!r}*({whole}-{above})"
+            f"+{COVER_PERMITTIVITY[metal]!r}*{above})")
 
 
 def _spice_subcircuit(pcell, top, under, root):
@@ -480,8 +542,18 @@ def _spice_subcircuit(pcell, top, under, root):
         f"+{SHEET_C3!r}*fill+{SHEET_C4!r}*fill*fill)}}",
         "* skin effect: 1 face for the lower Q bound, 2 for the upper",
         ".param faces = {upper_q == 1 ? 2 : 1}",
-        "* oxide and substrate",
-        f".param cox = {{{VACUUM_PERMITTIVITY!r}*1e-6*((tm2+tap)*wu/{top!r}+exposed/{under!r})}}",
+        "* oxide: the band of turns, the tap stub and the uncovered TopMetal1 as lines over the silicon",
+        f".param htop = {{{OXIDE_PERMITTIVITY!r}*{top!r}}}",
+        f".param hunder = {{{OXIDE_PERMITTIVITY!r}*{under!r}}}",
+        ".param band = {nr_r*wu+(nr_r-1)*(pitch-wu)}",
+        ".param rband = {band/htop}",
+        ".param rline = {wu/htop}",
+        ".param runder = {wu/hunder}",
+        f".param cband = {{{_spice_line('rband', 'htop', 'TopMetal2')}}}",
+        f".param cline = {{{_spice_line('rline', 'htop', 'TopMetal2')}}}",
+        f".param cunder = {{{_spice_line('runder', 'hunder', 'TopMetal1')}}}",
+        ".param cox = {tm2/nr_r*cband+tap*cline+(exposed/wu)*cunder}",
+        "* substrate",
         f".param rsub = {{{SUBSTRATE_RESISTIVITY * 1e-2!r}/(4*sqrt(2*eighth*dout*dout/pi_value)*1e-6)}}",
         f".param csub = {{{SILICON_PERMITTIVITY!r}*{VACUUM_PERMITTIVITY!r}*{SUBSTRATE_RESISTIVITY * 1e-2!r}/rsub}}",
     ]

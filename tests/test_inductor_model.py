@@ -7,7 +7,7 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from rfprimitives import inductor_model, spiral
+from rfprimitives import inductor_model, oxide_field, spiral
 from rfprimitives.inductor_model import ModelError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -54,11 +54,23 @@ HAND_RESISTANCE_OHM = {
     (85.0, "lower"): 5.82353, (85.0, "upper"): 4.01145,
 }
 
-# oxide: TopMetal2 over 11.23 um (10.83 um at 4.1 and the 0.4 um STI at 3.95, 2.742729 um at 1),
+# oxide, plate: TopMetal2 over 11.23 um (10.83 um at 4.1 and the 0.4 um STI at 3.95, 2.742729 um at 1),
 # the exposed TopMetal1 over 6.43 um (6.03 at 4.1 and 0.4 at 3.95, 1.571998 um at 1)
 # drawn areas: TopMetal2 15203.2 um2, TopMetal1 1492.1 um2 of which 699.9 um2 lie under TopMetal2
 # C = 8.8542e-12 * 1e-6 * (15203.2 / 2.742729 + 792.2 / 1.571998) = 8.8542e-18 * (5543.1 + 504.0) = 53.54 fF
-HAND_OXIDE_F = 53.54e-15
+HAND_PLATE_F = 53.54e-15
+# oxide with the fringe, Yuan and Trick, C / eps = r + 0.77 + 1.06 r^0.25 + 1.06 (t/h)^0.5 with r = w/h, less
+# the share above the metal, (1 - F) / 2 (r + 0.77 + 1.06 r^0.25) with F = (1 + 12 / r)^-0.5, taken at 1 over
+# TopMetal2 and at 4.1 over TopMetal1; heights at 4.1: 4.1 * 2.742729 = 11.245190 and 4.1 * 1.571998 = 6.445190 um
+# band of two turns: w = 2 * 10 + 2.11 = 22.11 um, r = 1.966174, r^0.25 = 1.184147, (3 / 11.245190)^0.5 = 0.516508
+#   thin 1.966174 + 0.77 + 1.255196 = 3.991370, whole 3.991370 + 0.547498 = 4.538868
+#   F = (1 + 6.103225)^-0.5 = 0.375208, above 0.312396 * 3.991370 = 1.246888
+#   4.1 * (4.538868 - 1.246888) + 1.246888 = 14.744006, times 8.8542e-18 F/um: 130.546 aF/um
+# TopMetal1 line: w = 10 um, r = 1.551545, r^0.25 = 1.116069, (2 / 6.445190)^0.5 = 0.557054
+#   thin 3.504578, whole 4.095055, F = 0.338367, above 1.159373, all at 4.1: 16.789726, 148.659 aF/um
+# drawn lengths: the band 1520.32 / 2 = 760.16 um, the exposed TopMetal1 792.2 / 10 = 79.22 um
+# C = 130.546 * 760.16 + 148.659 * 79.22 aF = 99.236 + 11.777 = 111.01 fF
+HAND_OXIDE_F = 111.01e-15
 
 
 def draw(pcell, w, s, d, nr):
@@ -90,7 +102,7 @@ def drawn(pcell, w, s, d, nr):
     left = max(piece.bbox().right for piece in cut.each() if piece.bbox().right < 0)
     return {"inner": (right - left) * unit, "outer": box.width() * unit,
             "TopMetal2": topmetal2.area() * unit * unit / w, "TopMetal1": topmetal1.area() * unit * unit / w,
-            "vias": vias.count()}
+            "TopMetal1_exposed": (topmetal1 - topmetal2).area() * unit * unit / w, "vias": vias.count()}
 
 
 @pytest.mark.parametrize("pcell, w, s, d, nr", [
@@ -169,18 +181,42 @@ def test_skin_factor_falls_to_one_at_low_frequency():
 
 def test_oxide_by_hand():
     assert inductor_model.oxide_capacitance_f("inductor2", W, S, D, NR) == pytest.approx(HAND_OXIDE_F, rel=2e-3, abs=0)
+    assert inductor_model.oxide_capacitance_f("inductor2", W, S, D, NR, fringe=False) == \
+        pytest.approx(HAND_PLATE_F, rel=2e-3, abs=0)
 
 
 def test_oxide_uses_the_whole_height():
-    # design review N4: the isolator rows alone give 6.45 um instead of 11.23 um and 1.74 times the capacitance
+    # design review N4: the isolator rows alone give 6.45 um instead of 11.23 um, 1.74 times the plate and,
+    # with the fringe, which grows less as the height falls, 1.45 times the whole
     rows = inductor_model.STACK_UNDER_TOPMETAL2
     isolators = tuple(row for row in rows if row[2] == "isolator")
     assert inductor_model.stack_height_um() == pytest.approx(11.23, abs=1e-9)
     assert inductor_model.stack_height_um(isolators) == pytest.approx(6.45, abs=1e-9)
     assert inductor_model.stack_height_um(below="TopMetal1") == pytest.approx(6.43, abs=1e-9)
+    whole = inductor_model.oxide_capacitance_f("inductor2", W, S, D, NR, fringe=False)
+    short = inductor_model.oxide_capacitance_f("inductor2", W, S, D, NR, rows=isolators, fringe=False)
+    assert short / whole == pytest.approx(1.74, abs=0.01)
     whole = inductor_model.oxide_capacitance_f("inductor2", W, S, D, NR)
     short = inductor_model.oxide_capacitance_f("inductor2", W, S, D, NR, rows=isolators)
-    assert short / whole == pytest.approx(1.74, abs=0.01)
+    assert short / whole == pytest.approx(1.45, abs=0.01)
+
+
+def test_fringe_grows_with_the_cover_and_the_thickness():
+    # the share above the metal at the oxide's permittivity gives Yuan and Trick's expression unchanged, and
+    # a thicker line more capacitance; the band at 4.1 all round is 18.624 eps0 per um of length
+    height = 4.1 * 2.742729
+    air = inductor_model.line_capacitance_f_per_um(22.11, 3.0, height, 1.0)
+    oxide = inductor_model.line_capacitance_f_per_um(22.11, 3.0, height, 4.1)
+    assert oxide / inductor_model.VACUUM_PERMITTIVITY / 1e-6 == pytest.approx(4.1 * 4.538868, rel=1e-6, abs=0)
+    assert air < oxide
+    assert inductor_model.line_capacitance_f_per_um(22.11, 2.0, height, 1.0) < air
+    # a narrow line, w < h, takes Hammerstad's 0.04 (1 - w/h)^2 into F
+    narrow = inductor_model.line_capacitance_f_per_um(2.0, 3.0, height, 1.0)
+    ratio = 2.0 / height
+    thin = ratio + 0.77 + 1.06 * ratio ** 0.25
+    fill = (1 + 12 / ratio) ** -0.5 + 0.04 * (1 - ratio) ** 2
+    expected = 4.1 * (thin + 1.06 * math.sqrt(3.0 / height)) - 3.1 * (1 - fill) / 2 * thin
+    assert narrow / inductor_model.VACUUM_PERMITTIVITY / 1e-6 == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_shunt_network_shares():
@@ -450,6 +486,15 @@ def test_hertz_resistance_is_caught(tmp_path):
     assert transient - ac > 0.5
 
 
+# the kit's Magic technology, extract section, typical values of topmetal2 and topmetal1 over the substrate
+MAGIC_TOPMETAL2_AREA_F_PER_UM2 = 3.233e-18
+MAGIC_TOPMETAL2_PERIMETER_F_PER_UM = 31.175e-18
+MAGIC_TOPMETAL1_AREA_F_PER_UM2 = 5.649e-18
+# the PCell draws each metal's fill block (datatype 23) over the whole coil, which Magic reads as an
+# obstruction type on that metal's plane
+FILL_BLOCKS = ((126, 23), (134, 23))
+
+
 def magic_capacitance_f(folder, gds, cell):
     """Total capacitance that Magic extracts from a GDS, every capacitor of its netlist."""
     from rfprimitives import coil_extraction, net_capacitance
@@ -464,26 +509,87 @@ def magic_capacitance_f(folder, gds, cell):
     return total
 
 
+def without_fill_blocks(source, target):
+    """A copy of a GDS without the TopMetal1 and TopMetal2 fill blocks; return the number of shapes removed."""
+    layout = db.Layout()
+    layout.read(source)
+    removed = 0
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) in FILL_BLOCKS:
+            for cell in layout.each_cell():
+                removed += cell.shapes(index).size()
+            layout.clear_layer(index)
+    layout.write(target)
+    return removed
+
+
+def field_solution_f(pcell, w, s, d, nr):
+    """The two-dimensional field solution of the coil's oxide times the lengths of the PCell as drawn."""
+    seen = drawn(pcell, w, s, d, nr)
+    gap = ((seen["outer"] - seen["inner"]) / 2 - nr * w) / (nr - 1)
+    tap = inductor_model.TAP_LENGTH if pcell == "inductor3" else 0.0
+    # the PCell's TopMetal2 holds the tap stub, a single line of the given length
+    return oxide_field.coil_capacitance_f(nr, w, gap, (seen["TopMetal2"] - tap) / nr, tap,
+                                          seen["TopMetal1_exposed"])
+
+
+def resonance_with(monkeypatch, sizes, capacitance):
+    """The model's self-resonance with capacitance in place of its oxide capacitance."""
+    with monkeypatch.context() as patch:
+        patch.setattr(inductor_model, "oxide_capacitance_f", lambda *arguments, **keywords: capacitance)
+        return inductor_model.self_resonance_hz(*sizes)
+
+
+def record_sizes(cell):
+    from rfprimitives import records
+    record = records.read(os.path.join(ROOT, "records", cell + ".yaml"))
+    return record, (record["pcell"], record["width"], record["spacing"], record["inner_diameter"], record["turns"])
+
+
+def test_oxide_capacitance_and_resonance_against_field_solution(monkeypatch):
+    # review cases N4 and V3: the model's oxide of coil_load, plate and fringe, against the two-dimensional field
+    # solution of its band of turns times the drawn lengths, within 10 percent; the model on the isolator rows
+    # alone and the model without the fringe lie outside, as do their self-resonances outside 5 percent
+    _, sizes = record_sizes("coil_load")
+    field = field_solution_f(*sizes)
+    oxide = inductor_model.oxide_capacitance_f(*sizes)
+    assert oxide == pytest.approx(field, rel=0.10, abs=0)
+    isolators = tuple(row for row in inductor_model.STACK_UNDER_TOPMETAL2 if row[2] == "isolator")
+    assert not inductor_model.oxide_capacitance_f(*sizes, rows=isolators) == pytest.approx(field, rel=0.10, abs=0)
+    plate = inductor_model.oxide_capacitance_f(*sizes, fringe=False)
+    assert not plate == pytest.approx(field, rel=0.10, abs=0)
+    resonance = inductor_model.self_resonance_hz(*sizes)
+    with_field = resonance_with(monkeypatch, sizes, field)
+    assert resonance == pytest.approx(with_field, rel=0.05, abs=0)
+    assert not resonance_with(monkeypatch, sizes, plate) == pytest.approx(with_field, rel=0.05, abs=0)
+
+
 @pytest.mark.parametrize("cell", ["coil_input", "coil_load"])
-def test_oxide_capacitance_and_resonance_against_magic(tmp_path, cell):
-    # review case N4: Magic's area and fringe capacitance of the coil metal, the whole cell less
-    # the copy without the coil, against the model's oxide over the whole 11.23 um; summing the
-    # isolator rows alone gives 1.74 times as much, and 10 percent catches that and a factor of 2
-    from rfprimitives import build, coil_extraction, records
-    path = os.path.join(ROOT, "records", cell + ".yaml")
-    record = records.read(path)
-    gds = build.build(path, str(tmp_path / "build"), ["gds"])[0]
+def test_magic_credits_the_coil_metal_only_its_area(tmp_path, cell):
+    # Magic counts a metal's perimeter term only on an edge to space; the PCell's fill blocks fill every
+    # space round the turns with an obstruction type on the metal's plane, so the coil as drawn gets its
+    # area term alone, the cell less the copy without the coil. Without the fill blocks Magic adds its
+    # perimeter term, and comes out above the field solution, since on the 45-degree sides it finds no
+    # neighbouring turn to shield a facing edge
+    from rfprimitives import build, coil_extraction
+    record, sizes = record_sizes(cell)
+    gds = build.build(os.path.join(ROOT, "records", cell + ".yaml"), str(tmp_path / "build"), ["gds"])[0]
     stripped = str(tmp_path / "stripped.gds")
     coil_extraction.copy_without_coils(gds, cell, coil_extraction.coils(record), stripped)
-    coil = (magic_capacitance_f(str(tmp_path / "whole"), gds, cell)
-            - magic_capacitance_f(str(tmp_path / "copy"), stripped, cell))
-    sizes = (record["pcell"], record["width"], record["spacing"], record["inner_diameter"], record["turns"])
-    oxide = inductor_model.oxide_capacitance_f(*sizes)
-    assert coil == pytest.approx(oxide, rel=0.10, abs=0)
-    isolators = tuple(row for row in inductor_model.STACK_UNDER_TOPMETAL2 if row[2] == "isolator")
-    assert not coil == pytest.approx(inductor_model.oxide_capacitance_f(*sizes, rows=isolators), rel=0.10, abs=0)
-    # the self-resonance with Magic's capacitance in place of the oxide's, which scales as its square root
-    resonance = inductor_model.self_resonance_hz(*sizes)
-    assert resonance * math.sqrt(oxide / coil) == pytest.approx(resonance, rel=0.05, abs=0)
-
-
+    bare = str(tmp_path / "bare.gds")
+    assert without_fill_blocks(gds, bare) == 2
+    copy = magic_capacitance_f(str(tmp_path / "copy"), stripped, cell)
+    as_drawn = magic_capacitance_f(str(tmp_path / "whole"), gds, cell) - copy
+    with_perimeter = magic_capacitance_f(str(tmp_path / "bare"), bare, cell) - copy
+    seen = drawn(*sizes)
+    width = sizes[1]
+    area = (seen["TopMetal2"] * width * MAGIC_TOPMETAL2_AREA_F_PER_UM2
+            + seen["TopMetal1_exposed"] * width * MAGIC_TOPMETAL1_AREA_F_PER_UM2)
+    assert as_drawn == pytest.approx(area, rel=0.03, abs=0)
+    field = field_solution_f(*sizes)
+    assert as_drawn < 0.6 * field
+    # at least the perimeter term of the band's two outer edges
+    outer_edges = 2 * seen["TopMetal2"] / sizes[4] * MAGIC_TOPMETAL2_PERIMETER_F_PER_UM
+    assert with_perimeter - as_drawn > outer_edges
+    assert field < with_perimeter < 1.2 * field
