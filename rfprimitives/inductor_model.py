@@ -72,7 +72,7 @@ LINE_SIDE_FACTOR = 1.06
 STRIP_FILL = 12.0
 NARROW_STRIP = 0.04
 # above TopMetal2 the model takes air, leaving out the passivation of section 2.16; TopMetal1 lies
-# under 7.8 um of oxide and is taken in oxide all round
+# under 5.8 um of oxide and is taken in oxide all round
 COVER_PERMITTIVITY = {"TopMetal2": 1.0, "TopMetal1": OXIDE_PERMITTIVITY}
 
 

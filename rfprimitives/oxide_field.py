@@ -61,10 +61,11 @@ def _number(name, value, minimum=None, strict=True):
 
 def axis(keys, low, high, step, growth):
     """Grid lines from low to high through every key, the step graded from step at each key."""
-    keys = np.unique(np.array([low, high] + [key for key in keys if low <= key <= high], dtype=float))
-    lines = [low]
-    position = low
-    while position < high:
+    # keys closer than 1 pm are one line, so that no sliver cell is left between them
+    keys = np.unique(np.round(np.array([low, high] + [key for key in keys if low <= key <= high], dtype=float), 6))
+    position, last = keys[0], keys[-1]
+    lines = [position]
+    while position < last:
         distance = float(np.min(np.abs(keys - position)))
         size = step + (growth - 1) * distance
         following = keys[keys > position + 1e-12][0]
@@ -160,7 +161,8 @@ def capacitance_per_um(conductors, layers, step=STEP, growth=GROWTH, extent=EXTE
         permittivity[(middles > bottom) & (middles < top), :] = value
     fixed = np.zeros((len(y), len(x)), dtype=bool)
     potential = np.zeros((len(y), len(x)))
-    tolerance = 1e-9
+    # grid lines lie on a 1 pm grid
+    tolerance = 1e-6
     for left, right, bottom, top in conductors:
         columns = (x >= left - tolerance) & (x <= right + tolerance)
         rows = (y >= bottom - tolerance) & (y <= top + tolerance)
