@@ -127,7 +127,7 @@ A second calculation holds the split between the model and the cell's top level.
 Results
 -------
 
-The figures below come from ``make all extracted`` and ``signoff run --only lvs,pex`` on a configuration of the three coil cells kept outside the repository, which names ``build/extracted/{cell}.spice`` as each cell's ``extracted`` and ``build/models/inductors.lib`` in ``spice.include``, on commit 5d8e1ee, on 2026-12-22. Each cell's ptap tie joins the substrate to VSS, so Magic finds no capacitance from the shield ring, and the shunt branches end on VSS.
+The figures below come from ``make cell RECORD=records/CELL.yaml`` for each of the three coil cells, on commit 00d92b8, on 2026-12-23. The target builds the cell's views, the model library and ``build/extracted/CELL.spice``, writes a configuration of the one cell under ``build/cell/CELL/`` that names the own netlist as its ``extracted`` and ``build/models/inductors.lib`` in ``spice.include``, and runs ``signoff run`` on it with ``--only drc,lvs,pex,lef``. Each cell's ptap tie joins the substrate to VSS, so Magic finds no capacitance from the shield ring, and the shunt branches end on VSS. Magic's figure is the sum of the capacitors of signoff's own Magic extraction of the whole layout.
 
 .. list-table::
    :header-rows: 1
@@ -139,32 +139,32 @@ The figures below come from ``make all extracted`` and ``signoff run --only lvs,
      - oxide, model (fF)
      - substrate, model (fF)
      - stubs, Magic (fF)
-     - lvs, pex
+     - drc, lvs, pex, lef
    * - coil_input
      - 43.40
-     - 84.63
-     - 40.08
+     - 128.3
+     - 83.80
      - 41.31
      - 3.24
      - pass
    * - coil_load
      - 56.87
-     - 111.66
-     - 53.52
+     - 169.1
+     - 110.98
      - 54.91
      - 3.24
      - pass
    * - coil_load_ct
      - 59.22
-     - 100.69
-     - 54.75
+     - 152.8
+     - 106.84
      - 42.28
      - 3.66
      - pass
 
-For pex, signoff reads each own netlist, finds only the coil, resistors and capacitors, matches it against the schematic, counts every top-level capacitor against Magic's extraction of the whole layout, and writes the netlist that its benches simulate. The own netlist's figure counts the substrate capacitors beside the oxide capacitors in series with them, so it lies well above Magic's. The oxide capacitance and the stubs alone come to 43.3, 56.8 and 58.4 fF, within 1.5 percent of Magic's figure.
+For pex, signoff reads each own netlist, finds only the coil, resistors and capacitors, matches it against the schematic, counts every top-level capacitor against Magic's extraction of the whole layout, and writes the netlist that its benches simulate. The own netlist's figure counts the substrate capacitors beside the oxide capacitors in series with them, so it lies well above Magic's. The oxide capacitance and the stubs alone come to 87.0, 114.2 and 110.5 fF, about twice Magic's figure, because the model holds the fringe of the coil metal and Magic credits the coil with its area term alone, the PCell's fill blocks hiding every edge from its perimeter term (Inductor model, Field solution and Magic). The same run on commit 5d8e1ee, before the model held the fringe, gave 84.63, 111.66 and 100.69 fF for the own netlists, and the oxide and the stubs then came within 1.5 percent of Magic's figure.
 
-lvs does not read the own netlist. Signoff extracts a cell with a coil by the kit's KLayout deck, which finds inductor2 in both two-port cells and inductor3 in coil_load_ct with its terminals in the order LA, LC, LB and the substrate. The same run on commit 1b5737e, where the schematic and the own netlist still wrote inductor3 as LA, LB, LC, failed lvs for coil_load_ct with ``only in the layout: L$1 (la lc lb vss) inductor3 w=7.5 s=2.097 d=122.78 nr_r=4 m=1; only in the schematic: XL1 (la lb lc vss) inductor3 w=7.5 s=2.1 d=122.7 nr_r=4 m=1``, and passed pex with the same figures as above.
+lvs does not read the own netlist. Signoff extracts a cell with a coil by the kit's KLayout deck, which finds inductor2 in both two-port cells and inductor3 in coil_load_ct with its terminals in the order LA, LC, LB and the substrate. The same run on commit 1b5737e, where the schematic and the own netlist still wrote inductor3 as LA, LB, LC, failed lvs for coil_load_ct with ``only in the layout: L$1 (la lc lb vss) inductor3 w=7.5 s=2.097 d=122.78 nr_r=4 m=1; only in the schematic: XL1 (la lb lc vss) inductor3 w=7.5 s=2.1 d=122.7 nr_r=4 m=1``, and passed pex with the figures that commit 5d8e1ee gave.
 
 Three variants of the own netlists, run through pex on commit 5d8e1ee, show what signoff refuses.
 

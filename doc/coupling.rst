@@ -257,7 +257,7 @@ The schematic writes ``XL1 LA1 LB1 VSS inductor2 ...`` and ``XL2 LA2 LB2 VSS ind
 Bench
 ~~~~~
 
-The bench ``coil_pair`` (``benches/coil_pair.sp``) drives LA1 of the instance XDUT with 1 A at 100 MHz, holds LB1 and LB2 at ground and prints ``mutual_ph``, Im(V(LA2) / I1) / w. It includes the coupling file by its path under ``$ROOT``. A second instance of the cell, XBARE, which no line couples, gives ``uncoupled_ph`` in the same run. The segment sums are DC values. The coils' oxide and substrate branches move the figure away from the segment sum by 3e-5 of it at 100 MHz, 2.4e-3 at 1 GHz and 4.7 percent at 5.25 GHz, and not at all at 10 MHz, by own ngspice runs of the deck at those frequencies on the schematic at commit 4cd6a20. The row ``coil_pair_mutual`` of the sign-off configuration holds ``mutual_ph`` to -23.53 to -22.61 pH, within 2 percent of the segment sum, at every corner on the own extracted netlist.
+The bench ``coil_pair`` (``benches/coil_pair.sp``) drives LA1 of the instance XDUT with 1 A at 100 MHz, holds LB1 and LB2 at ground and prints ``mutual_ph``, Im(V(LA2) / I1) / w. It includes the coupling file by its path under ``$ROOT``. A second instance of the cell, XBARE, which no line couples, gives ``uncoupled_ph`` in the same run. The segment sums are DC values. The coils' oxide and substrate branches move the figure away from the segment sum by 4.5e-5 of it at 100 MHz, 3.4e-3 at 1 GHz and 6.4 percent at 5.25 GHz, and not at all at 10 MHz. These come from ngspice runs of the deck that ``signoff sim signoff/primitives.toml coil_pair --corner tt --schematic`` wrote at commit 00d92b8, with the frequency of its ``ac`` line changed, in a scratch folder. The model of commit 4cd6a20, before it held the fringe of the coils' oxide, gave 3e-5, 2.4e-3 and 4.7 percent. The row ``coil_pair_mutual`` of the sign-off configuration holds ``mutual_ph`` to -23.53 to -22.61 pH, within 2 percent of the segment sum, at every corner on the own extracted netlist.
 
 Signoff reads the included file and writes its lines into each run's deck in place of the ``.include``, the coupling line unchanged and the comments left out. It neither drops nor rewrites the line. A missing coupling file stops the run with ``SIGNOFF ERROR: .include in benches/coil_pair.sp: there is no file .../build/couplings/coil_pair_test.spice``. A line on a name that the netlist lacks voids the run with ``ngspice: Fatal error: k_xl1_ls_xl2_ls: coupling to non-existent inductor l.xwrong.xl1.ls.``, and the row is not measured. Both were seen with the configuration of the cell kept outside the repository, the second with ``L.XDUT.`` changed to ``L.XWRONG.`` in the written file for one run.
 
@@ -270,15 +270,15 @@ Signoff reads the included file and writes its lines into each run's deck in pla
      - ``uncoupled_ph`` (pH)
      - segment sum (pH)
    * - ``signoff sim signoff/primitives.toml coil_pair --corner tt --schematic``
-     - -23.0662
+     - -23.0666
      - 0
      - -23.0656
    * - ``signoff sim signoff/primitives.toml coil_pair --corner tt``, own extracted netlist
-     - -23.0663
+     - -23.0667
      - 0
      - -23.0656
-   * - ``signoff run signoff/primitives.toml``, tt, ss_hot_low and ff_cold_high, own extracted netlist
-     - -23.0662 to -23.0663, row passed
+   * - ``signoff run signoff/primitives.toml --only spec``, tt, ss_hot_low and ff_cold_high, own extracted netlist
+     - -23.0666 to -23.0668, row passed
      - 0
      - -23.0656
    * - the same cell with ``mirrored: true``, ``signoff run`` of the cell's own configuration in a copy of the project outside the repository, three corners
@@ -286,7 +286,7 @@ Signoff reads the included file and writes its lines into each run's deck in pla
      - not read
      - +23.0651
 
-The segment sum is ``mutual_h`` of the two coils that ``drawn_coil`` and ``side_by_side`` place, apart from the cell's generator. The runs were made at commit 4cd6a20 on 2026-12-23, the mirrored copy at commit eec7674. The figures differ from the segment sums by 3e-5 wound alike and 3e-5 mirrored, from the shunt branches at 100 MHz and the six digits of the coupling factor. In the same ``signoff run``, the whole configuration passed, coil_pair_test with drc, lvs through the kit's KLayout deck, which finds both inductor2, pex with 196.3 fF and 4 resistors of wiring in the own netlist, and lef. The same four passed first with the cell's configuration kept outside the repository.
+The segment sum is ``mutual_h`` of the two coils that ``drawn_coil`` and ``side_by_side`` place, apart from the cell's generator. The first three runs were made at commit 00d92b8 on 2026-12-23 after ``make -j8 all extracted couplings``, the mirrored copy at commit eec7674. The figures differ from the segment sums by about 5e-5 wound alike and 3e-5 mirrored, from the shunt branches at 100 MHz and the six digits of the coupling factor, and the mirrored copy's model held no fringe yet. A whole ``signoff run`` at commit 4cd6a20, before the fringe, passed the whole configuration, coil_pair_test with drc, lvs through the kit's KLayout deck, which finds both inductor2, pex with 196.3 fF and 4 resistors of wiring in the own netlist, and lef. At 00d92b8 ``make cell RECORD=records/coil_pair_test.yaml`` passes the same four, pex with 297.5 fF and 4 resistors of wiring, the oxide of both coils now with its fringe.
 
 Limits
 ------
