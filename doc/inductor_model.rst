@@ -509,4 +509,4 @@ Each closed form in ``tests/test_oxide_field.py`` lies within 1 percent of the f
 Not in the model
 ----------------
 
-The model leaves out the passivation over TopMetal2 (about 5 percent of the oxide), the inductance of the leads and of the tap stub, the capacitance where a TopMetal1 strand crosses under TopMetal2, the coupling between turns, the temperature dependence of the TopVia2 arrays and of the substrate, and the process spread of every value. The fringe takes each turn's neighbour as at the same potential, which holds for the capacitance to the silicon and not for the turns' own coupling.
+The model leaves out the passivation over TopMetal2 (about 5 percent of the oxide), the inductance of the leads and of the tap stub, the capacitance where a TopMetal1 strand crosses under TopMetal2, the coupling between turns, the temperature dependence of the TopVia2 arrays and of the substrate, and the process spread of every value. The fringe takes each turn's neighbour as at the same potential, which holds for the capacitance to the silicon and not for the turns' own coupling. The band of turns taken as one line holds while the turns lie closer than the height. Against the field solution, at a step of 100 nm, the model lies 6 to 7 percent low at 2.11 um spacing, within 6 percent at 6 and 10 um, and 5 to 15 percent high at 20 um, for two turns of 10 um, three of 5 um and four of 7.5 um.

@@ -321,10 +321,11 @@ def oxide_capacitance_f(pcell, w, s, d, nr, rows=STACK_UNDER_TOPMETAL2, fringe=T
 
     TopMetal2 (the tap stub included) sees the whole stack under it and the
     TopMetal1 that no TopMetal2 covers sees the stack under TopMetal1. No metal
-    is drawn under the coil, so the metal levels count as oxide. The turns lie
-    2.1 um apart over 11.23 um, so each shields its neighbour's facing edge and
-    the band of turns, n w + (n - 1) (pitch - w) wide, is taken as one line
-    whose length is TopMetal2's drawn length over n. The tap stub and the
+    is drawn under the coil, so the metal levels count as oxide. Turns closer
+    than the height, 11.23 um, shield each other's facing edges, so the band of
+    turns, n w + (n - 1) (pitch - w) wide, is taken as one line whose length is
+    TopMetal2's drawn length over n; at 20 um spacing this is 5 to 15 percent
+    high. The tap stub and the
     uncovered TopMetal1 are single lines. fringe=False gives the parallel plate
     of the drawn areas alone.
     """
