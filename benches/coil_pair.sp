@@ -1,7 +1,7 @@
 coil_pair_test mutual inductance from LA1 to LA2, with and without the coupling lines
 * 1 A into LA1 with LB1 and LB2 at ground, so V(LA2) / I1 is V(LA2)
-* at 100 MHz the coils' oxide and substrate branches move V(LA2) by 3e-5 of it, and
-* at 5.25 GHz by 5 percent, so the figure stands beside the segment sums, which are DC values
+* at 100 MHz the coils' oxide and substrate branches move V(LA2) by 4.5e-5 of it, and
+* at 5.25 GHz by 6.4 percent, so the figure stands beside the segment sums, which are DC values
 I1 0 LA1 dc 0 ac 1
 VVSS VSS 0 0
 XDUT LA1 0 LA2 0 VSS coil_pair_test

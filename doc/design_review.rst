@@ -252,7 +252,7 @@ Cases N1, N2, N4 and N5 of the review of the plan belong to the spiral inductor,
      - medium
      - Summing only the isolator rows of section 2.16 gives 6.45 um instead of 11.23 um and 1.74 times the oxide capacitance.
      - The model sums the whole height and states it.
-     - ``tests/test_inductor_model.py``: the isolator rows alone give 1.745 times the whole height's capacitance, and Magic's capacitance of the coil metal, the whole cell less the copy without the coil, is 39.18 fF for coil_input and 52.88 fF for coil_load against the model's 40.08 and 53.52 fF, within the test's 10 percent and far from the isolator sum. The self-resonance with Magic's capacitance in place of the oxide's lies within 2 percent of the model's.
+     - ``tests/test_inductor_model.py``: the isolator rows alone give 1.745 times the whole height's plate capacitance and 1.45 times the capacitance with its fringe. Since review case V3 the model is held to a field solution of the band of turns, which holds the fringe, and the isolator-only height falls outside the test's 10 percent. The comparison with Magic's 39.18 fF that first stood here held two figures without fringe, as V3 below says.
    * - N5
      - Scoring with the lower Q was not a safe bound for K and S11, and the coil resistance ignored temperature.
      - medium
@@ -263,7 +263,7 @@ Cases N1, N2, N4 and N5 of the review of the plan belong to the spiral inductor,
 Review of the primitives' landing
 ---------------------------------
 
-The primitives that landed at 7521429 were run on inputs that no test of the project held: records drawn at random inside the reader's bounds, a first trial of the library as a new designer makes it, and a second calculation of each reported figure. Cases V1 and V2 are mended here. V3 and V4, the coils' fringe and the arrays' Q, and V5, the sizing netlist, come with later parts and are listed in ``signoff/pending``.
+The primitives that landed at 7521429 were run on inputs that no test of the project held: records drawn at random inside the reader's bounds, a first trial of the library as a new designer makes it, and a second calculation of each reported figure. Cases V1 and V2 came with the generator sweep and the generated sign-off configuration, and V3 and V4 with the coils' fringe and the arrays' second calculation of Q. V5, the sizing netlist, comes with the driver's sizing and is listed in ``signoff/pending`` as ``tests:plan:driver_sizing``.
 
 .. list-table::
    :header-rows: 1
@@ -287,3 +287,15 @@ The primitives that landed at 7521429 were run on inputs that no test of the pro
      - A record added to ``records/`` built, and ``make check`` printed SIGNOFF PASS without judging it, as the sign-off cell list was written out in ``signoff/primitives.toml``. The record test's fixed list of names failed, and ``5e-3`` was refused as "not a number".
      - ``make config`` writes ``signoff/primitives.cells.toml`` from the records, with each cell's ports, its extraction and its value and characterisation benches, and ``make check`` fails while that file is out of date. ``make cell RECORD=records/NAME.yaml`` signs off one cell alone. The reader takes any number that Python's ``float`` reads, SPICE suffixes with the field's own unit, and names the closest key of a misspelt one.
      - ``tests/test_configuration.py`` copies a record under a new name with one size changed into a scratch project, runs ``make config`` and ``make cell`` there, and finds the cell in the generated list and judged by signoff's drc and lvs. It also holds the committed lists current with ``records/`` and ``tests/cases/sweep/``, and the check's failure on a stale or missing list. ``tests/test_records.py`` takes the project's records from the folder and holds every accepted spelling, a wrong unit for each kind of field, and the closest-key message.
+   * - V3
+     - The coils' oxide capacitance held no fringe, and its second calculation held none either.
+     - high
+     - For a 10 um line over 11.23 um the fringe is as large as the plate term. The model gave 40.08 fF for coil_input and 53.52 fF for coil_load, and Magic's 39.18 fF, which the N4 test held it to, was its area term alone.
+     - The model's oxide is the Yuan and Trick expression for a line over a plane, plate and fringe, with the band of turns as one line where the turns shield each other's facing edges. ``rfprimitives.models.oxide_field`` solves the Laplace equation over the band's cross-section as a second calculation. Magic gave no perimeter term because the PCell's TopMetal1 and TopMetal2 fill blocks, which Magic's technology reads as obstructions on each metal's plane, border every edge of the coil, and Magic adds the term only on an edge to empty space.
+     - ``tests/test_oxide_field.py`` holds the solver to an exact layered plate, a wide strip and Hammerstad's microstrip within 1 percent. ``tests/test_inductor_model.py`` holds the model for coil_load within 10 percent of the field solution and fails the isolator-only height and the plate alone, and holds Magic's area-only figure. On commit 00d92b8 C_ox is 83.80 and 110.98 fF for coil_input and coil_load against 88.25 and 117.36 fF from the field solution, and the self-resonance of coil_load is 26.4 GHz. Inductor model gives the table with each run.
+   * - V4
+     - The cap_cmim arrays' Q had no second calculation.
+     - medium
+     - Magic places each unit's resistance at one point, and a plate-resistance grid gave 0.66 to 3.5 times its series resistance.
+     - CAPQ_FIX
+     - CAPQ_COVER
