@@ -8,7 +8,7 @@ import sys
 import pytest
 
 import scratch_project
-from rfprimitives import netlist, passives, records
+from rfprimitives import netlist, passives, plate_grid, records
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
@@ -365,3 +365,26 @@ def test_extracted_q_holds_the_wiring(tmp_path, monkeypatch):
     figures = measure(folder, monkeypatch, "cap", "cap_bypass", paths["cap_bypass"])
     assert figures["capacitance_pf"] == pytest.approx(1.9, rel=0.05, abs=0)
     assert figures["q"] < 500
+
+
+# review case V4: the plate grid's series resistance of cap_decap at 5.25 GHz is 3.42 times what the value
+# bench reads at tt from Magic's extraction with wire resistance (manual, Passive array values); 5 percent
+# holds the grid's step error, under 1 percent for this cell, and catches a change on either side
+Q_CROSS_CELL = "cap_decap"
+GRID_OVER_BENCH = 3.42
+GRID_OVER_BENCH_TOLERANCE = 0.05
+
+
+def test_q_cross_check(tmp_path, monkeypatch):
+    project = tmp_path / "project"
+    paths = scratch_project.extract(project, [Q_CROSS_CELL], parasitics="rc")
+    folder = tmp_path / "bench"
+    folder.mkdir()
+    bench = measure(folder, monkeypatch, "cap", Q_CROSS_CELL, paths[Q_CROSS_CELL])
+    grid = plate_grid.solve(plate_grid.read(str(project / "build" / "gds" / f"{Q_CROSS_CELL}.gds")))
+    bench_resistance = 1 / (2 * math.pi * value.FREQUENCY * bench["capacitance_pf"] * 1e-12 * bench["q"])
+    assert grid.frequency == value.FREQUENCY
+    # the grid holds no wiring capacitance and spreads the plates' resistance, so its C is a little lower
+    assert grid.capacitance * 1e12 == pytest.approx(bench["capacitance_pf"], rel=0.02, abs=0)
+    assert grid.resistance / bench_resistance == pytest.approx(GRID_OVER_BENCH, rel=GRID_OVER_BENCH_TOLERANCE, abs=0)
+    assert bench["q"] / grid.q == pytest.approx(GRID_OVER_BENCH, rel=GRID_OVER_BENCH_TOLERANCE + 0.02, abs=0)
