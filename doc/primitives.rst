@@ -542,9 +542,9 @@ At tt the extracted values lie within 1.1 percent of their targets for the resis
 
 The coils' L lies within 0.2 percent of the model's for the two-turn coils. For coil_load_ct it reads 3.904 nH against 3.960 nH, because the open centre tap keeps its oxide branch in the two-port, and its Q lies between the bounds. The coils' Q follows the model's temperature coefficient, 9.6 to 13.0 for coil_input and 11.2 to 15.1 for coil_load from ss_hot_low to ff_cold_high.
 
-The capacitors' Q is not cross-checked. Magic's extraction with resistance puts each unit's resistance at one point, and a resistance grid of the plates and buses, run once outside the project, gave a series resistance 0.66 times Magic's for cap_feedback and 3.5 times for cap_decap. The miss is listed in ``signoff/pending``. Q holds no inductance and no Vmim resistance either.
+The capacitors' Q in this table is the bench's, read from Magic's extraction, which reaches each unit's plates at one point and holds no Vmim. The plate grid of cap_cmim array, Series resistance, gives a series resistance 1.34 to 3.42 times the bench's in four of the five arrays and 0.90 times in cap_feedback. The array's Q at 5.25 GHz and tt is the grid's, 174 for cap_dc_in, 482 for cap_dc_out, 45.5 for cap_bypass, 4.05 for cap_decap and 1656 for cap_feedback. Neither holds inductance.
 
-``tests/test_passive_values.py`` compares cap_dc_in and res_input at tt with a hand calculation from the SG13G2 Process Specification. For cap_dc_in it is four units of 1.5 fF/um2 over 9.6 by 9.6 um and 40 aF/um over the perimeter, 559.10 fF, and for res_input two in parallel of 260 ohm/sq over 2.65 um by 2.006 um plus 35 ohm um at each end, 189.23 ohm. The schematic must agree within 0.5 percent, and the netlist that ``signoff extract`` writes within 5 percent for the capacitor and 2 percent for the resistor. The same unit with its width and length swapped gives 111.10 ohm, which the test also tells apart.
+``tests/test_passive_values.py`` compares cap_dc_in and res_input at tt with a hand calculation from the SG13G2 Process Specification. For cap_dc_in it is four units of 1.5 fF/um2 over 9.6 by 9.6 um and 40 aF/um over the perimeter, 559.10 fF, and for res_input two in parallel of 260 ohm/sq over 2.65 um by 2.006 um plus 35 ohm um at each end, 189.23 ohm. The schematic must agree within 0.5 percent, and the netlist that ``signoff extract`` writes within 5 percent for the capacitor and 2 percent for the resistor. The same unit with its width and length swapped gives 111.10 ohm, which the test also tells apart. ``test_q_cross_check`` holds the grid's R of cap_decap at 3.42 times the bench's, as Series resistance describes.
 
 Generator sweep
 ---------------
@@ -1103,9 +1103,182 @@ The value of each cell at the three corners, before the change on the same recor
      - 2097, 1330
      - 2543, 1610
 
-Q is lower after the change in cap_dc_in, cap_bypass and cap_feedback. The extraction gives each unit's bottom plate one node, and the resistance it puts between the bus and that node moves with the bus's side far more than the metal does. The same cap_bypass mirrored left to right and extracted by the same Magic script outside signoff puts 1.66 ohm on the BOTTOM path to the far row, where the drawn cell extracted that way has 0.64 ohm. A resistance grid of the drawn Metal5 and TopMetal1, with each unit's current spread evenly over its plate and the kit's 55 mOhm a unit added, was run outside the project on the layouts before and after the change. It gives a series resistance lower after the change in every cell, 374 to 316 mOhm in cap_dc_in, 211 to 187 in cap_dc_out, 369 to 354 in cap_bypass, 407 to 318 in cap_decap and 273 to 238 in cap_feedback. That is Q of about 170, 497, 45, 3.9 and 2209 at tt, below the extracted Q of every cell but cap_feedback. Neither figure counts inductance or the resistance of Vmim, and neither was checked with a field solver.
+Q is lower after the change in cap_dc_in, cap_bypass and cap_feedback. The extraction gives each unit's bottom plate one node, and the resistance it puts between the bus and that node moves with the bus's side far more than the metal does. The same cap_bypass mirrored left to right and extracted by the same Magic script outside signoff puts 1.66 ohm on the BOTTOM path to the far row, where the drawn cell extracted that way has 0.64 ohm. A resistance grid of the drawn Metal5 and TopMetal1, with each unit's current spread evenly over its plate and the kit's 55 mOhm a unit added, was run outside the project on the layouts before and after the change. It gives a series resistance lower after the change in every cell, 374 to 316 mOhm in cap_dc_in, 211 to 187 in cap_dc_out, 369 to 354 in cap_bypass, 407 to 318 in cap_decap and 273 to 238 in cap_feedback. That is Q of about 170, 497, 45, 3.9 and 2209 at tt, below the extracted Q of every cell but cap_feedback. Neither figure counts inductance or the resistance of Vmim, and neither was checked with a field solver. The project's own grid, in Series resistance below, adds Vmim and the top plates and replaces these figures.
 
 The ring variants were built in a scratch copy of the project with ``dummy_ring: true`` in cap_dc_in, cap_dc_out, cap_bypass and cap_feedback, and run through the same configuration. All pass drc, lvs, pex and lef, and the ring check, with 16, 16, 16 and 9 devices. Three keep the sizes of the rings drawn before, 54.48, 51.90 and 89.09 um square. The ringed cap_feedback grows from 29.68 to 30.04 um square, as its Metal5 bus now sets the gap. At tt their Q is 46, 171, 8.9 and 488, against 52, 179, 12.8 and 548 with the buses on opposite sides. In a ring the two buses share one gap and take the width of the tighter clearance, so the Metal5 bus of the ringed cap_bypass is 1.64 um wide where it was 2.41 um.
+
+Series resistance
+~~~~~~~~~~~~~~~~~
+
+Magic's extraction with resistance reaches each unit's plates at one point, so the Q that the value bench reads from it is not the array's. ``rfprimitives.plate_grid`` computes the series resistance a second way, from the drawn layout as a grid of resistors (design review case V4). It flattens the cell and follows the nets of the TOP and BOTTOM labels through Metal5, TopVia1, TopMetal1, Vmim and the MIM top plate with klayout.db. One rectilinear mesh covers the cell, with a line along every drawn edge and no cell wider or higher than 0.5 um. Each mesh cell of each sheet is a node, joined to its neighbours by the sheet resistance over the distance between their centres. Each cut joins its two sheets in every mesh cell it covers, by the share of its area that lies there. The MIM's 1.5 fF/um2 and 40 aF/um (SG13G2 Process Specification, section 2.12) lie between each cell of a top plate and the Metal5 cell under it, and the cells under each pin form one node. scipy solves the complex nodal matrix at 5.25 GHz for the impedance between TOP and BOTTOM, and its real part is the series resistance. With 1 A in, the same figure is the sum of the resistors' losses, which the grid keeps by net, layer and part of the array. The parts are the unit plates (each MIM with its 0.6 um of Metal5 round it), the row strips between them and the buses outside the array. A solution whose two figures differ by more than 1e-5 of R is refused as imprecise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - conductor
+     - typical figure
+     - source
+   * - Metal5
+     - 88 mOhm/sq
+     - SG13G2 Process Specification, section 2.13 (RSMET5)
+   * - TopMetal1
+     - 18 mOhm/sq
+     - section 2.13 (RSTM1)
+   * - TopVia1
+     - 2.2 ohm a cut
+     - section 2.14 (RTV1)
+   * - Vmim
+     - 2.2 ohm a cut of 0.42 by 0.42 um
+     - none given. Vmim is a cut of TopVia1's size from TopMetal1 down to the top plate and takes RTV1
+   * - MIM top plate
+     - 0.29 ohm/sq
+     - none given. Metal5's resistivity over the plate's 150 nm (section 2.16)
+
+The grid leaves out inductance, the skin effect, the substrate and the plates' capacitance to VSS. TopMetal1 is 2 um thick, 1.5 skin depths at 5.25 GHz for its 3.6e-8 ohm m, and with its current drawn to the face over Metal5 its resistance rises by 1.39 times at most, the factor x (sinh 2x + sin 2x) / (cosh 2x - cos 2x) of a sheet x skin depths thick. Metal5's rises by 0.1 percent. ``python -m rfprimitives.plate_grid build/gds/CELL.gds`` prints R, C and Q, then R with each layer's loss raised by that factor as an upper bound, and the losses by part. The bound lies 5 to 8 percent above R in the five arrays. The plates' capacitance to VSS (the wiring table in Results) is 0.7 to 2.5 percent of C in the four larger arrays and 4.7 percent in cap_feedback. The bench's Z = -1 / Y12 keeps it out, so the loss of the substrate under the plates reaches the series element only by about that share. Magic's extraction holds no substrate resistance either. Inductance, which neither calculation holds, sets the arrays' series resonance and so their apparent C at 5.25 GHz, and it moves R only through the share of the current that each row takes.
+
+``tests/test_plate_grid.py`` holds the solver to closed forms. A Metal5 strip 2 um wide with a 1 um pin at each end of its 50 um gives 0.088 times 24 squares, 2.112 ohm, along x and along y and at steps of 0.5, 0.7 and 3 um, and a strip twice as wide gives half. The same strip in TopMetal1 gives 0.432 ohm. Two pads joined by strips 1 and 3 um wide and 30 um long give 0.66 ohm, with 0.165 ohm of loss in the narrow strip and 0.495 ohm in the wide one, with the wide strip above and below. A 20 um square plate of 1 ohm/sq, fed along 0.1 um of one edge over a plate held at the other port, must match the uniformly loaded RC line within 0.2 percent in R and in Im Z at w R C of 0.01, 1 and 3. At 0.01 it must give R / 3 within 2 percent and stay clear of R / 2. The skin factor is held to a hand calculation for TopMetal1 (1.393) and to its limits at low and high frequency. Each of the five records is built, and the grid's capacitance must equal ``passives.cap_array_f`` of the record, so every unit was read at its size. The ringed cap_dc_in must give the same capacitance and no loss outside TOP and BOTTOM. Halving the step must move cap_dc_in's R by less than 1 percent. A copy of cap_dc_in without Vmim, without Vmim on one unit, without Metal5, without the TopMetal1 of one row, with TOP and BOTTOM joined by a TopVia1, with a Via4 under BOTTOM, with a MIM beyond its Metal5, with a Vmim on the bus off every MIM, without its TOP label and with a slanted TopMetal1 shape must each stop the grid with its reason. So must a missing or unreadable file, a missing cell, a port's pin off its sheet, a piece of a net that reaches no port, two ports that are not joined, and cap_feedback at 10 MHz, where the capacitor's 0.28 Mohm swamps the plates' 0.3 ohm and the solution loses its precision.
+
+The figures below come from ``python -m rfprimitives.plate_grid build/gds/CELL.gds`` on commit f4395ac, on 2026-12-23, and the bench's from ``make values VALUED="cap_feedback cap_decap cap_dc_in cap_dc_out cap_bypass"`` on the same commit, which built the layouts. ``make values VALUED="cap_feedback cap_decap cap_dc_in"`` on commit 6347177 gave the same figures for its three cells. The bench's R is 1 / (w C Q) from its C and Q at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 12 14 12 16 16
+
+   * - cell
+     - grid R (ohm)
+     - grid Q
+     - bench R (ohm)
+     - bench Q
+     - grid R over bench R
+     - grid R with skin effect (ohm)
+   * - cap_dc_in
+     - 0.312
+     - 174
+     - 0.214
+     - 251
+     - 1.46
+     - 0.337
+   * - cap_dc_out
+     - 0.196
+     - 482
+     - 0.123
+     - 755
+     - 1.60
+     - 0.210
+   * - cap_bypass
+     - 0.351
+     - 45.5
+     - 0.262
+     - 60.4
+     - 1.34
+     - 0.377
+   * - cap_decap
+     - 0.314
+     - 4.05
+     - 0.0916
+     - 13.7
+     - 3.42
+     - 0.336
+   * - cap_feedback
+     - 0.322
+     - 1656
+     - 0.360
+     - 1457
+     - 0.90
+     - 0.339
+
+The grid's own figure is good to about 1 percent for its mesh. Halving the step moves R by 0.5 to 0.8 percent, and doubling it in cap_decap, whose half step needs 8 GB, by 0.6 percent. What it assumes moves it further, most in the smallest arrays, where the 2.2 ohm Vmim count most. The table below gives each change from the figures above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - cell
+     - step halved (percent)
+     - top plate at 0.1 and 10 times (percent)
+     - Vmim at 1 mOhm (percent)
+     - skin effect bound (percent)
+   * - cap_dc_in
+     - -0.8
+     - -0.1, +0.6
+     - -3.8
+     - +8.0
+   * - cap_dc_out
+     - -0.5
+     - -0.3, +2.2
+     - -11.6
+     - +7.1
+   * - cap_bypass
+     - -0.8
+     - -0.2, +0.2
+     - -1.0
+     - +7.6
+   * - cap_decap
+     - +0.6 with the step doubled
+     - -0.5, +0.2
+     - -0.2
+     - +7.0
+   * - cap_feedback
+     - -0.5
+     - -1.1, +10.1
+     - -43.3
+     - +5.2
+
+The comparison takes agreement within 10 percent. That holds the mesh and the skin effect in every array, and the top plate and the Vmim figure in cap_dc_in, cap_bypass and cap_decap, but not the Vmim figure in cap_dc_out and cap_feedback. No array agrees, cap_feedback by the least, 10.5 percent, though its parts differ twofold, as below. The grid's R is 1.34 to 1.60 times the bench's in the DC blocks and cap_bypass, 3.42 times in cap_decap and 0.90 times in cap_feedback. The array's Q at 5.25 GHz and tt is therefore the grid's, 174, 482, 45.5, 4.05 and 1656, with the skin effect 161, 450, 42.3, 3.78 and 1575. cap_feedback's Q rests on the Vmim figure, which the specification does not give, and reads 2920 with Vmim of no resistance. Neither the bench's Q nor the grid's holds inductance.
+
+To see which resistance Magic lumps or misses, each extracted netlist was run again by ngspice on the bench's deck at tt with one side's wire resistors set to 1 nOhm, and then both sides', which leaves the kit model's 55 mOhm a unit. That run was made outside the repository on the netlists of the run above. The table sets its parts beside the grid's losses by layer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - cell
+     - grid Metal5 (ohm)
+     - bench BOTTOM wires (ohm)
+     - grid TopMetal1 and top plate (ohm)
+     - bench TOP wires (ohm)
+     - grid Vmim (ohm)
+     - kit model, 55 mOhm a unit (ohm)
+   * - cap_dc_in
+     - 0.237
+     - 0.162
+     - 0.063
+     - 0.038
+     - 0.011
+     - 0.014
+   * - cap_dc_out
+     - 0.139
+     - 0.084
+     - 0.035
+     - 0.025
+     - 0.022
+     - 0.013
+   * - cap_bypass
+     - 0.281
+     - 0.218
+     - 0.067
+     - 0.031
+     - 0.003
+     - 0.014
+   * - cap_decap
+     - 0.258
+     - 0.070
+     - 0.056
+     - 0.019
+     - 0.0004
+     - 0.0023
+   * - cap_feedback
+     - 0.139
+     - 0.267
+     - 0.046
+     - 0.040
+     - 0.138
+     - 0.053
+
+Magic holds no resistance for Vmim or the top plate, where the kit's model puts 55 mOhm a unit. At RTV1 the 16 Vmim of a cap_feedback unit are 0.138 ohm, and in the arrays of larger units the Vmim count little. In the single unit of cap_feedback, Magic reaches the bottom plate at one point, so the unit's whole current crosses the plate to it, and its BOTTOM side is 1.9 times the grid's Metal5, where the current leaves the plate all over. The two differences nearly cancel in cap_feedback's sum. In the arrays of several rows Magic's BOTTOM side is 0.27 to 0.78 of the grid's Metal5. The Metal5 bus is the rows' only link, and in cap_decap the grid gives 0.04, 0.20, 0.35 and 0.51 ohm from the BOTTOM pin to the strips of the four rows at DC, where Magic's network reaches the unit next to the bus in each row through 0.08, 0.08, 0.12 and 0.20 ohm. With a quarter of the current taken off at each row, the bus alone between those strips loses 0.18 ohm, against 0.070 ohm on Magic's whole BOTTOM side. Magic thus misses most of the bus between the rows. Its TOP side is 0.34 to 0.71 of the grid's TopMetal1 and top plate in the same arrays. Why its network comes out this low was not traced further. The grid's metal figures also agree within 2 percent with the grid run outside the project (Results above) once the kit's 55 mOhm a unit is added to them.
+
+``test_q_cross_check`` in ``tests/test_passive_values.py`` holds the two calculations together on cap_decap, where they differ most. It builds the cell in a scratch project, extracts it with ``signoff extract`` and ``parasitics = "rc"``, runs the value bench at tt, and runs the grid on the built GDS, in about 10 s. The grid's R must be 3.42 times the bench's within 5 percent, its C within 2 percent of the bench's, and the bench's Q 3.42 times the grid's within 7 percent. A change in Magic's extraction, in the generator's buses or in the grid's sheets that moves the ratio by 5 percent fails it.
 
 Spiral inductor
 ---------------

@@ -172,7 +172,7 @@ def test_network_faults_fail():
 
 
 def test_loss_of_precision_fails():
-    # 1 MHz: the capacitor's 2.8 Mohm swamps the plates' 0.3 ohm in the nodal solution
+    # 10 MHz: the capacitor's 0.28 Mohm swamps the plates' 0.3 ohm in the nodal solution
     network = array_network("cap_feedback")
     with pytest.raises(GridError, match="not precise enough"):
         solve(network, frequency=1e7)
