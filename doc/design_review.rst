@@ -297,5 +297,5 @@ The primitives that landed at 7521429 were run on inputs that no test of the pro
      - The cap_cmim arrays' Q had no second calculation.
      - medium
      - Magic places each unit's resistance at one point, and a plate-resistance grid gave 0.66 to 3.5 times its series resistance.
-     - CAPQ_FIX
-     - CAPQ_COVER
+     - ``rfprimitives.extraction.plate_grid`` reads the TOP and BOTTOM nets from the drawn layout through Metal5, the MIM top plate, Vmim, TopVia1 and TopMetal1, meshes them at 0.5 um at most into a resistor grid from the sheet and via resistances of the SG13G2 Process Specification, spreads the MIM's capacitance over the nodes and solves the complex nodal matrix at 5.25 GHz. Where it disagrees with the value bench, Primitives gives the grid's figure as the array's Q. Magic reaches a single unit's bottom plate at one point and misses most of the Metal5 bus between rows, and has no resistance in Vmim and the top plate.
+     - ``tests/test_plate_grid.py`` holds the solver to a strip's rho L / W, two unequal branches in both orders, a plate fed along one edge against the distributed RC line, and garbled layouts. ``tests/test_passive_values.py::test_q_cross_check`` extracts cap_decap, runs the value bench and the grid, and holds the grid's R at 3.42 times the bench's within 5 percent, so that a change on either side is caught. On commit f4395ac the grid gives Q 174, 482, 45.5, 4.05 and 1656 for cap_dc_in, cap_dc_out, cap_bypass, cap_decap and cap_feedback against the bench's 251, 755, 60.4, 13.7 and 1457.

@@ -11,7 +11,7 @@ import argparse
 import sys
 
 from rfprimitives import records
-from rfprimitives.cells import coil_pair, kinds, mirror, spiral
+from rfprimitives.cells import coil_pair, kinds, mirror
 from rfprimitives.layout import files
 
 KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")

@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from rfprimitives import netlist, records
+from rfprimitives import netlist
 from rfprimitives.cells.kinds import read as read_record
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 import yaml
 
-from rfprimitives import build, lef, netlist, records
+from rfprimitives import build, lef, netlist
 from rfprimitives.cells import coil_pair, kinds, spiral
 from rfprimitives.checks import ring_check
 from rfprimitives.extraction import coil_extraction

@@ -543,7 +543,6 @@ def resonance_with(monkeypatch, sizes, capacitance):
 
 
 def record_sizes(cell):
-    from rfprimitives.cells import kinds
     record = kinds.read(os.path.join(ROOT, "records", cell + ".yaml"))
     return record, (record["pcell"], record["width"], record["spacing"], record["inner_diameter"], record["turns"])
 

@@ -4,7 +4,7 @@ import os
 import klayout.db as db
 import pytest
 
-from rfprimitives import build, records
+from rfprimitives import build
 from rfprimitives.cells import isolated_nmos, kinds, mirror
 from rfprimitives.checks import ring_check
 from rfprimitives.layout import straps

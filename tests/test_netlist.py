@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from rfprimitives import netlist, records
+from rfprimitives import netlist
 from rfprimitives.cells import kinds, pair
 from rfprimitives.records import RecordError
 

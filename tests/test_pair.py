@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 import scratch_project
-from rfprimitives import build, records
+from rfprimitives import build
 from rfprimitives.cells import kinds, pair
 from rfprimitives.checks import ring_check
 from rfprimitives.extraction import net_capacitance

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from scipy import integrate, special
 
-from rfprimitives import build, records
+from rfprimitives import build
 from rfprimitives.cells import kinds, spiral
 from rfprimitives.layout import files
 from rfprimitives.models import inductor_model, partial_inductance as partial

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from rfprimitives import build, records
+from rfprimitives import build
 from rfprimitives.cells import kinds
 from rfprimitives.checks.ring_check import RingCheckError, check, main
 

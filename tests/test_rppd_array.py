@@ -4,7 +4,7 @@ import os
 import klayout.db as db
 import pytest
 
-from rfprimitives import build, netlist, records
+from rfprimitives import build, netlist
 from rfprimitives.cells import kinds, rppd_array
 from rfprimitives.checks import ring_check
 from rfprimitives.layout import kit, passives, straps

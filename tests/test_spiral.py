@@ -4,7 +4,7 @@ import os
 import klayout.db as db
 import pytest
 
-from rfprimitives import build, lef, netlist, records
+from rfprimitives import build, lef, netlist
 from rfprimitives.cells import kinds, spiral
 from rfprimitives.checks import ring_check
 from rfprimitives.layout import kit, straps

@@ -9,13 +9,14 @@ strap. IBIAS enters at VCAS and reaches TOP through the bias rppd.
 """
 import klayout.db as db
 
+from rfprimitives import records
 from rfprimitives.cells.fields import DEVICE, FINGERS_MAX, RESISTOR
 from rfprimitives.layout import isolated_well, kit, straps
 from rfprimitives.layout.devices import (BUS_CLEARANCE, DeviceDrawing, GATE_BAR, GATE_BAR_OFFSET, LayoutError,
                                          STRAP_INSET, STUB_WIDTH, device, layer, new_cell)
 from rfprimitives.layout.drawing import cut_grid
 from rfprimitives.layout.technology import CUT_LIMITS_MA, PCELL_STRIPE_WIDTH, RULES, VIA_PITCH
-from rfprimitives.records import RecordError, count, current_a
+from rfprimitives.records import RecordError, current_a
 
 # placement, in um
 DUMMY_GAP = 0.30
@@ -27,18 +28,18 @@ BRIDGE = 1.30
 
 KIND = "cascode_mirror"
 PORTS = ("IBIAS", "OUT", "VDD", "VSS")
-MIRROR_UNIT = dict(DEVICE, cascode_fingers=count(1, FINGERS_MAX))
+MIRROR_UNIT = dict(DEVICE, cascode_fingers=records.count(1, FINGERS_MAX))
 # the kit states no range for the current, ratio, reference units or dummies,
 # so their bounds lie well past what any driver of this kind needs
 FIELDS = {
     # the records take 0.25 mA, and a figure in mA read as A is refused
     "reference_current": current_a(0.01),
     # the source paper's largest mirror is 1:100
-    "ratio": count(1, 100),
+    "ratio": records.count(1, 100),
     # the records use one or two
-    "reference_units": count(1, 8),
+    "reference_units": records.count(1, 8),
     # the records use one at each row end
-    "dummies": count(0, 4),
+    "dummies": records.count(0, 4),
     "unit": MIRROR_UNIT,
     "bias_resistor": RESISTOR,
 }
@@ -60,12 +61,12 @@ def _check_pcells(path, record):
         "dummies": record["dummies"],
     }
     for row, key in (("common-source", "fingers"), ("common-gate", "cascode_fingers")):
-        for device, number in units.items():
+        for part, number in units.items():
             fingers = number * unit[key]
             if fingers > FINGERS_MAX:
                 raise RecordError(
                     path, "unit." + key,
-                    f"the {row} {device} would be one nmos PCell of {fingers} fingers, "
+                    f"the {row} {part} would be one nmos PCell of {fingers} fingers, "
                     f"above the kit's {FINGERS_MAX}")
 
 

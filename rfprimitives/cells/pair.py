@@ -14,12 +14,13 @@ from collections import defaultdict
 
 import klayout.db as db
 
+from rfprimitives import records
 from rfprimitives.cells.fields import EVEN_DEVICE, FINGERS_MAX
 from rfprimitives.layout import isolated_well, pmos_well, straps
 from rfprimitives.layout.devices import (BUS_CLEARANCE, DeviceDrawing, GATE_BAR, GATE_BAR_OFFSET, LayoutError,
                                          PAD_WIDTH, STRAP_INSET, STUB_WIDTH, device, new_cell)
 from rfprimitives.layout.technology import GRID, PCELL_STRIPE_WIDTH, RULES, VIA_PITCH
-from rfprimitives.records import RecordError, choice, count, current_a
+from rfprimitives.records import RecordError, choice, current_a
 
 # placement, in um
 CELL_GAP = 0.30
@@ -40,9 +41,9 @@ FIELDS = {
     "device": choice(*PAIR_DEVICES),
     "unit": EVEN_DEVICE,
     # units of each side; the driver's M1 pair has 20
-    "units": count(1, 50),
+    "units": records.count(1, 50),
     # dummy units at each end of the row
-    "dummies": count(0, 4),
+    "dummies": records.count(0, 4),
     # DC current of each side; the driver's M1 takes 5 mA
     "side_current": current_a(0.1),
     # the common source: a port S, or tied to the rail of the device's body

@@ -12,7 +12,7 @@ where VSS is labelled. Nothing else in the cell closes round the coil
 """
 import klayout.db as db
 
-from rfprimitives.layout import kit, straps
+from rfprimitives.layout import straps
 from rfprimitives.layout.devices import DeviceDrawing, LayoutError, new_cell
 from rfprimitives.layout.drawing import snap
 from rfprimitives.layout.kit import coil
