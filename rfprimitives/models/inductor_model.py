@@ -608,7 +608,8 @@ def write_library(path):
     os.replace(partial, path)
 
 
-def _coil(text):
+def coil_argument(text):
+    """A coil given on the command line as pcell,w,s,d,turns."""
     parts = text.split(",")
     if len(parts) != 5:
         raise argparse.ArgumentTypeError(f"{text}: give pcell,w,s,d,turns")
@@ -621,7 +622,7 @@ def _coil(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="SG13G2 spiral inductor pi model")
     parser.add_argument("--lib", help="write the SPICE library here")
-    parser.add_argument("--coil", type=_coil, action="append", default=[],
+    parser.add_argument("--coil", type=coil_argument, action="append", default=[],
                         help="print the figures of pcell,w,s,d,turns (um)")
     parser.add_argument("--frequency", type=float, default=FREQUENCY)
     args = parser.parse_args(argv)

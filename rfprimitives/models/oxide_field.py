@@ -271,19 +271,9 @@ def coil_figures(pcell, w, s, d, nr, cover=True):
     return {"band_f_per_um": band, "band_length": shape["TopMetal2"] / turns, "oxide_f": total}
 
 
-def _coil(text):
-    parts = text.split(",")
-    if len(parts) != 5:
-        raise argparse.ArgumentTypeError(f"{text}: give pcell,w,s,d,turns")
-    try:
-        return parts[0], float(parts[1]), float(parts[2]), float(parts[3]), int(parts[4])
-    except ValueError as error:
-        raise argparse.ArgumentTypeError(f"{text}: {error}") from None
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="oxide capacitance of a coil by a 2D field solution")
-    parser.add_argument("--coil", type=_coil, action="append", required=True,
+    parser.add_argument("--coil", type=inductor_model.coil_argument, action="append", required=True,
                         help="pcell,w,s,d,turns (um)")
     parser.add_argument("--no-cover", action="store_true", help="air over TopMetal2 instead of the passivation")
     args = parser.parse_args(argv)
