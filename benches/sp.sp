@@ -1,7 +1,7 @@
 cascode_driver sp bench: four 50 ohm ports, written for mixed-mode gain, reflection and Rollett K at both Q bounds
 * ports 1 to 4 are INP, INN, OUTP and OUTN; benches/sp_post.py pairs them and prints the figures
-* the coils take the model's lower Q bound in the first run and the upper in the second, through the
-* default of the model's upper_q, so the driver's coil instances must not give upper_q (manual sp bench)
+* the coils take the model's lower Q bound in the first run and the upper in the second; alterparam sets
+* upper_q on every instance of inductor2 and inductor3 (manual Driver sp bench)
 .param ibias=0.25m
 
 VVDD VDD 0 {vdd}
