@@ -76,4 +76,4 @@ The generator sweep, `make sweep`, builds each record of `tests/cases/sweep/`, c
 
 ## Results
 
-Every figure comes from a `make check` run, and each report in `doc/` names the run that made it. The reference manual in `doc/` has Primitives, for the built cells, their sign-off figures and the ring check, Records, for the sizing records and the bounds of every field, Mirror bias leg, Characterisation, for the transconductance and capacitances of the driver's M1 and M2 as drawn, Inductor model, for the coils' pi model, Coupling, for the mutual inductance between coils and the coupling lines of the benches, Coil extraction, for the own extraction of the cells that hold a coil, and Design review, with what covers each of its findings. What is not built or not met yet is listed in `signoff/pending`.
+Every figure comes from a `make check` run, and each report in `doc/` names the run that made it. The reference manual in `doc/` has Primitives, for the built cells, their sign-off figures and the ring check, Records, for the sizing records and the bounds of every field, Mirror bias leg, Characterisation, for the transconductance and capacitances of the driver's M1 and M2 as drawn, Inductor model, for the coils' pi model, Coupling, for the mutual inductance between coils and the coupling lines of the benches, Coil extraction, for the own extraction of the cells that hold a coil, Sp bench, for the driver's S-parameter bench, its contract with the driver's schematic and its cross-checks on a stand-in, and Design review, with what covers each of its findings. What is not built or not met yet is listed in `signoff/pending`.
