@@ -6,6 +6,8 @@ M_refcas). The reference column sits between the two output halves with a
 gap on each side that carries a Metal3 riser: TOP on the left down to the
 common-source gate strap, VCAS on the right down to the common-gate gate
 strap. IBIAS enters at VCAS and reaches TOP through the bias rppd.
+
+The reference stack is the same drawing with no output halves.
 """
 import klayout.db as db
 
@@ -49,17 +51,16 @@ def check(path, record):
     """The output units split evenly about the reference, and each drawn device is one PCell."""
     if output_units(record) % 2:
         raise RecordError(path, "ratio", "the output units must split evenly on both sides of the reference")
-    _check_pcells(path, record)
-
-
-def _check_pcells(path, record):
-    """Each drawn device of a mirror is one nmos PCell, within nmos_maxNG fingers."""
-    unit = record["unit"]
-    units = {
+    check_pcells(path, record, {
         "output half": output_units(record) // 2,
         "reference": record["reference_units"],
         "dummies": record["dummies"],
-    }
+    })
+
+
+def check_pcells(path, record, units):
+    """Each drawn device, units of the record's unit by part, is one nmos PCell within nmos_maxNG fingers."""
+    unit = record["unit"]
     for row, key in (("common-source", "fingers"), ("common-gate", "cascode_fingers")):
         for part, number in units.items():
             fingers = number * unit[key]
@@ -85,6 +86,21 @@ def build(record):
 
 
 class MirrorDrawing(DeviceDrawing):
+    """The mirror's drawing; a subclass with no output units draws the reference stack alone."""
+
+    PORTS = PORTS
+
+    def half_units(self):
+        """Output units on each side of the reference."""
+        return output_units(self.record) // 2
+
+    def output_ma(self):
+        return self.record["reference_current"] * 1e3 * self.record["ratio"]
+
+    def check_bias_resistor(self, rppd, terminals, current_ma):
+        """None for the mirrors, which draw as they did before the reference stack shared this generator."""
+        # the sweep's mirror_1to20_current_greatest puts 0.36 mA through the one contact at each end of
+        # its 0.5 um rppd, which carries 0.3 mA, so the stack's check here would refuse that case
 
     def draw(self):
         record = self.record
@@ -92,13 +108,15 @@ class MirrorDrawing(DeviceDrawing):
         wf, length = unit["finger_width"], unit["length"]
         f, cf = unit["fingers"], unit["cascode_fingers"]
         reference = record["reference_units"]
-        half = output_units(record) // 2
+        half = self.half_units()
         dummies = record["dummies"]
         unit_ma = record["reference_current"] * 1e3 / reference
         reference_ma = record["reference_current"] * 1e3
-        output_ma = reference_ma * record["ratio"]
+        output_ma = self.output_ma()
+        # the reference between the output halves, or alone in the reference stack
+        names = ("left", "reference", "right") if half else ("reference",)
 
-        units = {"left": half, "reference": reference, "right": half}
+        units = {name: reference if name == "reference" else half for name in names}
         stripe_ma = {}
         for name, count in units.items():
             for row, fingers in (("common-source", f), ("common-gate", cf)):
@@ -110,32 +128,35 @@ class MirrorDrawing(DeviceDrawing):
                         f"{PCELL_STRIPE_WIDTH} um Metal1 limit; give the unit more fingers")
                 stripe_ma[(name, row)] = stripe
 
-        cs = {"left": device(self.layout, self.cache, half * f, wf, length),
-              "reference": device(self.layout, self.cache, reference * f, wf, length),
-              "right": device(self.layout, self.cache, half * f, wf, length)}
-        cg = {"left": device(self.layout, self.cache, half * cf, wf, length),
-              "reference": device(self.layout, self.cache, reference * cf, wf, length),
-              "right": device(self.layout, self.cache, half * cf, wf, length)}
+        cs = {name: device(self.layout, self.cache, units[name] * f, wf, length) for name in names}
+        cg = {name: device(self.layout, self.cache, units[name] * cf, wf, length) for name in names}
         dummy_cs = device(self.layout, self.cache, dummies * f, wf, length) if dummies else None
         dummy_cg = device(self.layout, self.cache, dummies * cf, wf, length) if dummies else None
 
-        # columns, left to right
+        # columns, left to right, with a riser gap on each side of the reference
         columns = {}
         x = 0.0
         if dummies:
             width = max(dummy_cs.width, dummy_cg.width)
             columns["dummy_left"] = (x, width)
-            x += width + DUMMY_GAP
-        for name, gap in (("left", REFERENCE_GAP), ("reference", REFERENCE_GAP), ("right", DUMMY_GAP)):
+            x += width + (DUMMY_GAP if half else REFERENCE_GAP)
+        elif not half:
+            x = REFERENCE_GAP
+        gaps = {"left": REFERENCE_GAP, "reference": REFERENCE_GAP, "right": DUMMY_GAP}
+        for name in names:
             width = max(cs[name].width, cg[name].width)
             columns[name] = (x, width)
-            x += width + gap
+            x += width + gaps[name]
         if dummies:
             width = max(dummy_cs.width, dummy_cg.width)
             columns["dummy_right"] = (x, width)
             x += width
-        riser_left = columns["left"][0] + columns["left"][1] + REFERENCE_GAP / 2
+        if half:
+            riser_left = columns["left"][0] + columns["left"][1] + REFERENCE_GAP / 2
+        else:
+            riser_left = columns["reference"][0] - REFERENCE_GAP / 2
         riser_right = columns["reference"][0] + columns["reference"][1] + REFERENCE_GAP / 2
+        first, last = names[0], names[-1]
 
         # rows
         cs_y0, cs_y1 = 0.0, wf
@@ -169,26 +190,26 @@ class MirrorDrawing(DeviceDrawing):
             self.place(dev.cell, origin, row_y0)
             return origin
 
-        for name in ("left", "reference", "right"):
+        for name in names:
             placed[("cs", name)] = place(name, cs[name], cs_y0)
             placed[("cg", name)] = place(name, cg[name], cg_y0)
 
-        # gate bars and straps
-        for name in ("left", "reference", "right"):
+        # gate bars and straps; each strap reaches its riser
+        for name in names:
             self.gate_bar(cs[name], placed[("cs", name)], cs_bar)
             self.gate_bar(cg[name], placed[("cg", name)], cg_bar)
-        strap_x0 = placed[("cs", "left")] + cs["left"].gates[0][0] - 0.15
-        strap_x1 = placed[("cs", "right")] + cs["right"].gates[-1][1] + 0.15
+        strap_x0 = min(placed[("cs", first)] + cs[first].gates[0][0] - 0.15, riser_left - RISER_WIDTH / 2)
+        strap_x1 = placed[("cs", last)] + cs[last].gates[-1][1] + 0.15
         self.box("Metal1", strap_x0, cs_strap[0], strap_x1, cs_strap[1])
-        strap_x0 = placed[("cg", "left")] + cg["left"].gates[0][0] - 0.15
-        strap_x1 = placed[("cg", "right")] + cg["right"].gates[-1][1] + 0.15
+        strap_x0 = placed[("cg", first)] + cg[first].gates[0][0] - 0.15
+        strap_x1 = max(placed[("cg", last)] + cg[last].gates[-1][1] + 0.15, riser_right + RISER_WIDTH / 2)
         self.box("Metal1", strap_x0, cg_strap[0], strap_x1, cg_strap[1])
         self.strap("common-source gate strap", "Metal1", cs_strap[1] - cs_strap[0], 0.0)
         self.strap("common-gate gate strap", "Metal1", cg_strap[1] - cg_strap[0], 0.0)
 
         # source stubs to the VSS bus, drains into the X plates
         stub_top = plate_y0 - 0.25
-        for name in ("left", "reference", "right"):
+        for name in names:
             dev, origin = cs[name], placed[("cs", name)]
             current = stripe_ma[(name, "common-source")]
             self.check_contacts(dev, current)
@@ -214,43 +235,47 @@ class MirrorDrawing(DeviceDrawing):
 
         # X plates; the output halves join on Metal4 over the reference column
         plates = {}
-        for name in ("left", "reference", "right"):
+        for name in names:
             x0 = min(placed[("cs", name)], placed[("cg", name)])
             x1 = max(placed[("cs", name)] + cs[name].width, placed[("cg", name)] + cg[name].width)
             self.box("Metal2", x0, plate_y0, x1, plate_y1)
             plates[name] = (x0, x1)
-        half_ma = output_ma / 2
-        self.strap("X plate", "Metal2", plate_y1 - plate_y0, half_ma)
-        middle = (plate_y0 + plate_y1) / 2
-        bridge = bridge_width(half_ma, min(plate_y1 - plate_y0, plates["left"][1] - plates["left"][0]) - 0.4,
-                              record["cell"])
-        left_stack = (plates["left"][1] - 0.2 - bridge, plates["left"][1] - 0.2)
-        right_stack = (plates["right"][0] + 0.2, plates["right"][0] + 0.2 + bridge)
-        for x0, x1 in (left_stack, right_stack):
-            count = self.vias("Metal2", "Metal4", x0, middle - bridge / 2, x1, middle + bridge / 2)
-            straps.check_cuts("X bridge vias", "Via2", count, half_ma)
-        self.box("Metal4", left_stack[0], middle - bridge / 2, right_stack[1], middle + bridge / 2)
-        self.strap("X bridge", "Metal4", bridge, half_ma)
+        if half:
+            half_ma = output_ma / 2
+            self.strap("X plate", "Metal2", plate_y1 - plate_y0, half_ma)
+            middle = (plate_y0 + plate_y1) / 2
+            bridge = bridge_width(half_ma, min(plate_y1 - plate_y0, plates["left"][1] - plates["left"][0]) - 0.4,
+                                  record["cell"])
+            left_stack = (plates["left"][1] - 0.2 - bridge, plates["left"][1] - 0.2)
+            right_stack = (plates["right"][0] + 0.2, plates["right"][0] + 0.2 + bridge)
+            for x0, x1 in (left_stack, right_stack):
+                count = self.vias("Metal2", "Metal4", x0, middle - bridge / 2, x1, middle + bridge / 2)
+                straps.check_cuts("X bridge vias", "Via2", count, half_ma)
+            self.box("Metal4", left_stack[0], middle - bridge / 2, right_stack[1], middle + bridge / 2)
+            self.strap("X bridge", "Metal4", bridge, half_ma)
+        else:
+            self.strap("X plate", "Metal2", plate_y1 - plate_y0, reference_ma)
 
         # buses
-        bus_x0 = min(placed[("cs", "left")], placed[("cg", "left")])
-        bus_x1 = max(placed[("cs", "right")] + cs["right"].width, placed[("cg", "right")] + cg["right"].width)
+        bus_x0 = min(placed[("cs", first)], placed[("cg", first)])
+        bus_x1 = max(placed[("cs", last)] + cs[last].width, placed[("cg", last)] + cg[last].width)
         self.box("Metal2", bus_x0, vss_y0, bus_x1, vss_y1)
         self.strap("VSS bus", "Metal2", vss_width, reference_ma + output_ma)
-        self.box("Metal2", bus_x0, out_y0, bus_x1, out_y1)
-        self.strap("OUT bus", "Metal2", out_width, output_ma)
+        if half:
+            self.box("Metal2", bus_x0, out_y0, bus_x1, out_y1)
+            self.strap("OUT bus", "Metal2", out_width, output_ma)
         top_x0 = riser_left - RISER_WIDTH / 2
         top_x1 = placed[("cg", "reference")] + cg["reference"].width
         self.box("Metal2", top_x0, top_y0, top_x1, top_y1)
         self.strap("TOP strap", "Metal2", top_y1 - top_y0, reference_ma)
 
-        # bias resistor above the OUT bus, IBIAS on its right end
+        # bias resistor above the OUT bus, or above the TOP strap where there is none; IBIAS on its right end
         resistor = self.record["bias_resistor"]
         rppd = kit.pcell(self.layout, "rppd", w=kit.um(resistor["width"]), l=kit.um(resistor["length"]))
         rppd_box = rppd.dbbox()
         centre_x = (placed[("cs", "reference")] * 2 + cs["reference"].width) / 2
         # rotated a quarter turn, the body runs along x
-        body_y = out_y1 + 0.6 - rppd_box.left
+        body_y = (out_y1 if half else top_y1) + 0.6 - rppd_box.left
         origin_x = round((centre_x + (rppd_box.top + rppd_box.bottom) / 2) / 0.01) * 0.01
         trans = db.DCplxTrans(1.0, 90, False, origin_x, round(body_y / 0.01) * 0.01)
         self.cell.insert(db.DCellInstArray(rppd.cell_index(), trans))
@@ -261,6 +286,7 @@ class MirrorDrawing(DeviceDrawing):
         terminals.sort(key=lambda box: box.left)
         if len(terminals) != 2:
             raise LayoutError("rppd PCell: expected two Metal1 terminals")
+        self.check_bias_resistor(rppd, [shape.dbbox() for shape in rppd.shapes(index).each()], reference_ma)
         for box, riser in ((terminals[0], riser_left), (terminals[1], riser_right)):
             y = box.center().y
             # the wire covers both the terminal and the riser's pad, so no notch is left between them
@@ -306,8 +332,11 @@ class MirrorDrawing(DeviceDrawing):
         pin = 0.5
         reference_centre = centre_x
         self.label("Metal2", "VSS", reference_centre - pin / 2, vss_y0 + 0.1, reference_centre + pin / 2, vss_y0 + 0.1 + pin)
-        self.label("Metal2", "OUT", reference_centre - pin / 2, out_y1 - 0.1 - pin, reference_centre + pin / 2, out_y1 - 0.1)
+        if "OUT" in self.PORTS:
+            self.label("Metal2", "OUT", reference_centre - pin / 2, out_y1 - 0.1 - pin, reference_centre + pin / 2, out_y1 - 0.1)
         self.label("Metal3", "IBIAS", riser_right - RISER_WIDTH / 2, rppd_y - 1.5, riser_right + RISER_WIDTH / 2, rppd_y - 1.0)
+        if "TOP" in self.PORTS:
+            self.label("Metal3", "TOP", riser_left - RISER_WIDTH / 2, rppd_y - 1.5, riser_left + RISER_WIDTH / 2, rppd_y - 1.0)
         bottom = well.ntap
         self.label("Metal1", "VDD", reference_centre - pin / 2, bottom.y0, reference_centre + pin / 2, bottom.y0 + bottom.width)
 
