@@ -80,6 +80,27 @@ def _mirror(record):
     return lines
 
 
+def _reference_stack(record):
+    unit = record["unit"]
+    fingers, cascode = unit["fingers"], unit["cascode_fingers"]
+    reference = record["reference_units"]
+    resistor = record["bias_resistor"]
+    dummies = record["dummies"]
+    lines = [
+        f"* {record['cell']}: reference stack of a cascode mirror, "
+        f"{record['reference_current'] * 1e3:g} mA reference into IBIAS, TOP to the output stack's gates",
+        _transistor("XMREF", "X_REF", "TOP", "VSS", unit, fingers, reference),
+        _transistor("XMREFCAS", "TOP", "IBIAS", "X_REF", unit, cascode, reference),
+        "* cascode gate bias, one straight rppd",
+        f"XRBIAS IBIAS TOP VSS rppd w={_um(resistor['width'])} l={_um(resistor['length'])} b=0 m=1",
+    ]
+    if dummies:
+        lines.append("* dummies at both ends of the common-source and common-gate rows")
+        for index, count in enumerate((fingers, fingers, cascode, cascode), start=1):
+            lines.append(_transistor(f"XDUMMY{index}", "VSS", "VSS", "VSS", unit, count, dummies))
+    return lines
+
+
 def _isolated_nmos(record):
     return [
         f"* {record['cell']}: one sg13_lv_nmos in an isolated well at "
@@ -205,8 +226,8 @@ def _coil_pair(record):
     return lines
 
 
-WRITERS = {"cascode_mirror": _mirror, "isolated_nmos": _isolated_nmos, "common_centroid_pair": _pair,
-           "output_device": _output_device, "cap_cmim_array": _cap_array, "rppd_array": _rppd_array,
+WRITERS = {"cascode_mirror": _mirror, "reference_stack": _reference_stack, "isolated_nmos": _isolated_nmos,
+           "common_centroid_pair": _pair, "output_device": _output_device, "cap_cmim_array": _cap_array, "rppd_array": _rppd_array,
            "spiral_inductor": _spiral, "coil_pair": _coil_pair}
 
 

@@ -96,7 +96,55 @@ def test_dummies_absent_when_none():
     assert not [name for name in instances(netlist.text(data)) if name.startswith("XDUMMY")]
 
 
-@pytest.mark.parametrize("cell", MIRRORS)
+def test_reference_stack_devices_and_ports():
+    data = record("reference_stack")
+    content = netlist.text(data)
+    lines = content.splitlines()
+    assert ".subckt reference_stack IBIAS TOP VDD VSS" in lines
+    assert lines[-1] == ".ends reference_stack"
+    found = instances(content)
+    unit = data["unit"]
+    width, fingers, cascode = unit["finger_width"], unit["fingers"], unit["cascode_fingers"]
+    rows = {
+        "XMREF": (["X_REF", "TOP", "VSS", "VSS"], fingers),
+        "XMREFCAS": (["TOP", "IBIAS", "X_REF", "VSS"], cascode),
+        "XDUMMY1": (["VSS"] * 4, fingers),
+        "XDUMMY2": (["VSS"] * 4, fingers),
+        "XDUMMY3": (["VSS"] * 4, cascode),
+        "XDUMMY4": (["VSS"] * 4, cascode),
+    }
+    assert sorted(found) == sorted(list(rows) + ["XRBIAS"])
+    for name, (nodes, count) in rows.items():
+        device = found[name]
+        assert (device["model"], device["nodes"]) == ("sg13_lv_nmos", nodes), name
+        assert micrometres(device["parameters"]["w"]) == pytest.approx(count * width, rel=1e-6, abs=0), name
+        assert micrometres(device["parameters"]["l"]) == pytest.approx(unit["length"], rel=1e-6, abs=0), name
+        assert (device["parameters"]["ng"], device["parameters"]["m"]) == (str(count), "1"), name
+    resistor = found["XRBIAS"]
+    assert (resistor["model"], resistor["nodes"]) == ("rppd", ["IBIAS", "TOP", "VSS"])
+    assert micrometres(resistor["parameters"]["w"]) == pytest.approx(data["bias_resistor"]["width"], rel=1e-6, abs=0)
+    assert micrometres(resistor["parameters"]["l"]) == pytest.approx(data["bias_resistor"]["length"], rel=1e-6, abs=0)
+    assert resistor["parameters"]["b"] == "0"
+    assert not [line for line in lines if line.startswith("X") and "VDD" in line.split()]
+
+
+def test_reference_stack_is_the_mirrors_reference():
+    stack = copy.deepcopy(record("reference_stack"))
+    stack["reference_units"], stack["dummies"] = 2, 2
+    mirror = dict(copy.deepcopy(stack), kind="cascode_mirror", ratio=20)
+    found, mirrored = instances(netlist.text(stack)), instances(netlist.text(mirror))
+    assert sorted(found) == sorted(name for name in mirrored if not name.startswith(("XM1", "XM2")))
+    for name, device in found.items():
+        assert device == mirrored[name], name
+
+
+def test_reference_stack_without_dummies():
+    data = copy.deepcopy(record("reference_stack"))
+    data["dummies"] = 0
+    assert sorted(instances(netlist.text(data))) == ["XMREF", "XMREFCAS", "XRBIAS"]
+
+
+@pytest.mark.parametrize("cell", MIRRORS + ["reference_stack"])
 def test_no_multiplier_on_own_subcircuits(cell):
     content = netlist.text(record(cell))
     # the cell itself used as a subcircuit, as a bench would
@@ -283,6 +331,58 @@ def test_netlist_simulates_with_kit_models(tmp_path, cell):
     assert len(values) == 1, run.stdout[-2000:]
     ratio = float(values[0]) / (data["ratio"] * data["reference_current"])
     assert abs(ratio - 1) <= 0.03
+
+
+DRIVER_BIAS = """reference stack with the driver's output stack at tt
+.lib {models}/cornerMOSlv.lib mos_tt
+.lib {models}/cornerRES.lib res_typ
+.include reference_stack.spice
+.include pair_m1.spice
+.include m2_device.spice
+.temp 27
+VDD VDD 0 1.2
+VSS VSS 0 0
+IREF VDD IBIAS {current}
+XSTACK IBIAS TOP VDD VSS reference_stack
+XPAIR TOP TOP XA XB VDD VSS pair_m1
+XM2A IBIAS DA XA VDD VSS m2_device
+XM2B IBIAS DB XB VDD VSS m2_device
+VSENSEA VDD DA 0
+VSENSEB VDD DB 0
+.control
+set num_threads=1
+op
+print i(vsensea) i(vsenseb) v(xa) v(xstack.x_ref)
+.endc
+.end
+"""
+
+
+def test_reference_stack_biases_the_drivers_output_stack(tmp_path):
+    """The stack with pair_m1 and two m2_device cells, as the driver biases them, is a 1:20 mirror."""
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+    models = os.path.join(kit, "libs.tech", "ngspice", "models")
+    assert os.path.isdir(models), f"{models}: kit models not found"
+    assert shutil.which("ngspice"), "ngspice not found"
+    shutil.copy(os.path.join(kit, "libs.tech", "ngspice", ".spiceinit"), tmp_path / ".spiceinit")
+    for cell in ("reference_stack", "pair_m1", "m2_device"):
+        netlist.write(record(cell), str(tmp_path / (cell + ".spice")))
+    current = record("reference_stack")["reference_current"]
+    (tmp_path / "deck.sp").write_text(DRIVER_BIAS.format(models=models, current=current), encoding="utf-8")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=env, capture_output=True, text=True,
+                         timeout=300)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    values = {}
+    for name in ("i(vsensea)", "i(vsenseb)", "v(xa)", "v(xstack.x_ref)"):
+        found = re.findall(rf"^{re.escape(name)} = (\S+)$", run.stdout, re.M)
+        assert len(found) == 1, (name, run.stdout[-2000:])
+        values[name] = float(found[0])
+    for side in ("i(vsensea)", "i(vsenseb)"):
+        deviation = values[side] / (20 * current) - 1
+        # M1's drain sits above the reference's, so M1 carries a little more than twenty times
+        assert 0 < deviation <= 0.03, (side, deviation)
+    assert 0 < values["v(xa)"] - values["v(xstack.x_ref)"] < 0.06
 
 
 COILS = ["coil_input", "coil_load", "coil_load_ct"]

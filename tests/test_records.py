@@ -85,6 +85,17 @@ def test_project_records_read():
     assert read["pair_pmos"]["source"] == "port"
     assert read["pair_pmos"]["units"] * read["pair_pmos"]["unit"]["fingers"] == 8
     assert read["m2_device"]["device"]["fingers"] == 40
+    # the reference stack's unit is the pair's, and its cascode unit two of M2's fingers
+    stack = read["reference_stack"]
+    assert stack["reference_current"] == pytest.approx(0.25e-3, rel=1e-9, abs=0)
+    assert (stack["reference_units"], stack["dummies"]) == (1, 1)
+    assert {key: stack["unit"][key] for key in pair["unit"]} == pair["unit"]
+    m2 = read["m2_device"]["device"]
+    assert (stack["unit"]["cascode_fingers"], stack["unit"]["finger_width"], stack["unit"]["length"]) == (
+        2, m2["finger_width"], m2["length"])
+    # 1:20 to the pair's side and to M2
+    assert pair["units"] * pair["unit"]["fingers"] == 20 * stack["reference_units"] * stack["unit"]["fingers"]
+    assert m2["fingers"] == 20 * stack["reference_units"] * stack["unit"]["cascode_fingers"]
     assert read["m2_device"]["drain_current"] == pytest.approx(5e-3, rel=1e-9, abs=0)
     # the driver's coils: two-turn inductor2 halves and a centre-tapped inductor3
     for name in ("coil_input", "coil_load"):
@@ -109,8 +120,8 @@ def number_fields(schema, record, prefix=""):
             yield prefix + key, rule.unit, record[key]
 
 
-@pytest.mark.parametrize("base", ["mirror_limits", "isolated_limits", "pair_limits", "output_limits", "cap_limits",
-                                  "rppd_limits", "coil_limits"])
+@pytest.mark.parametrize("base", ["mirror_limits", "stack_limits", "isolated_limits", "pair_limits", "output_limits",
+                                  "cap_limits", "rppd_limits", "coil_limits"])
 def test_limit_bases_read(base):
     assert kinds.read(case(base))["cell"] == base
 
@@ -161,6 +172,20 @@ def test_each_missing_field(tmp_path, field):
     expect_error(write_variant(tmp_path, "mirror_limits", {field: DROP}), field, "missing field")
 
 
+# the reference stack has the mirror's fields but its ratio
+STACK_FIELDS = [field for field in MIRROR_FIELDS if field != "ratio"]
+
+
+@pytest.mark.parametrize("field", STACK_FIELDS)
+def test_each_missing_stack_field(tmp_path, field):
+    expect_error(write_variant(tmp_path, "stack_limits", {field: DROP}), field, "missing field")
+
+
+def test_stack_fields_are_the_mirrors_but_ratio():
+    assert list(schema("reference_stack")) == [field for field in schema("cascode_mirror") if field != "ratio"]
+    assert list(schema("reference_stack")) == [field for field in STACK_FIELDS if "." not in field]
+
+
 @pytest.mark.parametrize("field", ["unit.spacing", "bias_resistor.fingers"])
 def test_nested_unknown_key(tmp_path, field):
     expect_error(write_variant(tmp_path, "mirror_limits", {field: 1}), field, "unknown key")
@@ -191,6 +216,26 @@ INSIDE = [
     ("mirror_limits", {"bias_resistor.length": 0.5}),
     ("mirror_limits", {"bias_resistor.width": 1000.0}),
     ("mirror_limits", {"bias_resistor.length": 1000}),
+    ("stack_limits", {"unit.finger_width": 0.3}),
+    ("stack_limits", {"unit.finger_width": 10.0}),
+    ("stack_limits", {"unit.length": 0.13}),
+    ("stack_limits", {"unit.length": 10.0}),
+    ("stack_limits", {"unit.fingers": 1}),
+    ("stack_limits", {"unit.fingers": 100}),
+    ("stack_limits", {"unit.cascode_fingers": 1}),
+    ("stack_limits", {"unit.cascode_fingers": 100}),
+    ("stack_limits", {"reference_current": 0.01}),
+    ("stack_limits", {"reference_current": 1e-9}),
+    # one reference unit needs no even split, as there are no output halves
+    ("stack_limits", {"reference_units": 1}),
+    ("stack_limits", {"reference_units": 3}),
+    ("stack_limits", {"reference_units": 8}),
+    ("stack_limits", {"dummies": 0}),
+    ("stack_limits", {"dummies": 4}),
+    ("stack_limits", {"bias_resistor.width": 0.5}),
+    ("stack_limits", {"bias_resistor.width": 1000.0}),
+    ("stack_limits", {"bias_resistor.length": 0.5}),
+    ("stack_limits", {"bias_resistor.length": 1000.0}),
     ("isolated_limits", {"drain_current": 0.1}),
     ("isolated_limits", {"device.fingers": 100}),
     ("isolated_limits", {"device.finger_width": 10.0}),
@@ -293,6 +338,31 @@ PAST = [
     ("mirror_limits", {"ratio": 1}, "ratio", "split evenly"),
     ("mirror_limits", {"ratio": 7, "reference_units": 3}, "ratio", "split evenly"),
     ("mirror_limits", {"kind": "mirror"}, "kind", "unknown kind 'mirror'"),
+    ("stack_limits", {"unit.finger_width": 0.29}, "unit.finger_width", "below 0.3 um, the narrowest finger that holds a contact row"),
+    ("stack_limits", {"unit.finger_width": 10.01}, "unit.finger_width", "above the kit's maximum of 10 um"),
+    ("stack_limits", {"unit.finger_width": 4.005}, "unit.finger_width", "off the 10 nm grid"),
+    ("stack_limits", {"unit.length": 0.12}, "unit.length", "below the kit's minimum of 0.13 um"),
+    ("stack_limits", {"unit.length": 10.01}, "unit.length", "above the kit's maximum of 10 um"),
+    ("stack_limits", {"unit.fingers": 0}, "unit.fingers", "0 is below 1"),
+    ("stack_limits", {"unit.fingers": 101}, "unit.fingers", "101 is above 100"),
+    ("stack_limits", {"unit.cascode_fingers": 0}, "unit.cascode_fingers", "0 is below 1"),
+    ("stack_limits", {"unit.cascode_fingers": 101}, "unit.cascode_fingers", "101 is above 100"),
+    ("stack_limits", {"reference_current": 0.0100001}, "reference_current", "above 0.01 A"),
+    ("stack_limits", {"reference_current": 0.25}, "reference_current", "0.25 A is above 0.01 A"),
+    ("stack_limits", {"reference_current": 0.0}, "reference_current", "must be positive"),
+    ("stack_limits", {"reference_current": "0.25 mA"}, "reference_current",
+     "'0.25 mA' is not a current; the field takes amperes, such as 0.25e-3 or 0.25mA"),
+    ("stack_limits", {"reference_units": 0}, "reference_units", "0 is below 1"),
+    ("stack_limits", {"reference_units": 9}, "reference_units", "9 is above 8"),
+    ("stack_limits", {"dummies": -1}, "dummies", "-1 is below 0"),
+    ("stack_limits", {"dummies": 5}, "dummies", "5 is above 4"),
+    ("stack_limits", {"bias_resistor.width": 0.49}, "bias_resistor.width", "below the kit's minimum of 0.5 um"),
+    ("stack_limits", {"bias_resistor.width": 1000.01}, "bias_resistor.width", "above the kit's maximum of 1000 um"),
+    ("stack_limits", {"bias_resistor.length": 0.49}, "bias_resistor.length", "below the kit's minimum of 0.5 um"),
+    ("stack_limits", {"bias_resistor.length": 1000.01}, "bias_resistor.length", "above the kit's maximum of 1000 um"),
+    # the ratio belongs to the mirror that the stack's output cells make
+    ("stack_limits", {"ratio": 20}, "ratio", "unknown key"),
+    ("stack_limits", {"kind": "stack"}, "kind", "unknown kind 'stack'"),
     ("isolated_limits", {"drain_current": 0.1000001}, "drain_current", "above 0.1 A"),
     ("isolated_limits", {"device.fingers": 101}, "device.fingers", "101 is above 100"),
     ("isolated_limits", {"device.finger_width": 10.01}, "device.finger_width", "above the kit's maximum of 10 um"),
@@ -437,6 +507,18 @@ DEVICES = [
 def test_fingers_in_one_pcell(tmp_path, row, key, device, changes):
     assert kinds.read(write_variant(tmp_path, "mirror_limits", dict(changes, **{key: 50})))
     path = write_variant(tmp_path, "mirror_limits", dict(changes, **{key: 51}))
+    expect_error(path, key, f"the {row} {device} would be one nmos PCell of 102 fingers")
+
+
+# each drawn device of the stack at 50 and 51 fingers a unit, 100 and 102 fingers in one PCell
+STACK_DEVICES = [("reference", {"reference_units": 2}), ("dummies", {"dummies": 2})]
+
+
+@pytest.mark.parametrize("row, key", [("common-source", "unit.fingers"), ("common-gate", "unit.cascode_fingers")])
+@pytest.mark.parametrize("device, changes", STACK_DEVICES)
+def test_stack_fingers_in_one_pcell(tmp_path, row, key, device, changes):
+    assert kinds.read(write_variant(tmp_path, "stack_limits", dict(changes, **{key: 50})))
+    path = write_variant(tmp_path, "stack_limits", dict(changes, **{key: 51}))
     expect_error(path, key, f"the {row} {device} would be one nmos PCell of 102 fingers")
 
 

@@ -816,6 +816,9 @@ def expected_pass_line(name):
         units = data["reference_units"] * (1 + data["ratio"]) + 2 * data["dummies"]
         gates = units * (unit["fingers"] + unit["cascode_fingers"])
         parts = [f"{gates} NMOS gates in 4 rings each", "1 rppd body in 1 ptap ring", nmos_rings]
+    elif kind == "reference_stack":
+        gates = (data["reference_units"] + 2 * data["dummies"]) * (unit["fingers"] + unit["cascode_fingers"])
+        parts = [f"{gates} NMOS gates in 4 rings each", "1 rppd body in 1 ptap ring", nmos_rings]
     elif kind == "common_centroid_pair":
         gates = 2 * (data["units"] + data["dummies"]) * unit["fingers"]
         if data["device"] == "sg13_lv_pmos":
@@ -838,7 +841,8 @@ def expected_pass_line(name):
 
 
 # a cell of each kind, the mirror for gates and a resistor together and the pair of coils for two coils
-KINDS = ["isolated_nmos", "mirror_1to5", "pair_pmos", "cap_decap", "res_input", "coil_input", "coil_pair_test"]
+KINDS = ["isolated_nmos", "mirror_1to5", "reference_stack", "pair_pmos", "cap_decap", "res_input", "coil_input",
+         "coil_pair_test"]
 
 
 @pytest.mark.parametrize("name", KINDS)
@@ -848,7 +852,7 @@ def test_built_cell_pass_line(tmp_path, capsys, name):
     assert capsys.readouterr().out == expected_pass_line(name) + "\n"
 
 
-CELLS = ["isolated_nmos", "mirror_1to5", "mirror_1to20", "pair_m1", "pair_pmos"]
+CELLS = ["isolated_nmos", "mirror_1to5", "mirror_1to20", "reference_stack", "pair_m1", "pair_pmos"]
 # each ring of each built cell, the PMOS pair's two rings and the four of every isolated well
 CELL_RINGS = [(cell, name) for cell in CELLS if cell != "pair_pmos" for name in RINGS] + [
     ("pair_pmos", "ntap ring"), ("pair_pmos", "outer ptap ring")]

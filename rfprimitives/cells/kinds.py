@@ -1,9 +1,10 @@
 """Every kind of record with its cell module: reading and checking a record of any kind, and its ports."""
 from rfprimitives import records
-from rfprimitives.cells import cap_array, coil_pair, isolated_nmos, mirror, output_device, pair, rppd_array, spiral
+from rfprimitives.cells import (cap_array, coil_pair, isolated_nmos, mirror, output_device, pair, reference_stack,
+                                rppd_array, spiral)
 
-KINDS = {module.KIND: module for module in (isolated_nmos, mirror, pair, output_device, cap_array, rppd_array,
-                                            spiral, coil_pair)}
+KINDS = {module.KIND: module for module in (isolated_nmos, mirror, reference_stack, pair, output_device, cap_array,
+                                            rppd_array, spiral, coil_pair)}
 
 
 def validate(data, path="<record>"):
