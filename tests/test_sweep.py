@@ -22,6 +22,10 @@ BOUNDS = {
                        "unit.cascode_fingers": (1, 100), "ratio": (1, 100), "reference_units": (1, 8),
                        "dummies": (0, 4), "bias_resistor.width": (0.5, 1000.0),
                        "bias_resistor.length": (0.5, 1000.0)},
+    "reference_stack": {"unit.finger_width": (0.3, 10.0), "unit.length": (0.13, 10.0), "unit.fingers": (1, 100),
+                        "unit.cascode_fingers": (1, 100), "reference_units": (1, 8), "dummies": (0, 4),
+                        "bias_resistor.width": (0.5, 1000.0), "bias_resistor.length": (0.5, 1000.0),
+                        "reference_current": (None, 0.01)},
     "common_centroid_pair": {"unit.finger_width": (0.3, 10.0), "unit.length": (0.13, 10.0),
                              "unit.fingers": (2, 100), "units": (1, 50), "dummies": (0, 4)},
     "output_device": {"device.finger_width": (0.3, 10.0), "device.length": (0.13, 10.0),
@@ -130,3 +134,20 @@ def test_refusal_line_missing_fails(tmp_path):
     path.write_text(yaml.safe_dump({"cell": "case"}))
     with pytest.raises(AssertionError):
         refusal(str(path))
+
+
+def test_stack_counts_odd_and_even():
+    cases = [record for record in load(SWEEP).values() if record["kind"] == "reference_stack"]
+    for key in ("reference_units", "dummies", "unit.fingers", "unit.cascode_fingers"):
+        assert {field(record, key) % 2 for record in cases} == {0, 1}, key
+
+
+def test_stack_currents_at_each_limit():
+    # each drawn current at its limit, and the case just past it refused
+    cases, refused = load(SWEEP), load(REFUSED)
+    for drawn, past in (("reference_stack_current_contact", "reference_stack_current_contact_over"),
+                        ("reference_stack_current_stripes", "reference_stack_current_stripes_over"),
+                        ("reference_stack_current_greatest", "reference_stack_current_vias_over")):
+        assert refused[past]["reference_current"] == pytest.approx(cases[drawn]["reference_current"] + 1e-5,
+                                                                   rel=1e-9, abs=0)
+        assert dict(refused[past], cell=drawn, reference_current=0) == dict(cases[drawn], reference_current=0)

@@ -1,0 +1,16 @@
+# written by tests/cases/sweep/generate.py from records/reference_stack.yaml
+# the bias rppd's one contact at each end at its limit: reference_current 0.0003
+cell: reference_stack_current_contact
+kind: reference_stack
+kit: ihp-sg13g2
+reference_current: 0.0003
+reference_units: 1
+dummies: 1
+unit:
+  finger_width: 4.0
+  length: 0.13
+  fingers: 4
+  cascode_fingers: 2
+bias_resistor:
+  width: 0.5
+  length: 2.65

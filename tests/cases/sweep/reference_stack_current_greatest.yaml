@@ -1,0 +1,16 @@
+# written by tests/cases/sweep/generate.py from records/reference_stack.yaml
+# the riser and TOP vias at their limit: reference_current 0.0004, unit.cascode_fingers 4, bias_resistor.width 1.0
+cell: reference_stack_current_greatest
+kind: reference_stack
+kit: ihp-sg13g2
+reference_current: 0.0004
+reference_units: 1
+dummies: 1
+unit:
+  finger_width: 4.0
+  length: 0.13
+  fingers: 4
+  cascode_fingers: 4
+bias_resistor:
+  width: 1.0
+  length: 2.65
