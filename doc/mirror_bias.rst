@@ -261,3 +261,161 @@ The mismatch row ``mirror_1to20_mismatch`` was run by ``signoff sim signoff/prim
 These results are for the schematic netlists. The ratio errors of the extracted layouts are in Primitives, section Cascode current mirror, Results.
 
 The kit's rppd model prints ``WARNING: V(i1,c) voltage is greater than specified by vmax``, or the same for ``V(i2,c)``, during the Newton iterations of all six decks of the bias table run. Each deck, rerun from a node set at its own solution, printed no warning and the same output current, so the warning comes from intermediate iterations and not from the operating point.
+
+Reference stack
+---------------
+
+Design
+~~~~~~
+
+The reference stack is the driver's 1:20 mirror without its output stack, which the M1 pair and the two M2 devices form as cells of their own. The bias scheme is that of the mirrors. IBIAS is VCAS, the rppd runs from IBIAS to TOP, and TOP is the gate of M_ref and of the M1 pair. The record's unit is the pair's, four fingers of 4 um at 0.13 um, with two cascode fingers of M2's. In the driver the M1 gates reach TOP and the M2 gates reach VCAS through resistors that carry no DC current, and the M2 drains reach VDD through the load coil, so the bias deck below places pair_m1 and two m2_device cells on the stack in that way. M1's drain then sits about 30 mV above X_REF, as in the mirrors.
+
+Saturation window
+~~~~~~~~~~~~~~~~~
+
+The window was found as for the mirrors, by a sweep of the rppd length in 10 nm steps from 0.50 to 5.00 um at the three corners, with the deck of the stack's bias run at each length, one ngspice run a length and corner, each with one thread and in its own folder. The sweep ran on the schematic netlists of the records at commit 36144a7, with the rppd length of the stack's netlist set at each step. The table gives the lengths and the VCAS values at the last step inside the window at each end. Neither end lies at an end of the sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26
+
+   * - corner
+     - rppd length (um)
+     - VCAS (V)
+   * - tt
+     - 1.75 to 3.44
+     - 0.845 to 1.045
+   * - ss_hot_low
+     - 1.67 to 3.29
+     - 0.884 to 1.096
+   * - ff_cold_high
+     - 1.80 to 3.68
+     - 0.807 to 1.006
+
+Both devices are saturated at all three corners for lengths from 1.80 to 3.29 um.
+
+Chosen resistor
+~~~~~~~~~~~~~~~
+
+The stack takes the length at which the least of the saturation margins of M_ref and M_refcas over the three corners is largest, 2.65 um, with 79.1 mV at M_refcas at ss_hot_low and 79.2 mV at M_ref at ff_cold_high. At 2.64 and 2.66 um the least margin is 78.2 and 77.9 mV. The rppd is 0.5 um wide, as in the mirrors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 24 24 24
+
+   * - width (um)
+     - length (um)
+     - resistance at tt (ohm)
+     - at ss_hot_low (ohm)
+     - at ff_cold_high (ohm)
+   * - 0.5
+     - 2.65
+     - 1486
+     - 1629
+     - 1348
+
+Resistances are (VCAS - TOP) / 0.25 mA from the stack's bias run.
+
+Results
+~~~~~~~
+
+The deck sinks 0.25 mA from VDD into IBIAS. Iout is the current into one M2 drain, and X_M1 is that side's M1 drain. The signed deviation is Iout / (20 x 0.25 mA) - 1. Both sides carry the same current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 10 12 12
+
+   * - corner
+     - VCAS (V)
+     - TOP (V)
+     - X_REF (V)
+     - X_M1 (V)
+     - Iout (mA)
+     - deviation (%)
+   * - tt
+     - 0.951
+     - 0.579
+     - 0.274
+     - 0.303
+     - 5.1402
+     - +2.80
+   * - ss_hot_low
+     - 1.012
+     - 0.604
+     - 0.300
+     - 0.328
+     - 5.1284
+     - +2.57
+   * - ff_cold_high
+     - 0.896
+     - 0.559
+     - 0.249
+     - 0.277
+     - 5.1311
+     - +2.62
+
+Saturation margins, VDS - vdss in mV, from the same run. M1 is the first cell of side A of pair_m1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - corner
+     - M_ref
+     - M_refcas
+     - M1
+     - M2
+   * - tt
+     - 93
+     - 89
+     - 122
+     - 696
+   * - ss_hot_low
+     - 111
+     - 79
+     - 140
+     - 601
+   * - ff_cold_high
+     - 79
+     - 104
+     - 107
+     - 794
+
+X_M1 sits 28.3 to 29.7 mV above X_REF. The deviation of +2.57 to +2.80 percent is larger than the 1:20 mirror's +2.19 to +2.43 percent, and at tt it lies 0.2 percent under the 3 percent of the mirrors' ratio row. The stack has no ratio row of its own, as its ratio is set by the output cells. The tt deck with side A's drain held at X_REF by a controlled source and side B's at 0.303 V gave 5.0000 mA on side A and 5.1403 mA on side B, so the deviation comes from the drain difference alone and not from the pair's split of M1 into two-finger cells.
+
+The kit's rppd model prints the ``vmax`` warning of the mirrors' bias runs during the Newton iterations of all three decks. Each deck, rerun with a ``.nodeset`` of its eight named nodes at its own solution, printed no warning and the same VCAS and output current.
+
+Stack bias run
+~~~~~~~~~~~~~~
+
+The netlists came from ``make netlist`` at commit 36144a7, ``build/netlist/reference_stack.spice``, ``pair_m1.spice`` and ``m2_device.spice``. Each corner ran ``ngspice -b`` on the deck below with ``PDK=ihp-sg13g2`` and the kit's ``.spiceinit`` beside it, with the sections, supply and temperature of the mirrors' bias table run.
+
+.. code-block:: none
+
+   bias leg of reference_stack at the driver's bias
+   .lib cornerMOSlv.lib mos_tt
+   .lib cornerRES.lib res_typ
+   .include reference_stack.spice
+   .include pair_m1.spice
+   .include m2_device.spice
+   .temp 27
+   VDD VDD 0 1.20
+   VSS VSS 0 0
+   IREF VDD IBIAS 0.25m
+   XSTACK IBIAS TOP VDD VSS reference_stack
+   * the driver at DC: M1 gates on TOP, M2 gates on VCAS, M2 drains on VDD
+   XPAIR TOP TOP XA XB VDD VSS pair_m1
+   XM2A IBIAS DA XA VDD VSS m2_device
+   XM2B IBIAS DB XB VDD VSS m2_device
+   VSENSEA VDD DA 0
+   VSENSEB VDD DB 0
+   .control
+   set num_threads=1
+   op
+   print v(ibias) v(top) v(xstack.x_ref) v(xa) v(xb) i(vsensea) i(vsenseb)
+   print @n.xstack.xmref.nsg13_lv_nmos[vds] @n.xstack.xmref.nsg13_lv_nmos[vdss]
+   print @n.xstack.xmrefcas.nsg13_lv_nmos[vds] @n.xstack.xmrefcas.nsg13_lv_nmos[vdss]
+   print @n.xpair.xma1.nsg13_lv_nmos[vds] @n.xpair.xma1.nsg13_lv_nmos[vdss]
+   print @n.xm2a.xm.nsg13_lv_nmos[vds] @n.xm2a.xm.nsg13_lv_nmos[vdss]
+   .endc
+   .end

@@ -19,6 +19,9 @@ The cells below are built from YAML sizing records in ``records/`` by ``make``. 
    * - ``mirror_1to20``
      - ``cascode_mirror``
      - 1:20 cascode mirror, 0.25 mA in, 5 mA out, the driver's bias and M1 and M2 stacks
+   * - ``reference_stack``
+     - ``reference_stack``
+     - the driver's reference stack, M_ref of 4 fingers under M_refcas of 2 fingers of 4 um and the bias rppd, 0.25 mA
    * - ``pair_m1``
      - ``common_centroid_pair``
      - the driver's M1 pair, sg13_lv_nmos, 20 units of 4 fingers of 4 um a side, 5 mA a side, sources on VSS
@@ -255,6 +258,95 @@ The stretch row ``mirror_1to20_mismatch`` is missed. Over 40 mismatch samples at
      - no violation
      - match
      - 1172.3
+
+Reference stack
+---------------
+
+Design
+~~~~~~
+
+The driver's bias is a 1:20 cascode mirror whose output stack is the M1 pair and the two M2 devices, each a cell of its own. The reference stack is the rest of that mirror, M_ref under M_refcas with the bias rppd from VCAS to TOP, drawn by the cascode mirror generator with no output halves. Its unit is the pair's, four fingers of 4 um at 0.13 um, and its cascode unit is two of M2's fingers, so pair_m1's 80 fingers a side and m2_device's 40 are twenty times the stack's. The reference current enters at IBIAS, the VCAS node that feeds the M2 gates, and reaches TOP through the rppd. TOP is M_ref's gate and M_refcas's drain, and biases the M1 gates. The bias rppd's length is set in Mirror bias leg, section Reference stack.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - port
+     - use
+   * - IBIAS
+     - reference current in, VCAS to the M2 gate feeds, Metal3 on the right riser
+   * - TOP
+     - M_ref's gate and M_refcas's drain, bias of the M1 gates, Metal3 on the left riser
+   * - VDD
+     - NWell ring of the isolated well only
+   * - VSS
+     - source of M_ref, bodies, dummies and the rppd body, Metal2 on the VSS bus
+
+The ports stand in this order in the schematic and the LEF, which the driver's block schematic takes.
+
+Layout
+~~~~~~
+
+The common-source row holds a dummy, M_ref and a dummy, and the common-gate row above it a dummy, M_refcas and a dummy in the same columns. A 2 um gap on each side of the reference column carries the Metal3 riser of the mirror, TOP on the left from the common-source gate strap up to the rppd and VCAS on the right from the common-gate gate strap up to the rppd, and each gate strap runs out to its riser. The rppd lies across the reference column above the TOP strap, and the wiring, the dummies' plates, the isolated well and the VSS tie bus are the mirror's. The generator draws the two mirrors as before, which a KLayout XOR of every layer and of the texts holds for mirror_1to5, mirror_1to20 and the 21 mirror cases of the sweep, built at commit 260c536 and at commit 36144a7, with no difference, and ``tests/test_layout.py`` holds a digest of both records' layouts.
+
+Every strap is checked at build time as in the mirror. The stack also holds the bias rppd to the 1.2 mA/um of the SG13G2 Process Specification, section 2.8, and the contacts under each of its terminals to 0.3 mA each, since a 0.5 um rppd has one contact at each end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 22 22 24
+
+   * - strap of reference_stack
+     - metal
+     - width (um)
+     - current (mA)
+   * - VSS bus
+     - Metal2
+     - 1.00
+     - 0.25
+   * - X plate
+     - Metal2
+     - 4.40
+     - 0.25
+   * - TOP strap and risers
+     - Metal2, Metal3
+     - 0.50
+     - 0.25
+   * - riser and TOP vias
+     - 1 Via1, 1 Via2
+     -
+     - 0.25
+   * - bias rppd contacts, each end
+     - 1 Cont
+     -
+     - 0.25
+   * - PCell stripes, M_ref and M_refcas
+     - Metal1
+     - 0.16
+     - 0.125, 0.25
+
+The single contact at each end of the 0.5 um rppd limits the record to 0.3 mA, the cascode unit's two stripes to 0.36 mA with a wider rppd, and the one cut of each riser via to 0.4 mA with more cascode fingers. The sweep holds the stack at each of these limits and refuses it 0.01 mA past each.
+
+Results
+~~~~~~~
+
+The figures below come from ``make cell RECORD=records/reference_stack.yaml`` on commit 36144a7, whose ring check and ``signoff run`` with drc, lvs, pex and lef all passed. The wiring capacitance is the total of each net in that run's extracted netlist, from ``python -m rfprimitives.extraction.net_capacitance``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 24 22 14 22
+
+   * - drc
+     - lvs
+     - lef
+     - area (um2)
+     - wiring (fF)
+   * - no violation
+     - match, 7 devices and 4 ports, ports in the configuration's order
+     - 4 pins, all metal covered, 17.48 by 20.02 um
+     - 349.95
+     - 16.02
+
+Of the wiring capacitance, IBIAS carries 1.29 fF and TOP 4.33 fF, of which 2.63 fF is to VSS and 1.40 fF to X_REF. The ring check prints ``18 NMOS gates in 4 rings each, 1 rppd body in 1 ptap ring, 3 tie rings closed and contacted``. The cell has no bench of its own, as its ratio is set by the output cells. Its schematic with pair_m1 and two m2_device cells, biased as the driver biases them, is in Mirror bias leg.
 
 Common-centroid differential pair
 ---------------------------------
@@ -551,7 +643,7 @@ Generator sweep
 
 Each generator is held clean over the reader's whole range by a fixed sweep, ``tests/cases/sweep/``, of copies of the landed records with one to three fields moved. For every kind it holds each bounded size at its least and greatest value, currents from 1 uA to the most that the strap check and the geometry allow, odd and even finger, unit, row and turn counts, and the five records of review case V1. A capacitor or resistor array's target follows its moved sizes. ``tests/cases/sweep/generate.py`` writes the records, and ``tests/test_sweep.py`` holds them to it and holds the coverage of each bound.
 
-``make sweep``, part of ``make check``, builds the 100 cases under ``build/sweep/``, runs the ring check on each and then ``signoff run signoff/sweep.toml --only drc,lvs,pex,lef``. The cell list ``signoff/sweep.cells.toml`` is written by ``make config`` as the primitives' is. On commit 4dfed14 (``make -j8 sweep``, 5 min 19 s on 8 cores) every case passes the ring check, drc passes 100 of 100 cells, pex 100 of 100 and lef 300 of 300 items, and lvs 199 of 200 items, with the one open case below.
+``make sweep``, part of ``make check``, builds the 123 cases under ``build/sweep/``, runs the ring check on each and then ``signoff run signoff/sweep.toml --only drc,lvs,pex,lef``. The cell list ``signoff/sweep.cells.toml`` is written by ``make config`` as the primitives' is. On commit 36144a7 (``make sweep``, 6 min 3 s on 8 cores) every case passes the ring check, drc passes 123 of 123 cells, pex 123 of 123 and lef 369 of 369 items, and lvs 245 of 246 items, with the one open case below. The 23 cases of the reference stack were added on that commit, and the 100 before them passed on commit 4dfed14 in the same way.
 
 Where a record that the reader takes cannot be drawn, the build stops with the reason and writes nothing. The cases below stand in ``tests/cases/sweep/refused/``, and ``tests/test_sweep.py`` holds each refusal's words.
 
@@ -568,6 +660,21 @@ Where a record that the reader takes cannot be drawn, the build stops with the r
    * - mirror_1to20_width_least, mirror_1to20_width_short
      - fingers of 0.3 and 1.47 um
      - the via pads need 1.48 um
+   * - reference_stack_width_least, reference_stack_width_short
+     - fingers of 0.3 and 1.47 um
+     - the via pads need 1.48 um
+   * - reference_stack_current_contact_over
+     - 0.31 mA through the 0.5 um bias rppd
+     - its one contact at each end carries 0.3 mA
+   * - reference_stack_current_stripes_over
+     - 0.37 mA with a 1 um bias rppd
+     - M_refcas's two stripes would carry 0.37 mA each
+   * - reference_stack_current_vias_over
+     - 0.41 mA with four cascode fingers and a 1 um bias rppd
+     - the one Via1 of each riser pad carries 0.4 mA
+   * - reference_stack_current_bound
+     - 10 mA, the reader's bound
+     - each stripe of M_ref would carry 5 mA
    * - m2_device_width_least, m2_device_width_short
      - fingers of 0.3 and 0.42 um
      - the stripe pads hold M1.d's 0.09 um2 from 0.43 um

@@ -4,7 +4,7 @@ Records
 Design
 ------
 
-Each cell is built from one YAML sizing record in ``records/``, a mapping whose ``kind`` selects the schema and whose ``kit`` must name ihp-sg13g2. The reader ``rfprimitives.cells.kinds.read`` loads the file with a safe loader that refuses a key given twice and a list or mapping given as a key. It then checks ``kind`` and ``kit``, every field of the kind's schema in order, the cell name against the file name, and for a mirror the split of its output units and the fingers of each drawn device. The first fault stops the reader with a ``RecordError`` that names the file, the key and the reason. Each kind's fields and its checks across fields stand in its own cell module, ``rfprimitives/cells/KIND.py``, beside the drawing, and ``rfprimitives/records.py`` holds only what every record shares, the reading, the numbers and units and the field checks. A record that passes holds only sizes and counts within the bounds below, so the build never starts on a size the kit's PCells do not cover.
+Each cell is built from one YAML sizing record in ``records/``, a mapping whose ``kind`` selects the schema and whose ``kit`` must name ihp-sg13g2. The reader ``rfprimitives.cells.kinds.read`` loads the file with a safe loader that refuses a key given twice and a list or mapping given as a key. It then checks ``kind`` and ``kit``, every field of the kind's schema in order, the cell name against the file name, and for a mirror the split of its output units and, for a mirror or a reference stack, the fingers of each drawn device. The first fault stops the reader with a ``RecordError`` that names the file, the key and the reason. Each kind's fields and its checks across fields stand in its own cell module, ``rfprimitives/cells/KIND.py``, beside the drawing, and ``rfprimitives/records.py`` holds only what every record shares, the reading, the numbers and units and the field checks. A record that passes holds only sizes and counts within the bounds below, so the build never starts on a size the kit's PCells do not cover.
 
 Lengths are in um on the library's 10 nm grid, currents in amperes, capacitance targets in farads and resistance targets in ohms. Every size has an upper bound. Where the kit states a range, the bound is the kit's. Where it states none, the bound lies well past anything a driver of this kind needs and serves to catch a figure written in the wrong unit or with stray digits.
 
@@ -197,6 +197,68 @@ The output units, ratio times reference units, must be even so that they split o
    * - dummies
      - dummies times the row's fingers
      - 100
+
+Reference stack
+---------------
+
+Kind ``reference_stack``, the reference stack of the driver's 1:20 mirror, whose output stack is the M1 pair and the M2 devices. Its fields are those of the cascode mirror without ``ratio``, with the same units and bounds, and fields ``cell``, ``kind`` and ``kit`` are as for the isolated NMOS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 10 10 50
+
+   * - field
+     - unit
+     - lower
+     - upper
+     - source of the bounds
+   * - reference_current
+     - A
+     - above 0
+     - 0.01
+     - as for the cascode mirror. The record takes 0.25 mA
+   * - reference_units
+     - count
+     - 1
+     - 8
+     - as for the cascode mirror. The record uses one
+   * - dummies
+     - count
+     - 0
+     - 4
+     - as for the cascode mirror, units at each end of each row
+   * - unit.finger_width
+     - um
+     - 0.30
+     - 10
+     - as device.finger_width
+   * - unit.length
+     - um
+     - 0.13
+     - 10
+     - as device.length
+   * - unit.fingers
+     - count
+     - 1
+     - 100
+     - as device.fingers, M_ref's row
+   * - unit.cascode_fingers
+     - count
+     - 1
+     - 100
+     - as device.fingers, M_refcas's row
+   * - bias_resistor.width
+     - um
+     - 0.50
+     - 1000
+     - as for the cascode mirror
+   * - bias_resistor.length
+     - um
+     - 0.50
+     - 1000
+     - as for the cascode mirror
+
+With no output halves, any count of reference units is taken. The reference and the dummies at each row end are each one nmos PCell, so reference_units times a row's fingers and dummies times a row's fingers must each stay within nmos_maxNG, 100, and the reader names ``unit.fingers`` or ``unit.cascode_fingers`` as it does for the mirror. A ``ratio`` key is refused as unknown.
 
 Common-centroid pair
 --------------------

@@ -8,6 +8,7 @@ A library of SG13G2 layout primitives for 5 GHz driver stages, and a differentia
 | isolated NMOS well | under every NMOS group |
 | common-centroid differential pair | the M1 pair |
 | cascode current-mirror array, 1:5 and 1:20 | the bias and the output stacks |
+| reference stack, the mirror's reference column alone | the driver's bias, with the M1 pair and M2 as its output stack |
 | multi-finger output device | the common-gate pair |
 | cap_cmim array | DC blocks, bypass and decoupling |
 | rppd array | input real part, feedback and bias feeds |
