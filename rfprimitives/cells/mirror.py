@@ -13,11 +13,12 @@ import klayout.db as db
 
 from rfprimitives import records
 from rfprimitives.cells.fields import DEVICE, FINGERS_MAX, RESISTOR
+from rfprimitives.cells.rppd_array import contact_count
 from rfprimitives.layout import isolated_well, kit, straps
 from rfprimitives.layout.devices import (BUS_CLEARANCE, DeviceDrawing, GATE_BAR, GATE_BAR_OFFSET, LayoutError,
                                          STRAP_INSET, STUB_WIDTH, device, layer, new_cell)
 from rfprimitives.layout.drawing import cut_grid
-from rfprimitives.layout.technology import CUT_LIMITS_MA, PCELL_STRIPE_WIDTH, RULES, VIA_PITCH
+from rfprimitives.layout.technology import CUT_LIMITS_MA, PCELL_STRIPE_WIDTH, RPPD_MA_PER_UM, RULES, VIA_PITCH
 from rfprimitives.records import RecordError, current_a
 
 # placement, in um
@@ -98,9 +99,13 @@ class MirrorDrawing(DeviceDrawing):
         return self.record["reference_current"] * 1e3 * self.record["ratio"]
 
     def check_bias_resistor(self, rppd, terminals, current_ma):
-        """None for the mirrors, which draw as they did before the reference stack shared this generator."""
-        # the sweep's mirror_1to20_current_greatest puts 0.36 mA through the one contact at each end of
-        # its 0.5 um rppd, which carries 0.3 mA, so the stack's check here would refuse that case
+        """The rppd's body and the contacts under each terminal carry the reference current."""
+        width = self.record["bias_resistor"]["width"]
+        if current_ma > RPPD_MA_PER_UM * width + 1e-12:
+            raise straps.StrapError(f"{self.record['cell']}: bias rppd: {current_ma:.3f} mA in {width:g} um is over "
+                                    f"{RPPD_MA_PER_UM} mA/um (SG13G2 Process Specification, section 2.8)")
+        for terminal in terminals:
+            straps.check_cuts("bias rppd contacts", "Cont", contact_count(self.layout, rppd, terminal), current_ma)
 
     def draw(self):
         record = self.record

@@ -8,10 +8,7 @@ the VCAS node where the reference current enters, and TOP is M_ref's gate
 and M_refcas's drain, which biases the M1 gates.
 """
 from rfprimitives.cells import mirror
-from rfprimitives.cells.rppd_array import contact_count
-from rfprimitives.layout import straps
 from rfprimitives.layout.devices import new_cell
-from rfprimitives.layout.technology import RPPD_MA_PER_UM
 
 KIND = "reference_stack"
 PORTS = ("IBIAS", "TOP", "VDD", "VSS")
@@ -42,12 +39,3 @@ class ReferenceStackDrawing(mirror.MirrorDrawing):
 
     def output_ma(self):
         return 0.0
-
-    def check_bias_resistor(self, rppd, terminals, current_ma):
-        """The rppd's body and the contacts under each terminal carry the reference current."""
-        width = self.record["bias_resistor"]["width"]
-        if current_ma > RPPD_MA_PER_UM * width + 1e-12:
-            raise straps.StrapError(f"{self.record['cell']}: bias rppd: {current_ma:.3f} mA in {width:g} um is over "
-                                    f"{RPPD_MA_PER_UM} mA/um (SG13G2 Process Specification, section 2.8)")
-        for terminal in terminals:
-            straps.check_cuts("bias rppd contacts", "Cont", contact_count(self.layout, rppd, terminal), current_ma)

@@ -140,8 +140,10 @@ CASES = [
     ("mirror_1to20_width_greatest", "mirror_1to20", {"unit.finger_width": 10.0}, "greatest finger width"),
     ("mirror_1to20_length_greatest", "mirror_1to20", {"unit.length": 10.0}, "greatest gate length"),
     ("mirror_1to20_current_least", "mirror_1to20", {"reference_current": 1e-6}, "least current"),
-    ("mirror_1to20_current_greatest", "mirror_1to20", {"reference_current": 0.36e-3},
-     "two-finger cascode stripes at their Metal1 limit"),
+    ("mirror_1to20_current_contact", "mirror_1to20", {"reference_current": 0.3e-3},
+     "the bias rppd's one contact at each end at its limit"),
+    ("mirror_1to20_current_greatest", "mirror_1to20", {"reference_current": 0.36e-3, "bias_resistor.width": 1.0},
+     "two-finger cascode stripes at their Metal1 limit, a bias rppd of two contacts"),
     ("mirror_1to20_resistor_wide", "mirror_1to20", {"bias_resistor.width": 10.0, "bias_resistor.length": 50.0},
      "a wide bias resistor"),
     ("mirror_1to20_resistor_least", "mirror_1to20", {"bias_resistor.length": 0.5}, "least resistor length"),
@@ -281,6 +283,8 @@ CASES = [
 
 # accepted by the reader, refused by the build with these words
 REFUSED = [
+    ("mirror_1to20_current_overloaded", "mirror_1to20", {"reference_current": 0.36e-3},
+     "0.36 mA through a 0.5 um bias rppd", "bias rppd contacts: 1 Cont carry at most 0.300 mA, not 0.360 mA"),
     ("isolated_nmos_width_least", "isolated_nmos", {"device.finger_width": 0.3}, "least finger width",
      "leaves no room for the straps"),
     ("mirror_1to20_width_least", "mirror_1to20", {"unit.finger_width": 0.3}, "least finger width",

@@ -1,5 +1,5 @@
 # written by tests/cases/sweep/generate.py from records/mirror_1to20.yaml
-# two-finger cascode stripes at their Metal1 limit: reference_current 0.00036
+# two-finger cascode stripes at their Metal1 limit, a bias rppd of two contacts: reference_current 0.00036, bias_resistor.width 1.0
 cell: mirror_1to20_current_greatest
 kind: cascode_mirror
 kit: ihp-sg13g2
@@ -13,5 +13,5 @@ unit:
   fingers: 3
   cascode_fingers: 2
 bias_resistor:
-  width: 0.5
+  width: 1.0
   length: 2.62
