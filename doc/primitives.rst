@@ -643,7 +643,7 @@ Generator sweep
 
 Each generator is held clean over the reader's whole range by a fixed sweep, ``tests/cases/sweep/``, of copies of the landed records with one to three fields moved. For every kind it holds each bounded size at its least and greatest value, currents from 1 uA to the most that the strap check and the geometry allow, odd and even finger, unit, row and turn counts, and the five records of review case V1. A capacitor or resistor array's target follows its moved sizes. ``tests/cases/sweep/generate.py`` writes the records, and ``tests/test_sweep.py`` holds them to it and holds the coverage of each bound.
 
-``make sweep``, part of ``make check``, builds the 124 cases under ``build/sweep/``, runs the ring check on each and then ``signoff run signoff/sweep.toml --only drc,lvs,pex,lef``. The cell list ``signoff/sweep.cells.toml`` is written by ``make config`` as the primitives' is. On commit 36144a7 (``make sweep``, 6 min 3 s on 8 cores) every case passes the ring check, drc passes 123 of 123 cells, pex 123 of 123 and lef 369 of 369 items, and lvs 245 of 246 items, with the one open case below. The 23 cases of the reference stack were added on that commit, and the 100 before them passed on commit 4dfed14 in the same way. The mirrors have checked their bias rppd's body and contacts since, as the stack does, so the 0.36 mA mirror case now takes a bias rppd of two contacts, a case at the one contact's 0.3 mA was added, and the 0.36 mA case with one contact is refused. SWEEP_FINAL
+``make sweep``, part of ``make check``, builds the 124 cases under ``build/sweep/``, runs the ring check on each and then ``signoff run signoff/sweep.toml --only drc,lvs,pex,lef``. The cell list ``signoff/sweep.cells.toml`` is written by ``make config`` as the primitives' is. On commit 36144a7 (``make sweep``, 6 min 3 s on 8 cores) every case passes the ring check, drc passes 123 of 123 cells, pex 123 of 123 and lef 369 of 369 items, and lvs 245 of 246 items, with the one open case below. The 23 cases of the reference stack were added on that commit, and the 100 before them passed on commit 4dfed14 in the same way. The mirrors have checked their bias rppd's body and contacts since, as the stack does, so the 0.36 mA mirror case now takes a bias rppd of two contacts, a case at the one contact's 0.3 mA was added, and the 0.36 mA case with one contact is refused. In the CI run of commit d5d803e all 124 cases pass the ring check, drc 124 of 124, pex 124 of 124 and lef 372 of 372, and lvs 247 of 248 items, with the same open case.
 
 Where a record that the reader takes cannot be drawn, the build stops with the reason and writes nothing. The cases below stand in ``tests/cases/sweep/refused/``, and ``tests/test_sweep.py`` holds each refusal's words.
 
