@@ -51,54 +51,55 @@ def text(record):
     return "\n".join([lines[0], f".subckt {cell} {' '.join(ports(record))}", *lines[1:], f".ends {cell}"]) + "\n"
 
 
-def _mirror(record):
+def _stack(record):
+    """The reference stack's devices, its bias rppd and its dummies, which a mirror and a reference stack share."""
     unit = record["unit"]
     fingers, cascode = unit["fingers"], unit["cascode_fingers"]
     reference = record["reference_units"]
-    half = mirror.output_units(record) // 2
     resistor = record["bias_resistor"]
     dummies = record["dummies"]
-    lines = [
+    devices = [_transistor("XMREF", "X_REF", "TOP", "VSS", unit, fingers, reference),
+               _transistor("XMREFCAS", "TOP", "IBIAS", "X_REF", unit, cascode, reference)]
+    bias = ["* cascode gate bias, one straight rppd",
+            f"XRBIAS IBIAS TOP VSS rppd w={_um(resistor['width'])} l={_um(resistor['length'])} b=0 m=1"]
+    dummy_lines = []
+    if dummies:
+        dummy_lines.append("* dummies at both ends of the common-source and common-gate rows")
+        # each dummy is whole units of its row, as drawn
+        for index, count in enumerate((fingers, fingers, cascode, cascode), start=1):
+            dummy_lines.append(_transistor(f"XDUMMY{index}", "VSS", "VSS", "VSS", unit, count, dummies))
+    return devices, bias, dummy_lines
+
+
+def _mirror(record):
+    unit = record["unit"]
+    fingers, cascode = unit["fingers"], unit["cascode_fingers"]
+    half = mirror.output_units(record) // 2
+    devices, bias, dummies = _stack(record)
+    return [
         f"* {record['cell']}: cascode current mirror 1:{record['ratio']}, "
         f"{record['reference_current'] * 1e3:g} mA reference into IBIAS",
         "* reference stack",
-        _transistor("XMREF", "X_REF", "TOP", "VSS", unit, fingers, reference),
-        _transistor("XMREFCAS", "TOP", "IBIAS", "X_REF", unit, cascode, reference),
+        *devices,
         "* output stack in two halves",
         _transistor("XM1L", "X_OUT", "TOP", "VSS", unit, fingers, half),
         _transistor("XM1R", "X_OUT", "TOP", "VSS", unit, fingers, half),
         _transistor("XM2L", "OUT", "IBIAS", "X_OUT", unit, cascode, half),
         _transistor("XM2R", "OUT", "IBIAS", "X_OUT", unit, cascode, half),
-        "* cascode gate bias, one straight rppd",
-        f"XRBIAS IBIAS TOP VSS rppd w={_um(resistor['width'])} l={_um(resistor['length'])} b=0 m=1",
+        *bias,
+        *dummies,
     ]
-    if dummies:
-        lines.append("* dummies at both ends of the common-source and common-gate rows")
-        # each dummy is whole units of its row, as drawn
-        for index, count in enumerate((fingers, fingers, cascode, cascode), start=1):
-            lines.append(_transistor(f"XDUMMY{index}", "VSS", "VSS", "VSS", unit, count, dummies))
-    return lines
 
 
 def _reference_stack(record):
-    unit = record["unit"]
-    fingers, cascode = unit["fingers"], unit["cascode_fingers"]
-    reference = record["reference_units"]
-    resistor = record["bias_resistor"]
-    dummies = record["dummies"]
-    lines = [
+    devices, bias, dummies = _stack(record)
+    return [
         f"* {record['cell']}: reference stack of a cascode mirror, "
         f"{record['reference_current'] * 1e3:g} mA reference into IBIAS, TOP to the output stack's gates",
-        _transistor("XMREF", "X_REF", "TOP", "VSS", unit, fingers, reference),
-        _transistor("XMREFCAS", "TOP", "IBIAS", "X_REF", unit, cascode, reference),
-        "* cascode gate bias, one straight rppd",
-        f"XRBIAS IBIAS TOP VSS rppd w={_um(resistor['width'])} l={_um(resistor['length'])} b=0 m=1",
+        *devices,
+        *bias,
+        *dummies,
     ]
-    if dummies:
-        lines.append("* dummies at both ends of the common-source and common-gate rows")
-        for index, count in enumerate((fingers, fingers, cascode, cascode), start=1):
-            lines.append(_transistor(f"XDUMMY{index}", "VSS", "VSS", "VSS", unit, count, dummies))
-    return lines
 
 
 def _isolated_nmos(record):
