@@ -1,12 +1,12 @@
-import importlib.util
 import os
 import pathlib
 import re
 import shutil
 import subprocess
-import sys
 
 import pytest
+
+import bench_scripts
 
 from rfprimitives import netlist
 from rfprimitives.cells.kinds import read as read_record
@@ -16,17 +16,8 @@ BENCHES = os.path.join(ROOT, "benches")
 RECORDS = os.path.join(ROOT, "records")
 
 
-def script(name):
-    if BENCHES not in sys.path:
-        sys.path.insert(0, BENCHES)
-    spec = importlib.util.spec_from_file_location(name, os.path.join(BENCHES, name + ".py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-characterise = script("characterise")
-device = script("characterise_device")
+characterise = bench_scripts.load("characterise")
+device = bench_scripts.load("characterise_device")
 
 CharacteriseError = characterise.CharacteriseError
 MeasureError = device.MeasureError

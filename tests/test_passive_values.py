@@ -1,12 +1,11 @@
-import importlib.util
 import math
 import os
 import re
 import shutil
-import sys
 
 import pytest
 
+import bench_scripts
 import scratch_project
 from rfprimitives import netlist
 from rfprimitives.cells import kinds
@@ -19,17 +18,8 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 MODELS = os.path.join(KIT, "libs.tech", "ngspice", "models")
 
 
-def script(name):
-    if BENCHES not in sys.path:
-        sys.path.insert(0, BENCHES)
-    spec = importlib.util.spec_from_file_location(name, os.path.join(BENCHES, name + ".py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-value = script("passive_value")
-table = script("passive_table")
+value = bench_scripts.load("passive_value")
+table = bench_scripts.load("passive_table")
 MeasureError = value.MeasureError
 CharacteriseError = table.CharacteriseError
 

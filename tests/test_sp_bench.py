@@ -1,5 +1,4 @@
 import cmath
-import importlib.util
 import math
 import os
 import re
@@ -9,6 +8,8 @@ import sys
 
 import numpy as np
 import pytest
+
+import bench_scripts
 
 from rfprimitives.models import inductor_model
 
@@ -28,14 +29,7 @@ COIL = ("inductor2", 10.0, 2.1, 209.48, 2)
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|interrupted due to error", re.M)
 
 
-def script():
-    spec = importlib.util.spec_from_file_location("sp_post", os.path.join(BENCHES, "sp_post.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-post = script()
+post = bench_scripts.load("sp_post")
 
 
 # sweeps written as the deck's wrdata writes them
