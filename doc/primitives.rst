@@ -234,7 +234,7 @@ The figures below come from ``signoff run signoff/primitives.toml`` on commit 01
      - 2.19
      - 2.30
 
-Every ratio deviation is positive. M1 runs about 30 mV higher in drain voltage than M_ref, because M2 has more drain-source voltage than M_refcas, and carries that much more current. The 1:20 mirror misses the row with fast transistors at 85 C and 1.14 V, a crossing outside the three corners, and that case is listed in ``signoff/pending``.
+Every ratio deviation is positive. M1 runs about 30 mV higher in drain voltage than M_ref, because M2 has more drain-source voltage than M_refcas, and carries that much more current. The 1:20 mirror misses its own row with fast transistors at 85 C and 1.14 V, a crossing outside the three corners, and that case is listed in ``signoff/pending``.
 
 The stretch row ``mirror_1to20_mismatch`` is missed. Over 40 mismatch samples at tt the signed deviation has a mean of 1.6 percent and a standard deviation of 3.3 percent, so the row's figure is 11.6 percent against 5. The spread is set by M_ref, three fingers of 4 um at 0.13 um, whose own mismatch the twenty output units cannot average out. Meeting 5 percent needs about four times the reference area at the same ratio, which would take M1 past the driver's 60 fingers, or a longer gate, which the driver's M1 cannot take. The row gates nothing and signoff prints it as missed in every run.
 
